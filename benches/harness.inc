@@ -1,0 +1,39 @@
+* Receiver harness
+
+* Supply
+v_supply vdd 0 {vdd}
+
+* Reference current from its own source at vdd
+v_reference vdd_reference 0 {vdd}
+i_reference vdd_reference iref 10u
+r_reference vdd_reference iref 10meg
+
+* Enable and settle from CMOS drivers
+* A t_enable of zero or less holds en high from the start, and a
+* t_settle_end of zero or less holds settle low from the start.
+v_en en_drive 0 pwl(0 {t_enable > 0 ? 0 : vdd}
++ {max(t_enable, 1p)} {t_enable > 0 ? 0 : vdd} {max(t_enable, 1p)+0.2n} {vdd})
+r_en en_drive en 1k
+v_settle settle_drive 0 pwl(0 {t_settle_end > 0 ? vdd : 0}
++ {max(t_settle_end, 1p)} {t_settle_end > 0 ? vdd : 0} {max(t_settle_end, 1p)+0.2n} 0)
+r_settle settle_drive settle 1k
+
+* Bank code, 15 is the lowest frequency
+v_bank3 bank3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
+v_bank2 bank2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+v_bank1 bank1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+v_bank0 bank0_drive 0 {vdd*(code-2*floor(code/2))}
+r_bank3 bank3_drive bank3 1k
+r_bank2 bank2_drive bank2 1k
+r_bank1 bank1_drive bank1 1k
+r_bank0 bank0_drive bank0 1k
+
+* Tuning voltage from a filtered DAC
+v_vtune vtune_drive 0 {vtune}
+r_vtune vtune_drive vtune 10k
+
+* Antenna side and slicer load
+r_source rf_source rf_in 50
+c_slicer bb_out 0 1p
+
+x_dut rf_in bb_out en settle bank3 bank2 bank1 bank0 vtune iref vdd 0 rustle

@@ -1,0 +1,5 @@
+"""Measurements of the rustle benches."""
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data it was given."""

@@ -1,0 +1,58 @@
+"""Window averages and integrals."""
+
+import numpy as np
+
+from . import MeasureError
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop], by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop <= start:
+        raise MeasureError("window has no length")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(
+            f"window {start:.4g} to {stop:.4g} s lies outside the data {time[0]:.4g} to {time[-1]:.4g} s")
+
+    # Interpolate the window's ends
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def band_rms(freq, density, f_low, f_high):
+    """Root of the integral of density squared from f_low to f_high.
+
+    `density` is a spectral density in units per root hertz on an ascending
+    grid that spans the band. Between grid points the power density is taken
+    as a power law of frequency, which is exact for white and 1/f noise.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size != density.size or freq.size < 2:
+        raise MeasureError("frequency and density differ in length or are too short")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequency grid is not ascending and positive")
+    if freq[0] > f_low or freq[-1] < f_high:
+        raise MeasureError(
+            f"grid {freq[0]:.4g} to {freq[-1]:.4g} Hz does not span {f_low:.4g} to {f_high:.4g} Hz")
+    if np.any(density <= 0):
+        raise MeasureError("density of zero or less in the grid")
+
+    # Clip the grid to the band
+    log_power = np.log(density ** 2)
+    inside = (freq > f_low) & (freq < f_high)
+    f = np.concatenate(([f_low], freq[inside], [f_high]))
+    p = np.exp(np.interp(np.log(f), np.log(freq), log_power))
+
+    # Integrate each segment as a power law
+    ratio = f[1:] / f[:-1]
+    slope = np.log(p[1:] / p[:-1]) / np.log(ratio)
+    flat = np.abs(slope + 1) < 1e-9
+    exponent = np.where(flat, 1.0, slope + 1)
+    segment = np.where(flat, p[:-1] * f[:-1] * np.log(ratio),
+                       p[:-1] * f[:-1] * (ratio ** exponent - 1) / exponent)
+    return float(np.sqrt(np.sum(segment)))

@@ -1,0 +1,43 @@
+"""Window averages and noise integrals"""
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.report import figure
+from measure.waveform import band_rms, window_mean
+
+
+def test_window_mean_of_step():
+    time = np.array([0, 1.0, 1.0 + 1e-9, 3.0])
+    value = np.array([0, 0, 1.0, 1.0])
+    assert window_mean(time, value, 0.5, 1.5) == pytest.approx(0.5, abs=1e-6)
+    assert window_mean(time, value, 2.0, 3.0) == pytest.approx(1.0)
+
+
+def test_window_outside_data_fails():
+    with pytest.raises(MeasureError):
+        window_mean([0, 1], [0, 0], 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        window_mean([0, 1], [0, 0], 0.8, 0.2)
+
+
+def test_white_and_flicker_noise():
+    freq = np.logspace(2, 8, 121)
+    white = band_rms(freq, np.full_like(freq, 1e-8), 1e3, 1e6)
+    assert white == pytest.approx(1e-8 * np.sqrt(1e6 - 1e3), rel=1e-6)
+    flicker = band_rms(freq, np.sqrt(1e-12 / freq), 1e3, 1e6)
+    assert flicker == pytest.approx(np.sqrt(1e-12 * np.log(1e3)), rel=1e-6)
+
+
+def test_noise_grid_short_of_band_fails():
+    freq = np.logspace(4, 8, 41)
+    with pytest.raises(MeasureError):
+        band_rms(freq, np.ones_like(freq), 1e3, 1e6)
+
+
+def test_figure_needs_finite_value(capsys):
+    figure("swing_mv", 12.5)
+    assert capsys.readouterr().out == "swing_mv = 12.5\n"
+    with pytest.raises(MeasureError):
+        figure("swing_mv", float("nan"))
