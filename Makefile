@@ -35,6 +35,7 @@ pytest:
 
 # Sign-off of every configuration
 signoff: netlist
+	@echo "open items in signoff/pending:"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

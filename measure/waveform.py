@@ -56,3 +56,23 @@ def band_rms(freq, density, f_low, f_high):
     segment = np.where(flat, p[:-1] * f[:-1] * np.log(ratio),
                        p[:-1] * f[:-1] * (ratio ** exponent - 1) / exponent)
     return float(np.sqrt(np.sum(segment)))
+
+
+def settling_time(time, value, t_start, tolerance):
+    """Time from t_start until the waveform stays within tolerance of its end value.
+
+    `tolerance` is absolute, in the waveform's unit. A waveform that never
+    leaves its end value after t_start, or comes within the tolerance only at
+    its last point, raises MeasureError.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("time and waveform differ in length or are too short")
+    final = value[-1]
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if outside.size == 0 or time[outside[-1]] < t_start:
+        raise MeasureError("the waveform never leaves its end value after the start")
+    if outside[-1] >= time.size - 2:
+        raise MeasureError("the waveform has not settled by the end of the run")
+    return time[outside[-1] + 1] - t_start

@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.report import figure
-from measure.waveform import band_rms, window_mean
+from measure.waveform import band_rms, settling_time, window_mean
 
 
 def test_window_mean_of_step():
@@ -41,3 +41,27 @@ def test_figure_needs_finite_value(capsys):
     assert capsys.readouterr().out == "swing_mv = 12.5\n"
     with pytest.raises(MeasureError):
         figure("swing_mv", float("nan"))
+
+
+def test_settling_of_exponential():
+    # 1 - exp(-t/tau) is within 2% of its end after tau ln 50.
+    tau, start = 20e-9, 100e-9
+    time = np.linspace(0, 1e-6, 100001)
+    value = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / tau))
+    settled = settling_time(time, value, start, 0.02 * value[-1])
+    assert settled == pytest.approx(tau * np.log(50), rel=1e-3)
+
+
+def test_settling_of_falling_step_is_the_same():
+    tau, start = 20e-9, 100e-9
+    time = np.linspace(0, 1e-6, 100001)
+    value = np.where(time < start, 1.0, np.exp(-(time - start) / tau))
+    assert settling_time(time, value, start, 0.02) == pytest.approx(tau * np.log(50), rel=1e-3)
+
+
+def test_settling_never_switched_or_unsettled_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError, match="never leaves"):
+        settling_time(time, np.ones_like(time), 100e-9, 0.02)
+    with pytest.raises(MeasureError, match="not settled"):
+        settling_time(time, time * 1e6, 100e-9, 1e-4)

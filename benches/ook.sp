@@ -1,0 +1,71 @@
+rustle OOK demodulation at -30 dBm
+
+.include ../spice/rustle.spice
+.include harness.inc
+
+* Baseband test chain, for the gain only, because it would slow every
+* transient step by about 40%
+.param with_chain=1
+.if (with_chain == 1)
+.include baseband_chain.inc
+.endif
+
+* Operating point, en high from the start
+.param code=7 vtune={vdd/2} t_enable=0 t_settle_end=0.4u
+
+* Carrier from the 50 ohm antenna, -30 dBm available is 20 mV peak EMF
+.param f_carrier=2.44g emf=20m
+v_keying keying 0 pwl(0 0 1u 0 1.005u 1)
+b_carrier carrier 0 v = emf * v(keying) * sin(2 * pi * f_carrier * time) + v(kick)
+v_rf rf_source carrier dc 0 ac 0
+
+* Kick the tank through the antenna, so the oscillator starts near its
+* amplitude without an initial condition on the coil.
+v_kick kick 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Injection device current at the operating point
+op
+let inj_ua = @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] * 1e6
+echo "inj_ua = $&inj_ua"
+
+* Baseband midband gain through the test chain
+alterparam t_settle_end=0
+reset
+ac dec 20 10 100meg
+let gain = mag(v(chain_out) / v(chain_det_out))
+wrdata ook_gain.txt gain
+
+* Detector and baseband noise at the operating point
+alterparam with_chain=0
+reset
+noise v(bb_out) v_rf dec 20 1k 1meg
+setplot noise1
+wrdata ook_noise.txt onoise_spectrum
+
+* Free-running frequency
+alterparam emf=0
+reset
+save v(x_dut.outp) v(x_dut.outn)
+tran 5p 50n
+meas tran t_early when v(x_dut.outp)=v(x_dut.outn) rise=80
+meas tran t_late when v(x_dut.outp)=v(x_dut.outn) rise=100
+let f0 = 20 / (t_late - t_early)
+let f0_ghz = f0 / 1e9
+echo "f0_ghz = $&f0_ghz"
+
+* Space and mark with the carrier at f0
+alterparam f_carrier=$&f0
+alterparam emf=20m
+alterparam t_settle_end=0.4u
+reset
+save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc.tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus) v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus) v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus) v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus) v(vdd)
+tran 5p 1.5u 0 5p
+wrdata ook_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc.tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus) v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus) v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus) v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus) v(vdd)
+.endc
+
+.end
