@@ -1,0 +1,53 @@
+"""Start-up time and device voltage from enable."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measure import MeasureError, oscillation, report, table, vds
+import tank
+
+# Enable edge, as set in startup.sp
+T_ENABLE = 10e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+
+    # Read the run
+    path = os.path.join(folder, "startup.txt")
+    data = table.read_table(path, tank.vectors())
+    time = data["time"]
+    t_stop = time[-1]
+    report.progress(f"read {time.size} points to {t_stop * 1e6:.3f} us")
+
+    # Amplitude of each cycle
+    diff = data["v(x_dut.outp)"] - data["v(x_dut.outn)"]
+    centres, amplitudes = oscillation.cycle_amplitudes(time, diff)
+    t90, final = oscillation.t90(centres, amplitudes, T_ENABLE, t_stop)
+    report.progress(f"final amplitude {final:.3f} V single-ended")
+    if final < oscillation.A_MIN:
+        report.progress(f"final amplitude under {oscillation.A_MIN} V: no oscillation")
+
+    # Device voltage from enable to the end
+    after = time >= T_ENABLE
+    window = {name: column[after] for name, column in data.items()}
+    peak, device = vds.peak_vds(window, tank.pairs())
+    report.progress(f"highest drain-source voltage on {device}")
+
+    report.figure("t90_us", t90 * 1e6)
+    report.figure("peak_vds_v", peak)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

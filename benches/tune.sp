@@ -1,0 +1,43 @@
+* Tuning range of every bank code
+
+.include ../spice/rustle.spice
+
+* Bench settings
+* en is high from t = 0, so the operating point has the bias on
+.param code=0 vtune=0 t_enable=0 t_settle_end=1
+.include harness.inc
+
+* Antenna at rest
+v_rf rf_source 0 0
+
+* Start the tank near its amplitude
+* The operating point puts the offset across the coil's 5.1 ohm halves, and
+* the coil current it leaves rings the tank at 12 to 15 times the offset, so
+* 10 mV starts the tank at 0.12 to 0.15 V single-ended.
+.ic v(x_dut.outp)={vdd+0.01} v(x_dut.outn)={vdd-0.01}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let supply = @v_supply[dc]
+
+* Run each code at both ends of vtune
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach level 0 1
+    let tuning = $level * supply
+    alterparam code = $code
+    alterparam vtune = $&tuning
+    reset
+
+    save v(x_dut.outp) v(x_dut.outn)
+    * Step 5 ps, where gear reads the frequency about 0.2% low
+    tran 5p 15n
+    wrdata tune-{$code}-{$level}.txt v(x_dut.outp) v(x_dut.outn)
+    echo "point code $code vtune $&tuning done"
+    destroy all
+  end
+end
+.endc
+
+.end
