@@ -56,3 +56,34 @@ Complex vectors in wrdata
    ``wrdata`` writes a complex vector as two columns under one name, which
    the table reader refuses. The S11 bench writes the real and imaginary
    parts of the input impedance as separate vectors.
+
+Oscillator core and detector
+----------------------------
+
+Tank kicked far beyond its amplitude by an initial condition
+   A 0.1 V ``.ic`` across the tank nodes was solved in the operating point
+   with the offset across the coil's 5.1 ohm halves, which left about 20 mA
+   in the coil. The tank started ringing at 0.41 V and the sustain test
+   failed on a healthy oscillator. The tune bench now sets a 10 mV offset,
+   which starts the tank at 0.12 to 0.15 V single-ended.
+
+Tuning range too low
+   The first bank spanned 2.09 to 2.33 GHz, because the pair, the varactors,
+   the injection cascodes and the detector add more capacitance than was
+   estimated. The fixed MIM was cut from 11.4 um to 9.75 um square, which
+   gives 2.28 to 2.59 GHz at typical. A 9.9 um try left only 21 MHz of
+   margin at ss_cold.
+
+Slow tune and start-up runs
+   A 2 ps step made the tune bench cost 5.75 CPU-minutes a corner, and a
+   random noise value held for 20 ps put a breakpoint every 20 ps in the
+   start-up run. The tune bench now steps at 5 ps, where gear reads the
+   frequency about 0.2% low. The start-up noise is held for 200 ps with its
+   variance raised by 1/sinc^2 at 2.4 GHz, and the start-up deck integrates
+   by the trapezoidal rule with a loosened truncation tolerance. Over the
+   first 0.6 us at typical this moved t90, amplitude and peak device voltage
+   by under 0.5%.
+
+Loop variable read as another name in a file name
+   ngspice read ``tune-$code-...`` as the variable ``code-``. The file name
+   is written ``tune-{$code}-...``.
