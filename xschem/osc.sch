@@ -68,7 +68,8 @@ C {lab_pin.sym} 220 20 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 180 50 0 0 {name=l24 lab=itail}
 C {lab_pin.sym} 220 80 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 220 50 0 1 {name=l26 lab=vss}
-T {20 units, 400 uA tail} 290 20 0 0 0.2 0.2 {}
+T {20 units, 400 uA tail nominal;
+440 uA at tt, as its drain sits higher} 290 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=Mvaractor_plus
 l=0.3u
 w=16u
