@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.ac import corners
-from measure.report import figure, progress
+from measure.report import figure, progress, run
 from measure.table import read_table
 from measure.waveform import band_rms, settling_time
 
@@ -51,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"bb: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("bb", main)

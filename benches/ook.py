@@ -10,7 +10,7 @@ import numpy as np
 from measure import MeasureError
 from measure.ac import corners
 from measure.oscillation import A_MIN, cycle_amplitudes
-from measure.report import figure, progress
+from measure.report import figure, progress, run
 from measure.table import read_table
 from measure.vds import peak_vds
 from measure.waveform import band_rms, window_mean
@@ -86,8 +86,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"ook: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("ook", main)

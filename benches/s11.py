@@ -7,8 +7,7 @@ sys.path.insert(0, os.getcwd())
 
 import numpy as np
 
-from measure import MeasureError
-from measure.report import figure, progress
+from measure.report import figure, progress, run
 from measure.rf import worst_s11_db
 from measure.table import read_table
 
@@ -35,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"s11: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("s11", main)

@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(bb_out) v(x_dut.det_out)
-tran 50p 12u
+tran 50p 8u
 wrdata settle_tran.txt v(bb_out) v(x_dut.det_out)
 .endc
 

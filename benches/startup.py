@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -46,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run("startup", main)

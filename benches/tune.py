@@ -60,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run("tune", main)

@@ -1,6 +1,7 @@
 """Figure output."""
 
 import math
+import sys
 
 from . import MeasureError
 
@@ -16,3 +17,16 @@ def figure(name, value):
 def progress(text):
     """Print a progress line."""
     print(text, flush=True)
+
+
+def run(bench, main):
+    """Run a post script, turning a failed measurement into exit status 1.
+
+    A missing environment variable counts as a failed measurement, because
+    the post script cannot know its run without it.
+    """
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
