@@ -52,6 +52,7 @@ ook: netlist
 # Settling from enable, outside CI
 settle: netlist
 	$(PYTHON) benches/settle.py
+	$(PYTHON) benches/settle_plot.py build/settle doc/settle_tt.png
 
 clean:
 	rm -rf build

@@ -57,7 +57,9 @@ The table keeps each finding with the test or run that now covers it.
      - medium
      - A ``settle`` pin closes switches across the rhigh bias resistors for
        the first 3 us after ``en``. The listen window opens after it falls.
-     - The settling run ``make settle``, whose result is in the README.
+     - The settling run ``make settle``, whose result is in the README. The
+       logic bench, which will drive ``settle`` from the duty-cycle logic, is
+       not built yet.
    * - R5
      - The MIM is 87% of the tank at the lowest code, so the fast corner
        lifts that code by 4.7% and leaves 2.400 to 2.405 GHz uncovered at

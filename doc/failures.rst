@@ -87,3 +87,17 @@ Slow tune and start-up runs
 Loop variable read as another name in a file name
    ngspice read ``tune-$code-...`` as the variable ``code-``. The file name
    is written ``tune-{$code}-...``.
+
+Build and benches
+-----------------
+
+Every kit symbol missing in a netlist
+   The shell of this machine sets ``PDK`` to another kit, so xschem loaded
+   that kit's settings and marked every device "IS MISSING". The Makefile
+   now fixes ``PDK`` to ihp-sg13g2 with ``override``.
+
+OOK bench slowed by the baseband test chain
+   The test chain that gives the baseband midband gain was simulated in every
+   step of the 1.5 us transient, which made each step about 40% slower. The
+   chain now sits inside an ``.if`` on a parameter that the deck clears with
+   ``alterparam`` and ``reset`` after the ``.ac`` run.
