@@ -46,7 +46,7 @@ test: netlist pytest signoff
 
 # OOK bench at the typical corner, with a plot
 ook: netlist
-	signoff sim $(CONFIG) ook --corner tt
+	signoff sim $(CONFIG) ook --corner tt --samples 0
 	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt doc/ook_tt.png
 
 # Settling from enable, outside CI

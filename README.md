@@ -149,7 +149,7 @@ low at under 1.2 nA at every corner (`bb.bias_off_na`).
 for 8 us from `en` rising at 0.01 us, with `settle` high until 3.01 us. In
 its run on this revision, `bb_out` came within 5 mV of its final level of
 0.590 V 3.08 us after `en` rose. The detector output settles in about 2 us,
-which is the 4 uA detector tail charging its filter and the first coupling
+which is the 4 uA detector tail discharging its filter and the first coupling
 MIM. When `settle` falls, charge from the switches kicks `bb_out` by about
 15 mV, and it recovers in under 0.1 us.
 
