@@ -209,4 +209,5 @@ design failure met on the way in `doc/failures.rst`.
 `.ci/run` installs the Python packages, checks that the tools and the kit are
 present, and calls `make test`. The CI run whose figures are given above took
 1177 s (20 minutes) of wall time on 8 cores, with signoff running the
-benches, corners and mismatch samples side by side.
+benches, corners and mismatch samples side by side. A second run, on the
+revision that added this README, took 1027 s and gave the same figures.
