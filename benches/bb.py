@@ -21,11 +21,11 @@ BRANCHES = ["i(v_start_itail)", "i(v_start_idet)", "i(v_start_iinj)",
 
 
 def main():
-    run = os.environ["SIGNOFF_DIR"]
+    folder = os.environ["SIGNOFF_DIR"]
 
     # Corners of the baseband over the detector output
     progress("reading bb_gain.txt")
-    gain = read_table(os.path.join(run, "bb_gain.txt"), ["frequency", "gain"])
+    gain = read_table(os.path.join(folder, "bb_gain.txt"), ["frequency", "gain"])
     f_low, f_high, midband = corners(gain["frequency"], gain["gain"])
     figure("f_low_khz", f_low / 1e3)
     figure("f_high_khz", f_high / 1e3)
@@ -33,12 +33,12 @@ def main():
 
     # Output noise from 1 kHz to 1 MHz
     progress("reading bb_noise.txt")
-    noise = read_table(os.path.join(run, "bb_noise.txt"), ["frequency", "onoise_spectrum"])
+    noise = read_table(os.path.join(folder, "bb_noise.txt"), ["frequency", "onoise_spectrum"])
     figure("noise_uv", band_rms(noise["frequency"], noise["onoise_spectrum"], 1e3, 1e6) * 1e6)
 
     # Bias start-up and leakage with en low
     progress("reading bb_start.txt")
-    start = read_table(os.path.join(run, "bb_start.txt"), ["time"] + BRANCHES)
+    start = read_table(os.path.join(folder, "bb_start.txt"), ["time"] + BRANCHES)
     time = start["time"]
     off = time < T_ENABLE
     figure("bias_off_na", max(np.abs(start[name][off]).max() for name in BRANCHES) * 1e9)

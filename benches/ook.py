@@ -27,12 +27,12 @@ OUTP, OUTN, DET = "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"
 
 
 def main():
-    run = os.environ["SIGNOFF_DIR"]
+    folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # Transient of space and mark
     progress("reading ook_tran.txt")
-    tran = read_table(os.path.join(run, "ook_tran.txt"),
+    tran = read_table(os.path.join(folder, "ook_tran.txt"),
                       ["time", OUTP, OUTN, DET, "i(v_supply)", "i(v_reference)"])
     time = tran["time"]
     centres, amplitudes = cycle_amplitudes(time, tran[OUTP] - tran[OUTN])
@@ -59,7 +59,7 @@ def main():
 
     # Baseband midband gain
     progress("reading ook_gain.txt")
-    gain = read_table(os.path.join(run, "ook_gain.txt"), ["frequency", "gain"])
+    gain = read_table(os.path.join(folder, "ook_gain.txt"), ["frequency", "gain"])
     f_low, f_high, midband = corners(gain["frequency"], gain["gain"])
     figure("gain_db", 20 * np.log10(midband))
 
@@ -67,7 +67,7 @@ def main():
     swing = abs(det_step) * midband
     figure("swing_mv", swing * 1e3)
     progress("reading ook_noise.txt")
-    noise = read_table(os.path.join(run, "ook_noise.txt"), ["frequency", "onoise_spectrum"])
+    noise = read_table(os.path.join(folder, "ook_noise.txt"), ["frequency", "onoise_spectrum"])
     noise_rms = band_rms(noise["frequency"], noise["onoise_spectrum"], 1e3, 1e6)
     figure("noise_mv", noise_rms * 1e3)
     figure("snr", swing / noise_rms)

@@ -7,10 +7,9 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-import numpy as np  # noqa: E402
-
+from measure import MeasureError  # noqa: E402
 from measure.table import read_table  # noqa: E402
-from measure.waveform import window_mean  # noqa: E402
+from measure.waveform import settling_time, window_mean  # noqa: E402
 
 T_ENABLE = 10e-9
 TOLERANCE = 5e-3
@@ -37,15 +36,12 @@ def main():
     tran = read_table(os.path.join(run, "settle_tran.txt"), ["time", "v(bb_out)"])
     time, out = tran["time"], tran["v(bb_out)"]
     final = window_mean(time, out, time[-1] - FINAL, time[-1])
-    outside = np.nonzero(np.abs(out - final) > TOLERANCE)[0]
     print(f"final bb_out {final:.4f} V, mean of the last {FINAL * 1e6:.1f} us of a "
           f"{time[-1] * 1e6:.1f} us run")
-    if outside.size == 0:
-        ready = 0.0
-    elif outside[-1] + 1 >= time.size:
-        sys.exit("bb_out is still outside 5 mV of its final level at the end of the run")
-    else:
-        ready = time[outside[-1] + 1] - T_ENABLE
+    try:
+        ready = settling_time(time, out, T_ENABLE, TOLERANCE, final)
+    except MeasureError as error:
+        sys.exit(f"bb_out: {error}")
     print(f"bb_out within 5 mV of its final level {ready * 1e6:.2f} us after en rises")
 
 

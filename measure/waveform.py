@@ -58,18 +58,20 @@ def band_rms(freq, density, f_low, f_high):
     return float(np.sqrt(np.sum(segment)))
 
 
-def settling_time(time, value, t_start, tolerance):
-    """Time from t_start until the waveform stays within tolerance of its end value.
+def settling_time(time, value, t_start, tolerance, final=None):
+    """Time from t_start until the waveform stays within tolerance of its final level.
 
-    `tolerance` is absolute, in the waveform's unit. A waveform that never
-    leaves its end value after t_start, or comes within the tolerance only at
-    its last point, raises MeasureError.
+    `tolerance` is absolute, in the waveform's unit. The final level is the
+    last value unless `final` gives it. A waveform that never leaves its final
+    level after t_start, or comes within the tolerance only at its last point,
+    raises MeasureError.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size != value.size or time.size < 2:
         raise MeasureError("time and waveform differ in length or are too short")
-    final = value[-1]
+    if final is None:
+        final = value[-1]
     outside = np.nonzero(np.abs(value - final) > tolerance)[0]
     if outside.size == 0 or time[outside[-1]] < t_start:
         raise MeasureError("the waveform never leaves its end value after the start")

@@ -65,3 +65,11 @@ def test_settling_never_switched_or_unsettled_fails():
         settling_time(time, np.ones_like(time), 100e-9, 0.02)
     with pytest.raises(MeasureError, match="not settled"):
         settling_time(time, time * 1e6, 100e-9, 1e-4)
+
+
+def test_settling_to_a_given_final_level():
+    # A ramp to 1.0 with 5 mV of ripple leaves 20 mV of 1.0 last between
+    # 0.4875 and 0.4925 us, whatever its last point is.
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.minimum(time / 0.5e-6, 1.0) + 0.005 * np.sin(2 * np.pi * 50e6 * time)
+    assert settling_time(time, value, 0.0, 0.02, final=1.0) == pytest.approx(0.49e-6, abs=3e-9)
