@@ -10,7 +10,7 @@ r_chain_reference chain_bias_vdd chain_iref 10meg
 v_chain_en chain_en_drive 0 {vdd}
 r_chain_en chain_en_drive chain_en 1k
 x_chain_bias chain_iref chain_en chain_itail chain_idet chain_iinj chain_ib1 chain_ib2
-+ chain_bias_vdd 0 bias
++ chain_det_out chain_bias_vdd 0 bias
 
 * Sink the oscillator and injection branches at their diode voltages
 v_chain_itail chain_itail 0 0.45

@@ -10,12 +10,13 @@ r_start_reference start_vdd start_iref 10meg
 v_start_en start_en_drive 0 pwl(0 0 100n 0 100.2n {vdd})
 r_start_en start_en_drive start_en 1k
 x_start_bias start_iref start_en start_itail start_idet start_iinj start_ib1 start_ib2
-+ start_vdd 0 bias
++ start_det_out start_vdd 0 bias
 v_start_itail start_itail 0 0.45
 v_start_idet start_idet 0 0.4
 v_start_iinj start_iinj 0 0.45
 v_start_ib1 start_ib1 0 0.35
 v_start_ib2 start_ib2 0 0.35
+v_start_det_out start_det_out 0 0.6
 
 .control
 set num_threads=1

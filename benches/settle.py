@@ -1,49 +1,61 @@
 """Baseband settling from enable"""
 
 import os
-import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 
+import numpy as np  # noqa: E402
+
 from measure import MeasureError  # noqa: E402
+from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.waveform import settling_time, window_mean  # noqa: E402
 
-T_ENABLE = 10e-9
 TOLERANCE = 5e-3
+DETECTOR_TOLERANCE = 0.2e-3
 FINAL = 0.5e-6
 
 
+def edge(time, value, level, rising):
+    """Time of the first crossing of level in one direction."""
+    above = value > level
+    crossings = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if crossings.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V")
+    i = crossings[0]
+    return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
+
+
 def main():
-    root = os.getcwd()
-    run = os.path.join(root, "build", "settle")
-    os.makedirs(run, exist_ok=True)
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Run ngspice with the kit's start-up file
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), run)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    print(f"running benches/settle.sp in {run}", flush=True)
-    with open(os.path.join(run, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", os.path.join(root, "benches", "settle.sp")],
-                                cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed with {result.returncode}; see {run}/run.log")
+    # Read the run
+    progress("reading settle_tran.txt")
+    tran = read_table(os.path.join(folder, "settle_tran.txt"),
+                      ["time", "v(bb_out)", "v(x_dut.det_out)", "v(en)", "v(settle)"])
+    time, out, detector = tran["time"], tran["v(bb_out)"], tran["v(x_dut.det_out)"]
 
-    # Find the last excursion beyond the tolerance
-    tran = read_table(os.path.join(run, "settle_tran.txt"), ["time", "v(bb_out)"])
-    time, out = tran["time"], tran["v(bb_out)"]
+    # Take both edges from the saved pins
+    enabled = edge(time, tran["v(en)"], vdd / 2, rising=True)
+    released = edge(time, tran["v(settle)"], vdd / 2, rising=False)
+    progress(f"en rises at {enabled * 1e6:.3f} us, settle falls at {released * 1e6:.3f} us")
+
+    # Final levels over the end of the run
     final = window_mean(time, out, time[-1] - FINAL, time[-1])
-    print(f"final bb_out {final:.4f} V, mean of the last {FINAL * 1e6:.1f} us of a "
-          f"{time[-1] * 1e6:.1f} us run")
-    try:
-        ready = settling_time(time, out, T_ENABLE, TOLERANCE, final)
-    except MeasureError as error:
-        sys.exit(f"bb_out: {error}")
-    print(f"bb_out within 5 mV of its final level {ready * 1e6:.2f} us after en rises")
+    detector_final = window_mean(time, detector, time[-1] - FINAL, time[-1])
+    figure("bb_final_v", final)
+    figure("det_final_v", detector_final)
+
+    # Detector left over when settle falls
+    figure("det_left_mv", (np.interp(released, time, detector) - detector_final) * 1e3)
+    figure("det_ready_us", settling_time(time, detector, enabled, DETECTOR_TOLERANCE,
+                                         detector_final))
+
+    # Baseband ready after settle falls
+    figure("ready_us", settling_time(time, out, released, TOLERANCE, final))
 
 
 if __name__ == "__main__":
-    main()
+    run("settle", main)

@@ -1,12 +1,5 @@
 rustle settling from enable
 
-* Typical corner, for a plain ngspice run outside sign-off
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.0
-.temp 27
-
 .include ../spice/rustle.spice
 .include harness.inc
 
@@ -18,10 +11,9 @@ v_rf rf_source 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
-save v(bb_out) v(x_dut.det_out)
+save v(bb_out) v(x_dut.det_out) v(en) v(settle)
 tran 50p 8u
-wrdata settle_tran.txt v(bb_out) v(x_dut.det_out)
+wrdata settle_tran.txt v(bb_out) v(x_dut.det_out) v(en) v(settle)
 .endc
 
 .end

@@ -20,7 +20,7 @@ x_coil outp outn vdd coil
 x_bb det_out bb_out ib1 ib2 settle vdd vss bb
 
 * Bias
-x_bias iref en itail idet iinj ib1 ib2 vdd vss bias
+x_bias iref en itail idet iinj ib1 ib2 det_out vdd vss bias
 
 * Wire loads
 x_wires outp outn gate det_out bb_out itail idet iinj ib1 ib2 vss wire_loads

@@ -22,6 +22,13 @@ T {2 fingers, 2 uA} 640 -140 0 0 0.2 0.2 {}
 T {5 fingers, 5 uA} 1000 -140 0 0 0.2 0.2 {}
 T {5 fingers, 5 uA} 1360 -140 0 0 0.2 0.2 {}
 T {5 fingers, 5 uA} 1720 -140 0 0 0.2 0.2 {}
+T {couples the en edge onto kick, about 0.3 pF;
+bottom plate on the driven en} 1430 -700 0 0 0.2 0.2 {}
+T {about 100 kohm, 30 ns pulse with Ckick,
+holds kick at 0 V between edges} 1430 -540 0 0 0.2 0.2 {}
+T {pulls det_out under its level for the
+kick, so the detector settles from below;
+about 0.5 kohm on, off between edges} 1790 -700 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -700 0 0 {name=p1 lab=iref}
 C {ipin.sym} 0 -670 0 0 {name=p2 lab=en}
 C {opin.sym} 0 -640 0 0 {name=p3 lab=itail}
@@ -29,8 +36,9 @@ C {opin.sym} 0 -610 0 0 {name=p4 lab=idet}
 C {opin.sym} 0 -580 0 0 {name=p5 lab=iinj}
 C {opin.sym} 0 -550 0 0 {name=p6 lab=ib1}
 C {opin.sym} 0 -520 0 0 {name=p7 lab=ib2}
-C {iopin.sym} 0 -490 0 0 {name=p8 lab=vdd}
-C {iopin.sym} 0 -460 0 0 {name=p9 lab=vss}
+C {iopin.sym} 0 -490 0 0 {name=p58 lab=det_out}
+C {iopin.sym} 0 -460 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 0 -430 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -640 0 0 {name=Minvert_p
 l=0.13u
 w=0.5u
@@ -175,3 +183,35 @@ C {lab_pin.sym} 1660 -130 0 1 {name=p54 lab=vdd}
 C {lab_pin.sym} 1620 -100 0 0 {name=p55 lab=mirror}
 C {lab_pin.sym} 1660 -70 0 1 {name=p56 lab=ib2}
 C {lab_pin.sym} 1660 -100 0 1 {name=p57 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1360 -640 0 0 {name=Ckick
+model=cap_cmim
+w=14e-6
+l=14e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 -670 0 1 {name=p59 lab=kick}
+C {lab_pin.sym} 1360 -610 0 1 {name=p60 lab=en}
+C {sg13g2_pr/rhigh.sym} 1360 -500 0 0 {name=Rkick
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1360 -530 0 1 {name=p61 lab=kick}
+C {lab_pin.sym} 1360 -470 0 1 {name=p62 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -640 0 0 {name=Mdischarge
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 -670 0 1 {name=p63 lab=det_out}
+C {lab_pin.sym} 1700 -640 0 0 {name=p64 lab=kick}
+C {lab_pin.sym} 1740 -610 0 1 {name=p65 lab=vss}
+C {lab_pin.sym} 1740 -640 0 1 {name=p66 lab=vss}
