@@ -1,5 +1,6 @@
 """Tuning coverage of the bank codes."""
 
+import argparse
 import os
 import sys
 
@@ -12,12 +13,12 @@ LEVELS = (0, 1)
 BAND = (2.40e9, 2.48e9)
 
 
-def point(folder, code, level):
+def point(folder, code, level, plus, minus):
     """Frequency and sustain of one code and vtune end."""
     path = os.path.join(folder, f"tune-{code}-{level}.txt")
-    data = table.read_table(path, ["time", "v(x_dut.outp)", "v(x_dut.outn)"])
+    data = table.read_table(path, ["time", f"v({plus})", f"v({minus})"])
     time = data["time"]
-    diff = data["v(x_dut.outp)"] - data["v(x_dut.outn)"]
+    diff = data[f"v({plus})"] - data[f"v({minus})"]
     _, amplitudes = oscillation.cycle_amplitudes(time, diff)
     frequency = oscillation.frequency(time, diff)
     sustains = oscillation.sustains(amplitudes)
@@ -25,6 +26,12 @@ def point(folder, code, level):
 
 
 def main():
+    # Read the tank nodes that the deck saved
+    parser = argparse.ArgumentParser(description="Tuning coverage of the bank codes")
+    parser.add_argument("--plus", default="x_dut.outp", help="positive tank node")
+    parser.add_argument("--minus", default="x_dut.outn", help="negative tank node")
+    arguments = parser.parse_args()
+
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
@@ -35,7 +42,8 @@ def main():
     for code in CODES:
         ends = []
         for level in LEVELS:
-            frequency, amplitudes, sustains = point(folder, code, level)
+            frequency, amplitudes, sustains = point(
+                folder, code, level, arguments.plus, arguments.minus)
             report.progress(
                 f"code {code:2d} vtune {'vdd' if level else '0  '}: "
                 f"{frequency / 1e9:.4f} GHz, amplitude {amplitudes[:10].mean():.3f} V "
