@@ -10,13 +10,15 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
 CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 
-.PHONY: all netlist pytest signoff test ook settle clean
+.PHONY: all netlist layout extracted pytest signoff test ook settle clean
 
-all: netlist
+all: netlist layout extracted
 
 # Netlist each schematic
 netlist: $(NETLISTS)
@@ -29,12 +31,41 @@ build/netlist/%.spice: xschem/%.sch
 	@$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; cat build/netlist/$*.log; exit 1)
 
+# Draw the core
+# Magic runs in an empty folder, because it reads any cell of the same name
+# that it finds where it starts.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/rhigh_layers.py
+	@rm -rf build/layout && mkdir -p build/layout
+	@echo "layout core"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| (cat magic.log; exit 1)
+	@! grep -i "^error\|error parsing\|invalid command" build/layout/magic.log || (rm -f $@; exit 1)
+	@test -s $@ || (cat build/layout/magic.log; echo "magic wrote no $@"; exit 1)
+	@$(PYTHON) layout/rhigh_layers.py $@
+
+# Extract the core and merge its fingers
+# The receiver simulates the merged netlist, because one instance for each
+# finger made every run about five times slower. Extraction runs with no
+# merged netlist named, since signoff wants that file to exist beforehand.
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds build/netlist/core.spice layout/merge_fingers.py
+	@echo "extract core"
+	@mkdir -p build/extracted && rm -f build/extracted/core.spice $@
+	@signoff extract signoff/core.toml core -D merged= > build/extracted/extract.log 2>&1 \
+		|| (cat build/extracted/extract.log; exit 1)
+	@tail -n 1 build/extracted/extract.log
+	@test -s build/extracted/core.spice || (echo "signoff wrote no build/extracted/core.spice"; exit 1)
+	@$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
 # Measurement tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration
-signoff: netlist
+signoff: netlist layout extracted
 	@echo "open items in signoff/pending:"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \

@@ -24,18 +24,19 @@ r_series series gate {resistance}
 * Routing is estimated at 0.1 fF/um of Metal2 to Metal4 over the distances
 * of the floorplan. A MIM bottom plate adds an estimated 0.008 fF/um2 of its
 * area to the port that carries it, because the kit's cap_cmim model has no
-* plate-to-substrate capacitance.
-* Each tank node carries 25 fF of route and 2.3 fF of bank and fixed MIM
-* plates (290 um2). The gate net carries 30 fF of route and the 11 fF plate of
-* the 2 pF DC-blocking MIM. det_out carries 15 fF of route and the 53 fF plate
-* of the first baseband coupling MIM. The second coupling MIM's 27 fF plate
-* sits on the first stage's drain inside bb, where with the 4 kohm load it
-* makes a pole near 1.4 GHz, so it is left out.
+* plate-to-substrate capacitance. The drawn core's own wiring and MIM plates
+* come from its extraction, so only the routes from its ports stay here.
+* Each tank node carries 8 fF of route to the coil and inj. The gate net
+* carries 30 fF of route and the 11 fF plate of the 2 pF DC-blocking MIM.
+* det_out carries 10 fF of route to bb and the 53 fF plate of the first
+* baseband coupling MIM. The second coupling MIM's 27 fF plate sits on the
+* first stage's drain inside bb, where with the 4 kohm load it makes a pole
+* near 1.4 GHz, so it is left out.
 .subckt wire_loads outp outn gate det_out bb_out itail idet iinj ib1 ib2 vss
-c_outp outp vss 27.3f
-c_outn outn vss 27.3f
+c_outp outp vss 8f
+c_outn outn vss 8f
 c_gate gate vss 41f
-c_det_out det_out vss 68f
+c_det_out det_out vss 63f
 c_bb_out bb_out vss 10f
 c_itail itail vss 10f
 c_idet idet vss 10f

@@ -11,8 +11,9 @@ T {matches Mplus} 390 -440 0 0 0.2 0.2 {}
 T {mirror unit, 2 uA; long channel
 for output resistance at low headroom} 120 -150 0 0 0.2 0.2 {}
 T {2 units, 4 uA tail} 390 -270 0 0 0.2 0.2 {}
-T {5 pF, pole gm/(2 pi Cf) near 3.8 MHz;
-bottom plate on vss} 540 -280 0 0 0.2 0.2 {}
+T {5 pF in four 29 um units, the largest that
+the layout generator draws; pole gm/(2 pi Cf)
+near 3.8 MHz; bottom plate on vss} 540 -280 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=outp}
 C {ipin.sym} 0 -370 0 0 {name=p2 lab=outn}
 C {opin.sym} 0 -340 0 0 {name=p3 lab=det_out}
@@ -69,9 +70,9 @@ C {lab_pin.sym} 380 -190 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 380 -220 0 1 {name=p22 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 520 -220 0 0 {name=Cfilter
 model=cap_cmim
-w=58e-6
-l=58e-6
-m=1
+w=29e-6
+l=29e-6
+m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -250 0 1 {name=p23 lab=det_out}

@@ -99,19 +99,20 @@ C {lab_pin.sym} 620 -250 0 1 {name=l34 lab=vss}
 T {matches Mvaractor_plus} 690 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=Cfixed_plus
 model=cap_cmim
-w=9.75e-6
-l=9.75e-6
+w=8.3e-6
+l=8.3e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 -130 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 600 -70 0 1 {name=l36 lab=outp}
-T {0.3 pF differential, puts code 0 near 2.6 GHz;
+T {0.22 pF differential, cut from 0.3 pF to make room for
+the drawn core's wiring, which puts code 0 near 2.62 GHz;
 half of it with the bottom plate on each node} 670 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 50 0 0 {name=Cfixed_minus
 model=cap_cmim
-w=9.75e-6
-l=9.75e-6
+w=8.3e-6
+l=8.3e-6
 m=1
 spiceprefix=X
 }
@@ -120,19 +121,19 @@ C {lab_pin.sym} 600 80 0 1 {name=l38 lab=outn}
 T {matches Cfixed_plus, turned over} 670 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=Cbank0_plus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1000 -430 0 1 {name=l39 lab=switch0_plus}
 C {lab_pin.sym} 1000 -370 0 1 {name=l40 lab=outp}
-T {unit of 20 fF a side;
-bottom plate on the tank} 1070 -430 0 0 0.2 0.2 {}
+T {unit of 30 fF a side, for about 10 fF
+differential per code; bottom plate on the tank} 1070 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=Cbank0_minus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=1
 spiceprefix=X
 }
@@ -151,7 +152,7 @@ C {lab_pin.sym} 1020 -280 0 1 {name=l43 lab=switch0_plus}
 C {lab_pin.sym} 980 -250 0 0 {name=l44 lab=bank0}
 C {lab_pin.sym} 1020 -220 0 1 {name=l45 lab=switch0_minus}
 C {lab_pin.sym} 1020 -250 0 1 {name=l46 lab=vss}
-T {unit Ron 180 ohm, Q about 38 with its MIM} 1090 -280 0 0 0.2 0.2 {}
+T {unit Ron 180 ohm, Q about 26 with its MIMs} 1090 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 50 0 0 {name=Rhold0_plus
 w=0.5e-6
 l=20e-6
@@ -164,8 +165,8 @@ m=1
 C {lab_pin.sym} 1000 20 0 1 {name=l47 lab=switch0_plus}
 C {lab_pin.sym} 1000 80 0 1 {name=l48 lab=vss}
 T {about 60 kohm, holds the switch
-node at 0 V, 18 times the unit's
-3.3 kohm reactance} 1070 20 0 0 0.2 0.2 {}
+node at 0 V, 27 times the unit's
+2.2 kohm reactance} 1070 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1150 110 0 0 {name=Rhold0_minus
 w=0.5e-6
 l=20e-6
@@ -180,8 +181,8 @@ C {lab_pin.sym} 1150 140 0 1 {name=l50 lab=vss}
 T {as Rhold0_plus} 1220 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=Cbank1_plus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=2
 spiceprefix=X
 }
@@ -190,8 +191,8 @@ C {lab_pin.sym} 1400 -370 0 1 {name=l52 lab=outp}
 T {2 units} 1470 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=Cbank1_minus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=2
 spiceprefix=X
 }
@@ -237,8 +238,8 @@ C {lab_pin.sym} 1550 140 0 1 {name=l62 lab=vss}
 T {as Rhold0_plus} 1620 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=Cbank2_plus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=4
 spiceprefix=X
 }
@@ -247,8 +248,8 @@ C {lab_pin.sym} 1800 -370 0 1 {name=l64 lab=outp}
 T {4 units} 1870 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=Cbank2_minus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=4
 spiceprefix=X
 }
@@ -294,8 +295,8 @@ C {lab_pin.sym} 1950 140 0 1 {name=l74 lab=vss}
 T {as Rhold0_plus} 2020 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=Cbank3_plus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=8
 spiceprefix=X
 }
@@ -304,8 +305,8 @@ C {lab_pin.sym} 2200 -370 0 1 {name=l76 lab=outp}
 T {8 units} 2270 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=Cbank3_minus
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=4.2e-6
+l=4.2e-6
 m=8
 spiceprefix=X
 }
