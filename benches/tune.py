@@ -4,8 +4,10 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, band, oscillation, report, table
+from measure import MeasureError, band, oscillation, report, table, vds
+import tank
 
 CODES = range(16)
 LEVELS = (0, 1)
@@ -13,15 +15,16 @@ BAND = (2.40e9, 2.48e9)
 
 
 def point(folder, code, level):
-    """Frequency and sustain of one code and vtune end."""
+    """Frequency, sustain and switch node voltages of one code and vtune end."""
     path = os.path.join(folder, f"tune-{code}-{level}.txt")
-    data = table.read_table(path, ["time", "v(x_dut.outp)", "v(x_dut.outn)"])
+    data = table.read_table(path, ["time", "v(x_dut.outp)", "v(x_dut.outn)"]
+                            + tank.switch_vectors())
     time = data["time"]
     diff = data["v(x_dut.outp)"] - data["v(x_dut.outn)"]
     _, amplitudes = oscillation.cycle_amplitudes(time, diff)
     frequency = oscillation.frequency(time, diff)
     sustains = oscillation.sustains(amplitudes)
-    return frequency, amplitudes, sustains
+    return frequency, amplitudes, sustains, data
 
 
 def main():
@@ -32,10 +35,11 @@ def main():
     # Measure every point
     intervals = []
     reached = []
+    switch_low = None
     for code in CODES:
         ends = []
         for level in LEVELS:
-            frequency, amplitudes, sustains = point(folder, code, level)
+            frequency, amplitudes, sustains, data = point(folder, code, level)
             report.progress(
                 f"code {code:2d} vtune {'vdd' if level else '0  '}: "
                 f"{frequency / 1e9:.4f} GHz, amplitude {amplitudes[:10].mean():.3f} V "
@@ -44,6 +48,14 @@ def main():
             if sustains:
                 ends.append(frequency)
                 reached.append(frequency)
+
+            # Lowest node of the switches left off
+            off = tank.off_switch_vectors(code)
+            if off:
+                low, node = vds.lowest(data, off)
+                report.progress(f"code {code:2d} vtune {'vdd' if level else '0  '}: "
+                                f"off switch node {node} reaches {low:.3f} V")
+                switch_low = low if switch_low is None else min(switch_low, low)
 
         # Count a code only where both ends sustain
         if len(ends) == 2:
@@ -57,6 +69,9 @@ def main():
     report.figure("covered_pct", band.covered_pct(intervals, BAND))
     report.figure("f_min_ghz", min(reached) / 1e9)
     report.figure("f_max_ghz", max(reached) / 1e9)
+    if switch_low is None:
+        raise MeasureError("no code leaves a bank bit off")
+    report.figure("switch_low_v", switch_low)
 
 
 if __name__ == "__main__":

@@ -30,10 +30,20 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam vtune = $&tuning
     reset
 
+    * Save the tank and both sides of every bank switch
     save v(x_dut.outp) v(x_dut.outn)
++ v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus)
++ v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus)
++ v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus)
++ v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus)
+
     * Step 5 ps, where gear reads the frequency about 0.2% low
     tran 5p 15n
     wrdata tune-{$code}-{$level}.txt v(x_dut.outp) v(x_dut.outn)
++ v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus)
++ v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus)
++ v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus)
++ v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus)
     echo "point code $code vtune $&tuning done"
     destroy all
   end

@@ -28,3 +28,25 @@ def peak_vds(table, pairs):
         if peak > worst:
             worst, worst_name = peak, name
     return worst, worst_name
+
+
+def lowest(table, columns):
+    """Lowest voltage reached on any of the listed columns.
+
+    Returns (volts, column). An empty list or a missing column raises
+    MeasureError.
+    """
+    if not columns:
+        raise MeasureError("no nodes listed")
+
+    worst, worst_column = np.inf, None
+    for key in columns:
+        if key not in table:
+            raise MeasureError(f"no column {key} for the lowest voltage")
+        values = np.asarray(table[key], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"column {key} is empty or not finite")
+        low = float(values.min())
+        if low < worst:
+            worst, worst_column = low, key
+    return worst, worst_column
