@@ -14,7 +14,7 @@ CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 
-.PHONY: all netlist pytest signoff test ook settle clean
+.PHONY: all netlist pytest signoff test ook settle crossings clean
 
 all: netlist
 
@@ -53,6 +53,12 @@ ook: netlist
 settle: netlist
 	$(PYTHON) benches/settle.py
 	$(PYTHON) benches/settle_plot.py build/settle doc/settle_tt.png
+
+# Every receiver bench at the crossings of the corners, outside CI
+CROSSINGS_JOBS ?= 4
+crossings: netlist
+	$(PYTHON) runs/crossings.py run --jobs $(CROSSINGS_JOBS)
+	$(PYTHON) runs/crossings.py report
 
 clean:
 	rm -rf build
