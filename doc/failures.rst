@@ -96,6 +96,14 @@ Every kit symbol missing in a netlist
    that kit's settings and marked every device "IS MISSING". The Makefile
    now fixes ``PDK`` to ihp-sg13g2 with ``override``.
 
+Empty values table from the outside runs
+   ``signoff sim`` writes only judged rows to ``spec/values.csv``. The
+   outside configuration had no rows, so the table held its header alone and
+   the figures stood only in the run logs. The outside configuration now
+   includes the locked limits, so signoff judges every figure at each
+   crossing. The crossings script reads the figures from the deck and post
+   logs and fails unless they agree with the summary that signoff prints.
+
 OOK bench slowed by the baseband test chain
    The test chain that gives the baseband midband gain was simulated in every
    step of the 1.5 us transient, which made each step about 40% slower. The

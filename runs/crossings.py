@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 import tomllib
@@ -30,6 +31,15 @@ BLOCKS = {
     "ook": "the whole receiver, detector and injection together",
 }
 
+# Figures that the document reads beyond the rows
+NEEDED = {
+    "tune": ["covered_pct", "f_min_ghz", "f_max_ghz", "switch_low_v"],
+    "startup": ["t90_us", "peak_vds_v"],
+    "ook": ["swing_mv", "snr", "power_mw", "peak_vds_v"],
+    "bb": ["f_low_khz", "f_high_khz"],
+    "s11": ["s11_db"],
+}
+
 # Crossings: name, signoff sim options, process, supply, temperature, passives
 CASES = [
     ("ss_cold_1v1", ["--corner", "ss_cold", "--at", "vdd=1.1"],
@@ -47,7 +57,8 @@ CASES = [
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^([A-Za-z_]\w*) = ({NUMBER})$")
+FIGURE_LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})$")
+FIGURE_START = re.compile(r"^[A-Za-z_]\w*\s*=")
 SUMMARY_LINE = re.compile(r"^(\w+) (\S+(?: \S+=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.+?): (.*) at (.+)$")
 
@@ -62,6 +73,7 @@ def progress(text):
 
 
 def run_name(bench, case):
+    """Folder and log name of one run."""
     return f"{bench}-{case}"
 
 
@@ -86,6 +98,11 @@ def simulate(bench, case, options, lock, counter):
         counter["started"] += 1
         progress(f"start {name} ({counter['started']} of {counter['total']}): {' '.join(command)}")
 
+    # Drop the record of an earlier run before this one can fail
+    record_path = os.path.join(FOLDER, name + ".json")
+    if os.path.exists(record_path):
+        os.remove(record_path)
+
     # Take CPU time from wait4, which counts ngspice and the post scripts too
     started = time.monotonic()
     with open(os.path.join(FOLDER, name + ".log"), "w") as log:
@@ -101,7 +118,7 @@ def simulate(bench, case, options, lock, counter):
         "wall_s": time.monotonic() - started,
         "revision": counter["revision"],
     }
-    with open(os.path.join(FOLDER, name + ".json"), "w") as handle:
+    with open(record_path, "w") as handle:
         json.dump(record, handle, indent=1)
 
     with lock:
@@ -154,11 +171,31 @@ def read_figures(path):
         raise CrossingError(f"{path}: no such file")
     figures = {}
     with open(path) as handle:
-        for line in handle:
+        for line_number, line in enumerate(handle, start=1):
             match = FIGURE_LINE.match(line.strip())
+            if match and match.group(1) in figures:
+                raise CrossingError(f"{path}:{line_number}: {match.group(1)} printed twice")
             if match:
                 figures[match.group(1)] = float(match.group(2))
+            elif FIGURE_START.match(line.strip()):
+                raise CrossingError(f"{path}:{line_number}: unparsed figure: {line.strip()}")
     return figures
+
+
+def check_where(name, case, where):
+    """Check that signoff ran the corner and setting that the case asks for."""
+    flags = next(options for case_name, options, *_ in CASES if case_name == case)
+    options = dict(zip(flags[::2], flags[1::2]))
+    corner, *settings = where.split()
+    if corner != options["--corner"]:
+        raise CrossingError(f"{name}: ran at {where}, not at corner {options['--corner']}")
+    if "--at" in options:
+        key, value = options["--at"].split("=")
+        found = dict(setting.split("=") for setting in settings)
+        if key not in found or float(found[key]) != float(value):
+            raise CrossingError(f"{name}: ran at {where}, not at {options['--at']}")
+    elif settings:
+        raise CrossingError(f"{name}: ran at {where}, with settings the case does not have")
 
 
 def read_run(bench, case):
@@ -184,7 +221,10 @@ def read_run(bench, case):
 
     # Figures printed by the deck and by the post script
     figures = read_figures(os.path.join(run_folder, "run.log"))
-    figures.update(read_figures(os.path.join(run_folder, "post.log")))
+    post = read_figures(os.path.join(run_folder, "post.log"))
+    if set(figures) & set(post):
+        raise CrossingError(f"{name}: deck and post script both print {sorted(set(figures) & set(post))}")
+    figures.update(post)
 
     # Summary and verdicts that signoff printed
     summary, verdicts, netlist = None, {}, None
@@ -203,6 +243,10 @@ def read_run(bench, case):
                 netlist = line
     if summary is None:
         raise CrossingError(f"{name}: signoff printed no figures")
+    check_where(name, case, summary["where"])
+    for figure in NEEDED[bench]:
+        if figure not in figures:
+            raise CrossingError(f"{name}: no figure {figure}")
 
     # Every figure that signoff printed must be read here, and agree
     printed = {}
@@ -226,8 +270,9 @@ def read_run(bench, case):
             verdict = verdicts.get(line["row"])
             if verdict is None:
                 raise CrossingError(f"{name}: row {line['row']} in values.csv has no verdict")
+            if line["netlist"] != "schematic":
+                raise CrossingError(f"{name}: row {line['row']} ran on the {line['netlist']}")
             verdict["value"] = float(line["value"])
-            verdict["netlist"] = line["netlist"]
     if netlist is None or "Schematic of" not in netlist:
         raise CrossingError(f"{name}: signoff did not say which netlists it ran")
     return {"figures": figures, "verdicts": verdicts, "record": record,
@@ -237,19 +282,23 @@ def read_run(bench, case):
 # Writing the document
 
 def rows_at_every_corner():
-    """Rows of the locked limits that hold at every corner, by bench."""
+    """Rows of the locked limits on these benches, by bench, and those set at tt alone."""
     with open(LIMITS, "rb") as handle:
         limits = tomllib.load(handle)
     every, typical = {}, []
     for row in limits["spec"]:
-        if "corners" in row:
-            typical.append(row["name"])
+        bench = row["figure"].split(".")[0]
+        if bench not in BENCHES:
             continue
-        every.setdefault(row["figure"].split(".")[0], []).append(row)
+        if "corners" in row:
+            typical.append(row)
+            continue
+        every.setdefault(bench, []).append(row)
     return every, typical
 
 
 def limit_text(row):
+    """A row's limit in words."""
     unit = f" {row['unit']}" if "unit" in row else ""
     parts = []
     if "min" in row:
@@ -263,16 +312,20 @@ def number(value):
     """A figure to four significant digits, as the tables print it."""
     if value == 0:
         return "0"
+    if not 1e-3 <= abs(value) < 1e6:
+        return f"{value:.3e}"
     digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{digits}f}"
 
 
-def table(header, lines, widths=None):
+def paragraph(text):
+    """A paragraph wrapped for the document."""
+    return textwrap.fill(text, width=78, break_on_hyphens=False).split("\n") + [""]
+
+
+def table(header, lines):
     """An RST list-table."""
-    text = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        text.append("   :widths: " + " ".join(str(width) for width in widths))
-    text.append("")
+    text = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header] + lines:
         text.append(f"   * - {line[0]}")
         text.extend(f"     - {cell}" for cell in line[1:])
@@ -303,7 +356,16 @@ def report(arguments):
                 verdict = results[bench, case]["verdicts"].get(row["name"])
                 if verdict is None:
                     raise CrossingError(f"{run_name(bench, case)}: no verdict on row {row['name']}")
+                figure = row["figure"].split(".", 1)[1]
+                figures = results[bench, case]["figures"]
+                if "value" in verdict and not math.isclose(
+                        verdict["value"], figures.get(figure, math.nan), rel_tol=1e-4):
+                    raise CrossingError(f"{run_name(bench, case)}: row {row['name']} judged "
+                                        f"{verdict['value']}, the logs hold {figures.get(figure)}")
                 value = number(verdict["value"]) if "value" in verdict else "none"
+                if "value" not in verdict:
+                    raise CrossingError(f"{run_name(bench, case)}: row {row['name']} "
+                                        f"{verdict['status']}: {verdict['text']}")
                 met = verdict["status"].startswith("met")
                 cells.append(value if met else f"**{value} missed**")
                 if not met:
@@ -311,99 +373,116 @@ def report(arguments):
                                   f"{case}: {verdict['status']}, {verdict['text']}")
             verdict_lines.append(cells)
 
-    # Slowest run
+    # Band edge margins and the slowest run
+    low_edge = min(CASES, key=lambda case: 2.40 - results["tune", case[0]]["figures"]["f_min_ghz"])[0]
+    high_edge = min(CASES, key=lambda case: results["tune", case[0]]["figures"]["f_max_ghz"] - 2.48)[0]
+    low_margin = (2.40 - results["tune", low_edge]["figures"]["f_min_ghz"]) * 1e3
+    high_margin = (results["tune", high_edge]["figures"]["f_max_ghz"] - 2.48) * 1e3
+    switch_case = min(CASES, key=lambda case: results["tune", case[0]]["figures"]["switch_low_v"])[0]
     records = [result["record"] for result in results.values()]
     slowest = max(records, key=lambda record: record["cpu_s"])
 
     # Write the document
     case_names = [case[0] for case in CASES]
+    case_header = [f"``{name}``" for name in case_names]
+    typical_rows = [row for row in typical if "samples" not in row]
+    sample_rows = [row for row in typical if "samples" in row]
     text = ["Crossings of the corners", "========================", ""]
-    text += [
-        f"This file is written by ``runs/crossings.py report`` from the "
-        f"{len(results)} runs that ``runs/crossings.py run`` made on revision "
-        f"{', '.join(sorted(revisions))}, on the schematic netlists of every block "
-        f"with the lumped coil, match inductor and estimated wire loads. "
-        f"``make crossings`` runs both. Do not edit it by hand.",
-        "",
+    text += paragraph(
+        f"This file is written by ``python3 runs/crossings.py report`` from the "
+        f"{len(results)} runs that ``python3 runs/crossings.py run`` made on revision "
+        f"{', '.join(sorted(revisions))}. Every figure comes from the schematic netlists "
+        f"of every block, with the lumped coil, match inductor and estimated wire loads, "
+        f"simulated in ngspice by ``signoff sim``. ``make crossings`` runs both commands. "
+        f"Do not edit this file by hand.")
+    text += paragraph(
         "The locked corners tt, ss_cold and ff_hot move process, supply, temperature "
-        "and passives together. The specification's ranges also allow their "
-        "crossings, so each block's shortest bench is run once at each crossing, "
-        "outside CI, by ``signoff sim`` on ``runs/outside.toml`` with "
-        "``--samples 0``. signoff judges each figure against the locked rows, "
-        "and the tables below copy its verdicts.",
-        "",
-        "Cases",
-        "-----",
-        "",
-    ]
+        "and passives together, but the specification's ranges allow them apart. "
+        "Each bench of the receiver is therefore run once at each crossing below, "
+        "outside CI, on ``runs/outside.toml``, which includes the locked rows, so "
+        "signoff judges every figure. The tables copy its verdicts.")
+    text += ["Cases", "-----", ""]
     text += table(
         ["case", "crossing", "process", "supply", "temperature", "resistors and MIM",
          "signoff sim options"],
         [[f"``{name}``", label, process, f"{vdd:g} V", f"{temp:g} C", passives,
-          "``" + " ".join(options) + "``"]
+          "``" + " ".join(options) + " --samples 0``"]
          for name, options, label, process, vdd, temp, passives in CASES])
-    text += [
-        "Each case runs the benches tune (oscillator), startup (oscillator start), "
-        "s11 (injection stage and match), bb (detector, baseband and bias) and ook "
-        "(the main function, the only run of detector and injection together).",
-        "",
-        "Rows",
-        "----",
-        "",
-        "Every row of the specification that holds at every corner is judged at "
-        "each case. A missed row is printed in bold. The rows set at the typical "
-        f"corner only ({', '.join(f'``{name}``' for name in typical)}) are not "
-        "judged at the crossings, and the mismatch samples are left out.",
-        "",
-    ]
-    text += table(["row", "limit"] + [f"``{name}``" for name in case_names], verdict_lines)
+    text += paragraph(
+        "Each case runs five benches: tune (the oscillator), startup (its start), "
+        "s11 (the injection stage and match), bb (the detector, baseband and bias) "
+        "and ook (the main function, and the only run of the detector and the "
+        "injection together).")
+
+    text += ["Rows", "----", ""]
+    text += paragraph(
+        "Every row of the specification on these benches that holds at every corner "
+        "is judged at each case, and a missed row is printed in bold. The rows set at the "
+        "typical corner alone ("
+        + ", ".join(f"``{row['name']}``" for row in typical_rows)
+        + ") are not judged at the crossings, although their figures are given below. "
+        "The mismatch row ("
+        + ", ".join(f"``{row['name']}``" for row in sample_rows)
+        + ") is left out, because the runs have no samples.")
+    text += table(["row", "limit"] + case_header, verdict_lines)
 
     text += ["Misses", "------", ""]
     if misses:
         text += [f"* {miss}" for miss in misses] + [""]
     else:
-        text += ["No row is missed at any case.", ""]
+        text += paragraph(f"No row is missed at any of the {len(CASES)} cases.")
 
-    # Lowest off switch voltage
-    text += [
-        "Off bank switches",
-        "-----------------",
-        "",
-        "The switch nodes of a bank bit that is off swing below ground with the "
-        "tank, which forward-biases their junctions toward the substrate. The tune "
-        "bench prints the lowest voltage reached on any off switch node, over every "
-        "code and both ends of ``vtune``, as ``switch_low_v``.",
-        "",
-    ]
-    text += table([""] + [f"``{name}``" for name in case_names],
-                  [["lowest off switch node"]
+    text += ["Band edges", "----------", ""]
+    uncovered = [name for name in case_names
+                 if results["tune", name]["figures"]["covered_pct"] < 100]
+    text += paragraph(
+        ("The bank covers 2.40 to 2.48 GHz at every case. " if not uncovered else
+         f"The bank leaves part of 2.40 to 2.48 GHz uncovered at "
+         f"{', '.join(f'``{name}``' for name in uncovered)}. ")
+        + f"The narrowest margins are "
+        f"{low_margin:.1f} MHz under the lower edge at ``{low_edge}`` and "
+        f"{high_margin:.1f} MHz over the upper edge at ``{high_edge}``, taken from "
+        f"``tune.f_min_ghz`` and ``tune.f_max_ghz``.")
+
+    text += ["Off bank switches", "-----------------", ""]
+    text += paragraph(
+        "The switch nodes of a bank bit that is off follow the tank through their "
+        "MIM and swing below ground, which biases their junctions to the substrate "
+        "forward. The tune bench prints the lowest voltage reached on any off switch "
+        "node, over every code and both ends of ``vtune``, as ``switch_low_v``. "
+        f"The lowest is {results['tune', switch_case]['figures']['switch_low_v']:.3f} V "
+        f"at ``{switch_case}``.")
+    text += table(["figure"] + case_header,
+                  [["``tune.switch_low_v``"]
                    + [f"{results['tune', name]['figures']['switch_low_v']:.3f} V"
                       for name in case_names]])
 
-    # Every figure, a table a bench
     text += ["Figures", "-------", ""]
+    text += paragraph(
+        "Every figure that signoff read from each run is given, in the unit that "
+        "its name carries. ``t_early`` and ``t_late`` are the times, in seconds, "
+        "between which the OOK bench counts 20 periods of the free-running "
+        "oscillator.")
     for bench in BENCHES:
         names = list(results[bench, case_names[0]]["figures"])
         for case in case_names[1:]:
             if list(results[bench, case]["figures"]) != names:
                 raise CrossingError(f"{bench}: the cases print different figures")
-        text += [f"``{bench}``, {BLOCKS[bench]}", "~" * (len(bench) + 6 + len(BLOCKS[bench])), ""]
-        text += table(["figure"] + [f"``{name}``" for name in case_names],
+        title = f"``{bench}``, {BLOCKS[bench]}"
+        text += [title, "~" * len(title), ""]
+        text += table(["figure"] + case_header,
                       [[f"``{figure}``"] + [number(results[bench, case]["figures"][figure])
                                             for case in case_names]
                        for figure in names])
 
-    text += [
-        "Run time",
-        "--------",
-        "",
-        f"The slowest run was ``{slowest['bench']}`` at ``{slowest['case']}``, with "
-        f"{slowest['cpu_s'] / 60:.1f} CPU-minutes. The {len(records)} runs took "
-        f"{sum(record['cpu_s'] for record in records) / 60:.0f} CPU-minutes in all.",
-        "",
-    ]
+    text += ["Run time", "--------", ""]
+    text += paragraph(
+        f"Each run used one core. The slowest was ``{slowest['bench']}`` at "
+        f"``{slowest['case']}``, with {slowest['cpu_s'] / 60:.1f} CPU-minutes, and the "
+        f"{len(records)} runs took {sum(record['cpu_s'] for record in records) / 60:.0f} "
+        f"CPU-minutes in all.")
     with open(DOCUMENT, "w") as handle:
-        handle.write("\n".join(text))
+        handle.write("\n".join(text).rstrip("\n") + "\n")
     progress(f"wrote {DOCUMENT}: {len(verdict_lines)} rows, {len(misses)} misses")
 
 
