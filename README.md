@@ -41,7 +41,9 @@ and no LO synthesizer, so the receiver can listen all the time.
 Every figure below comes from the schematic netlists of every block, with the
 lumped coil, match inductor and estimated wire loads, simulated in ngspice by
 `signoff run signoff/rustle.toml` in a run of `.ci/run` on a clean clone. No
-circuit, bench or measurement has changed since that run. Each column is the corner of the run: tt (1.0 V, 27 C),
+circuit has changed since that run. The tune bench has since learned to print
+`switch_low_v` as well, and `signoff sim` runs of it on revision 8c3bb6c gave
+the same band edges at all three corners. Each column is the corner of the run: tt (1.0 V, 27 C),
 ss_cold (0.9 V, -20 C, resistors and MIM at their worst case) and ff_hot
 (1.1 V, 85 C, resistors and MIM at their best case). No figure comes from an
 extracted layout or from the model yet. Every transistor row is met at every
@@ -105,6 +107,7 @@ project's sign-off command. Install the Python packages with
 | command | what it does |
 |---|---|
 | `make ook` | runs the OOK bench at the typical corner, prints its figures and writes `doc/ook_tt.png` |
+| `make crossings` | runs every bench once at six crossings of the corners, four runs at once, outside CI, and writes `doc/crossings.rst` |
 | `make test` | runs everything that CI runs: the netlists, the measurement tests and `signoff run` on every configuration |
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off.
@@ -180,7 +183,7 @@ impedance with real edges and loads `bb_out` with 1 pF.
 
 | bench | analysis | figures |
 |---|---|---|
-| `tune` | every code at both ends of `vtune`, 15 ns each, started near its amplitude; a point counts only where it sustains | `covered_pct`, `f_min_ghz`, `f_max_ghz` |
+| `tune` | every code at both ends of `vtune`, 15 ns each, started near its amplitude; a point counts only where it sustains | `covered_pct`, `f_min_ghz`, `f_max_ghz`, `switch_low_v` |
 | `startup` | 2.5 us from `en` at code 15 and the largest varactor capacitance, seeded by the tank's thermal noise | `t90_us`, `peak_vds_v` |
 | `ook` | free-running frequency, then 0.5 us settle, 0.5 us space and 0.5 us mark at -30 dBm with the carrier at that frequency; `.ac` and `.noise` | `swing_mv`, `snr`, `power_mw`, `peak_vds_v`, `space_amp_mv`, `inj_ua` |
 | `bb` | `.ac` of the baseband driven by the detector, in a test chain beside the receiver | `f_low_khz`, `f_high_khz` |
@@ -189,6 +192,22 @@ impedance with real edges and loads `bb_out` with 1 pF.
 signoff runs every bench at tt, ss_cold and ff_hot, and the OOK bench also at
 8 fixed-seed mismatch samples at tt.
 
+The supply and temperature ranges also allow the locked corners apart, so
+`make crossings` runs every bench once more, outside CI, at six crossings:
+slow and cold at 1.1 V, slow and hot at 0.9 V, fast and hot at 0.9 V, fast
+and cold at 1.1 V, and each process corner with the other passives. It uses
+`runs/outside.toml`, which includes the locked rows, so signoff judges every
+figure, and `runs/crossings.py` writes the figures and verdicts into
+`doc/crossings.rst`. In its run on revision 8c3bb6c no row was missed. The
+narrowest band edge margin there is 21.7 MHz over 2.48 GHz with ff
+transistors and wcs passives, and the slowest run, the OOK bench, took 7.9
+CPU-minutes.
+
+The off switch nodes of the MIM bank swing below ground with the tank. The
+tune bench prints the lowest voltage that they reach, over every code and
+both ends of `vtune`, as `switch_low_v`. It is -0.240 V at tt and -0.260 V
+at its lowest, fast and cold at 1.1 V.
+
 A bench fails a dead oscillator. The least amplitude that counts is 80 mV
 single-ended. The OOK bench exits with an error when the space amplitude is
 below it, and the start-up bench prints the whole run length as t90 when the
@@ -196,7 +215,7 @@ final amplitude is below it.
 
 Parts of the specification that are not built or not run yet (the drawn
 core, the envelope model, the logic and its flow, three of the four planted
-faults, and the runs at the crossings of the corners) are listed in
+faults, and the crossings on the extracted core) are listed in
 `signoff/pending` with their reasons. The
 planted fault that is built makes the first baseband coupling MIM a thousand
 times too small, and must fail the baseband lower corner.
