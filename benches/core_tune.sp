@@ -87,10 +87,20 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam vtune = $&tuning
     reset
 
+    * Save the tank and both sides of every bank switch
     save v(outp) v(outn)
++ v(x_core.x_osc_switch0_plus) v(x_core.x_osc_switch0_minus)
++ v(x_core.x_osc_switch1_plus) v(x_core.x_osc_switch1_minus)
++ v(x_core.x_osc_switch2_plus) v(x_core.x_osc_switch2_minus)
++ v(x_core.x_osc_switch3_plus) v(x_core.x_osc_switch3_minus)
+
     * Step 5 ps, where gear reads the frequency about 0.2% low
     tran 5p 15n
     wrdata tune-{$code}-{$level}.txt v(outp) v(outn)
++ v(x_core.x_osc_switch0_plus) v(x_core.x_osc_switch0_minus)
++ v(x_core.x_osc_switch1_plus) v(x_core.x_osc_switch1_minus)
++ v(x_core.x_osc_switch2_plus) v(x_core.x_osc_switch2_minus)
++ v(x_core.x_osc_switch3_plus) v(x_core.x_osc_switch3_minus)
     echo "point code $code vtune $&tuning done"
     destroy all
   end

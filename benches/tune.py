@@ -5,31 +5,34 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, band, oscillation, report, table
+from measure import MeasureError, band, oscillation, report, table, vds
+import tank
 
 CODES = range(16)
 LEVELS = (0, 1)
 BAND = (2.40e9, 2.48e9)
 
 
-def point(folder, code, level, plus, minus):
-    """Frequency and sustain of one code and vtune end."""
+def point(folder, code, level, dut):
+    """Frequency, sustain and switch node voltages of one code and vtune end."""
     path = os.path.join(folder, f"tune-{code}-{level}.txt")
-    data = table.read_table(path, ["time", f"v({plus})", f"v({minus})"])
+    plus, minus = tank.vector("outp", dut), tank.vector("outn", dut)
+    data = table.read_table(path, ["time", plus, minus] + tank.switch_vectors(dut))
     time = data["time"]
-    diff = data[f"v({plus})"] - data[f"v({minus})"]
+    diff = data[plus] - data[minus]
     _, amplitudes = oscillation.cycle_amplitudes(time, diff)
     frequency = oscillation.frequency(time, diff)
     sustains = oscillation.sustains(amplitudes)
-    return frequency, amplitudes, sustains
+    return frequency, amplitudes, sustains, data
 
 
 def main():
-    # Read the tank nodes that the deck saved
+    # Read where the deck placed the core
     parser = argparse.ArgumentParser(description="Tuning coverage of the bank codes")
-    parser.add_argument("--plus", default="x_dut.outp", help="positive tank node")
-    parser.add_argument("--minus", default="x_dut.outn", help="negative tank node")
+    parser.add_argument("--dut", default=tank.DUT,
+                        help="instance path of the receiver, empty where the core is placed alone")
     arguments = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -39,11 +42,11 @@ def main():
     # Measure every point
     intervals = []
     reached = []
+    switch_low = None
     for code in CODES:
         ends = []
         for level in LEVELS:
-            frequency, amplitudes, sustains = point(
-                folder, code, level, arguments.plus, arguments.minus)
+            frequency, amplitudes, sustains, data = point(folder, code, level, arguments.dut)
             report.progress(
                 f"code {code:2d} vtune {'vdd' if level else '0  '}: "
                 f"{frequency / 1e9:.4f} GHz, amplitude {amplitudes[:10].mean():.3f} V "
@@ -52,6 +55,14 @@ def main():
             if sustains:
                 ends.append(frequency)
                 reached.append(frequency)
+
+            # Lowest node of the switches left off
+            off = tank.off_switch_vectors(code, arguments.dut)
+            if off:
+                low, node = vds.lowest(data, off)
+                report.progress(f"code {code:2d} vtune {'vdd' if level else '0  '}: "
+                                f"off switch node {node} reaches {low:.3f} V")
+                switch_low = low if switch_low is None else min(switch_low, low)
 
         # Count a code only where both ends sustain
         if len(ends) == 2:
@@ -65,6 +76,9 @@ def main():
     report.figure("covered_pct", band.covered_pct(intervals, BAND))
     report.figure("f_min_ghz", min(reached) / 1e9)
     report.figure("f_max_ghz", max(reached) / 1e9)
+    if switch_low is None:
+        raise MeasureError("no code leaves a bank bit off")
+    report.figure("switch_low_v", switch_low)
 
 
 if __name__ == "__main__":
