@@ -16,7 +16,7 @@ CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 
-.PHONY: all netlist layout extracted pytest signoff test ook settle crossings clean
+.PHONY: all netlist layout extracted pytest signoff test ook settle $(SETTLE_CORNERS:%=settle-%) crossings clean
 
 all: netlist layout extracted
 
@@ -76,18 +76,22 @@ signoff: netlist layout extracted
 test: netlist pytest signoff
 
 # OOK bench at the typical corner, with a plot
-ook: netlist
+ook: netlist layout extracted
 	signoff sim $(CONFIG) ook --corner tt --samples 0
 	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt doc/ook_tt.png
 
-# Settling from enable, outside CI
-settle: netlist
-	$(PYTHON) benches/settle.py
-	$(PYTHON) benches/settle_plot.py build/settle doc/settle_tt.png
+# Settling from enable at three corners, outside CI
+# Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.
+SETTLE_CORNERS := tt ss_cold ff_hot
+settle: $(SETTLE_CORNERS:%=settle-%)
+	$(PYTHON) benches/settle_plot.py build/runs/settle-tt/spec/settle/tt doc/settle_tt.png
+
+settle-%: netlist layout extracted
+	signoff sim runs/outside.toml settle --corner $* --out build/runs/settle-$*
 
 # Every receiver bench at the crossings of the corners, outside CI
 CROSSINGS_JOBS ?= 4
-crossings: netlist
+crossings: netlist layout extracted
 	$(PYTHON) runs/crossings.py run --jobs $(CROSSINGS_JOBS)
 	$(PYTHON) runs/crossings.py report
 

@@ -22,9 +22,11 @@ v_chain_ib1 chain_ib1 chain_bb_ib1 0
 v_chain_ib2 chain_ib2 chain_bb_ib2 0
 
 * Detector with its gates at vdd through the coil, driven at the centre tap
+* The core is placed whole, so the drawn detector and its wiring drive the
+* baseband, and its oscillator is held off with itail at 0 V.
 v_chain_centre chain_centre 0 dc {vdd} ac 1
 x_chain_coil chain_outp chain_outn chain_centre coil
-x_chain_det chain_outp chain_outn chain_det_out chain_det_idet chain_vdd 0 det
+x_chain_core chain_outp chain_outn 0 0 0 0 0 0 chain_det_idet chain_det_out chain_vdd 0 core
 
 * Baseband with settle low and the slicer load
 r_chain_settle chain_settle 0 1k

@@ -63,9 +63,9 @@ alterparam f_carrier=$&f0
 alterparam emf=20m
 alterparam t_settle_end=0.4u
 reset
-save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc.tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus) v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus) v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus) v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus) v(vdd)
+save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
 tran 5p 1.5u 0 5p
-wrdata ook_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc.tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus) v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus) v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus) v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus) v(vdd)
+wrdata ook_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
 .endc
 
 .end

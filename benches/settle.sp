@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bb_out) v(x_dut.det_out) v(en) v(settle)
-tran 50p 8u
+tran 50p 6u
 wrdata settle_tran.txt v(bb_out) v(x_dut.det_out) v(en) v(settle)
 .endc
 

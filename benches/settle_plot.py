@@ -30,7 +30,7 @@ def main(run, picture):
     for axis in (top, bottom):
         axis.axvline(3.01, color="0.6", linewidth=0.8)
         axis.grid(alpha=0.3)
-    top.set_title("Settling from enable (schematic, tt)", fontsize=10)
+    top.set_title("Settling from enable (extracted core, tt)", fontsize=10)
     figure.tight_layout()
     figure.savefig(picture)
 

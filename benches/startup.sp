@@ -34,22 +34,22 @@ set wr_singlescale
 set wr_vecnames
 
 * Save the tank and every device voltage on it
-save v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc.tail)
+save v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n)
-+ v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus)
-+ v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus)
-+ v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus)
-+ v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus)
++ v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)
++ v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
++ v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
++ v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
 + v(vdd) v(x_dut.det_out)
 
 * Step 20 ps at most, 20 steps a cycle
 tran 20p 2.51u
-wrdata startup.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc.tail)
+wrdata startup.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n)
-+ v(x_dut.x_core.x_osc.switch0_plus) v(x_dut.x_core.x_osc.switch0_minus)
-+ v(x_dut.x_core.x_osc.switch1_plus) v(x_dut.x_core.x_osc.switch1_minus)
-+ v(x_dut.x_core.x_osc.switch2_plus) v(x_dut.x_core.x_osc.switch2_minus)
-+ v(x_dut.x_core.x_osc.switch3_plus) v(x_dut.x_core.x_osc.switch3_minus)
++ v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)
++ v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
++ v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
++ v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
 + v(vdd) v(x_dut.det_out)
 .endc
 

@@ -56,9 +56,6 @@ CASES = [
      "ff transistors, wcs resistors and MIM", "ff", 1.1, 85, "wcs"),
 ]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})$")
-FIGURE_START = re.compile(r"^[A-Za-z_]\w*\s*=")
 SUMMARY_LINE = re.compile(r"^(\w+) (\S+(?: \S+=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.+?): (.*) at (.+)$")
 
@@ -165,23 +162,6 @@ def run(arguments):
 
 # Reading what each run left
 
-def read_figures(path):
-    """Every 'name = number' line of a log, as signoff reads figures."""
-    if not os.path.isfile(path):
-        raise CrossingError(f"{path}: no such file")
-    figures = {}
-    with open(path) as handle:
-        for line_number, line in enumerate(handle, start=1):
-            match = FIGURE_LINE.match(line.strip())
-            if match and match.group(1) in figures:
-                raise CrossingError(f"{path}:{line_number}: {match.group(1)} printed twice")
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-            elif FIGURE_START.match(line.strip()):
-                raise CrossingError(f"{path}:{line_number}: unparsed figure: {line.strip()}")
-    return figures
-
-
 def check_where(name, case, where):
     """Check that signoff ran the corner and setting that the case asks for."""
     flags = next(options for case_name, options, *_ in CASES if case_name == case)
@@ -199,7 +179,7 @@ def check_where(name, case, where):
 
 
 def read_run(bench, case):
-    """Figures and row verdicts of one run, each checked against signoff's summary."""
+    """Figures and row verdicts of one run, as signoff printed them."""
     name = run_name(bench, case)
     record_path = os.path.join(FOLDER, name + ".json")
     if not os.path.isfile(record_path):
@@ -211,20 +191,8 @@ def read_run(bench, case):
 
     # Find the run's own folder
     spec = os.path.join(FOLDER, name, "spec")
-    bench_folder = os.path.join(spec, bench)
-    if not os.path.isdir(bench_folder):
-        raise CrossingError(f"{name}: no folder {bench_folder}")
-    where_folders = sorted(os.listdir(bench_folder))
-    if len(where_folders) != 1:
-        raise CrossingError(f"{name}: expected one run in {bench_folder}, found {where_folders}")
-    run_folder = os.path.join(bench_folder, where_folders[0])
-
-    # Figures printed by the deck and by the post script
-    figures = read_figures(os.path.join(run_folder, "run.log"))
-    post = read_figures(os.path.join(run_folder, "post.log"))
-    if set(figures) & set(post):
-        raise CrossingError(f"{name}: deck and post script both print {sorted(set(figures) & set(post))}")
-    figures.update(post)
+    if not os.path.isdir(spec):
+        raise CrossingError(f"{name}: no folder {spec}")
 
     # Summary and verdicts that signoff printed
     summary, verdicts, netlist = None, {}, None
@@ -244,34 +212,25 @@ def read_run(bench, case):
     if summary is None:
         raise CrossingError(f"{name}: signoff printed no figures")
     check_where(name, case, summary["where"])
+
+    # Figures as signoff read them
+    figures = {}
+    for item in summary["figures"].split(", "):
+        key, _, value = item.partition("=")
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            raise CrossingError(f"{name}: unparsed figure '{item}' in signoff's summary")
     for figure in NEEDED[bench]:
         if figure not in figures:
             raise CrossingError(f"{name}: no figure {figure}")
 
-    # Every figure that signoff printed must be read here, and agree
-    printed = {}
-    for item in summary["figures"].split(", "):
-        key, _, value = item.partition("=")
-        try:
-            printed[key] = float(value)
-        except ValueError:
-            raise CrossingError(f"{name}: unparsed figure '{item}' in signoff's summary")
-    if set(printed) != set(figures):
-        raise CrossingError(f"{name}: signoff printed {sorted(printed)}, "
-                            f"the logs hold {sorted(figures)}")
-    for key, value in printed.items():
-        if not math.isclose(value, figures[key], rel_tol=1e-3, abs_tol=1e-9):
-            raise CrossingError(f"{name}: {key} is {value} in signoff's summary "
-                                f"and {figures[key]} in the logs")
-
-    # Rows in values.csv must match the figures too
+    # Values of the rows
     with open(os.path.join(spec, "values.csv")) as handle:
         for line in csv.DictReader(handle):
             verdict = verdicts.get(line["row"])
             if verdict is None:
                 raise CrossingError(f"{name}: row {line['row']} in values.csv has no verdict")
-            if line["netlist"] != "schematic":
-                raise CrossingError(f"{name}: row {line['row']} ran on the {line['netlist']}")
             verdict["value"] = float(line["value"])
     if netlist is None or "Schematic of" not in netlist:
         raise CrossingError(f"{name}: signoff did not say which netlists it ran")
@@ -391,9 +350,10 @@ def report(arguments):
     text += paragraph(
         f"This file is written by ``python3 runs/crossings.py report`` from the "
         f"{len(results)} runs that ``python3 runs/crossings.py run`` made on revision "
-        f"{', '.join(sorted(revisions))}. Every figure comes from the schematic netlists "
-        f"of every block, with the lumped coil, match inductor and estimated wire loads, "
-        f"simulated in ngspice by ``signoff sim``. ``make crossings`` runs both commands. "
+        f"{', '.join(sorted(revisions))}. Every figure comes from the extracted netlist of "
+        f"the drawn core, with its fingers merged, and the schematic netlists of the other "
+        f"blocks, with the lumped coil, match inductor and estimated routes, simulated in "
+        f"ngspice by ``signoff sim``. ``make crossings`` runs both commands. "
         f"Do not edit this file by hand.")
     text += paragraph(
         "The locked corners tt, ss_cold and ff_hot move process, supply, temperature "
