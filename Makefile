@@ -16,7 +16,7 @@ CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 
-.PHONY: all netlist layout extracted pytest signoff test ook settle $(SETTLE_CORNERS:%=settle-%) crossings clean
+.PHONY: all netlist layout extracted picture pytest signoff test ook settle $(SETTLE_CORNERS:%=settle-%) crossings clean
 
 all: netlist layout extracted
 
@@ -59,6 +59,10 @@ build/extracted/core_merged.spice: build/layout/core.gds build/netlist/core.spic
 	@tail -n 1 build/extracted/extract.log
 	@test -s build/extracted/core.spice || (echo "signoff wrote no build/extracted/core.spice"; exit 1)
 	@$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
+# Picture of the core layout for the README
+picture: build/layout/core.gds
+	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 # Measurement tests
 pytest:

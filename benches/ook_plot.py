@@ -34,7 +34,7 @@ def main(run, picture):
     for axis in (top, bottom):
         axis.axvspan(0.8, 1.0, color="0.9")
         axis.axvspan(1.3, 1.5, color="0.9")
-    top.set_title("OOK at -30 dBm, space then mark (schematic, tt)", fontsize=10)
+    top.set_title("OOK at -30 dBm, space then mark (extracted core, tt)", fontsize=10)
     figure.tight_layout()
     figure.savefig(picture)
 

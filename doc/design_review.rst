@@ -78,3 +78,85 @@ The table keeps each finding with the test or run that now covers it.
        and samples side by side on every core. The slip that moves a model
        figure is aimed at a typical-only row.
      - The CI wall time recorded in the README.
+
+Review of the drawn core, model and logic
+-----------------------------------------
+
+The plan's sections on the drawn core, the model, the logic and the flow
+were reviewed after the first whole receiver ran at every corner, by
+reading and arithmetic against the specification and the built receiver.
+Five faults were shown and fixed in the plan. The first receiver's
+waveforms showed a sixth, R12. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - ``inj`` drives ``outp`` alone, so only half of the current into
+       ``outp`` is differential. A model that takes the whole current doubles
+       the amplitude step and the lock range, and reads the swing 6 dB high
+       against the 2 dB limit.
+     - high
+     - G_inj is (i_outp - i_outn) / (2 E) with both ``inj`` outputs at the
+       tank's DC voltage, and A, R and I1 are all differential.
+     - Not covered yet. The model and its bench, which will print G_inj
+       beside the transistor amplitude step, are not built and are listed
+       in ``signoff/pending``.
+   * - R8
+     - The band edges keep about 42 and 47 MHz at ss_cold and ff_hot, about
+       17 fF of differential tank capacitance. A generous wiring allowance
+       for the drawn core fails the tuning coverage at ss_cold.
+     - medium
+     - The drawn core adds at most 9 fF, and after the first extraction the
+       fixed MIM is resized so that each band edge keeps at least 20 MHz.
+     - The ``core_tank`` bench prints what the core adds (``added_ff``). It
+       is 46 fF, over the 9 fF budget, so the fixed MIM was cut and the bank
+       unit widened (``doc/failures.rst``). The rows ``band_top_margin`` at
+       ss_cold and ``band_bottom_margin`` at ff_hot, on ``tune`` and
+       ``core_tune``, hold the 20 MHz on the extracted core.
+   * - R9
+     - A model bench run at every corner, plus DRC, LVS, extraction, the
+       core's own bench and the logic flow, pushes CI past its 30-minute aim.
+     - medium
+     - The model bench's rows are set at tt only, the budget is kept from
+       recorded run times, and each new bench is timed once on the extracted
+       core.
+     - The CI wall time and the slowest runs recorded in the README. The
+       extracted core is simulated with merged fingers, because one
+       instance a finger made every run about five times slower.
+   * - R10
+     - With ``en`` from the duty-cycle logic, ``en`` rises 0.3 to 1.9 us after
+       the start, while the start-up post script measured t90 from a fixed
+       10 ns.
+     - medium
+     - The logic comes out of reset in its on-phase, and t90 is measured from
+       the saved ``en`` edge over a run that lasts 2.5 us past it.
+     - Not covered yet. The logic is not built and is listed in
+       ``signoff/pending``. The settling run already takes its ``en`` and
+       ``settle`` edges from the saved waveforms.
+   * - R11
+     - The model is fitted on the slipped blocks, so a circuit slip seen by a
+       block run moves the model with it and ``model_agreement`` does not
+       fail.
+     - medium
+     - The model-moving slip is aimed at ``swing_typical``: the 2 pF
+       DC-blocking MIM of ``inj`` a thousand times too small.
+     - Not covered yet. The slip comes with the model and is listed in
+       ``signoff/pending``.
+   * - R12
+     - With ``en`` low ``det_out`` floats to about 0.8 V and the 4 uA tail
+       pulls it down through about 15 pF. At ss_cold it was still 12 mV high
+       2 us after ``en``, which the baseband multiplies by 30 when ``settle``
+       falls.
+     - medium
+     - A one-shot in ``bias`` pulls ``det_out`` under its level at each
+       rising edge of ``en``, so the detector settles from below with its
+       full gain.
+     - The settling run ``make -j3 settle`` at tt, ss_cold and ff_hot on the
+       extracted core, whose results are in the README.

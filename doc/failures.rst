@@ -88,6 +88,76 @@ Loop variable read as another name in a file name
    ngspice read ``tune-$code-...`` as the variable ``code-``. The file name
    is written ``tune-{$code}-...``.
 
+Detector settling after enable
+   With ``en`` low the detector's tail is off and ``det_out`` floats up to
+   about 0.8 V. After ``en`` rises the 4 uA tail pulled it down through the
+   5 pF filter and the 10 pF coupling MIM, so it approached its level from
+   above at about 0.27 V/us. At ss_cold it was still 12 mV high 2 us after
+   ``en``, and the baseband multiplies what is left when ``settle`` falls by
+   30. A one-shot in ``bias`` now couples the rising edge of ``en`` through a
+   0.3 pF MIM onto the gate of a 2 um switch, which pulls ``det_out`` under
+   its level for about 30 ns. The pair then pulls it up from below, where it
+   has all its gain, and no current flows between edges.
+
+Drawn core
+----------
+
+Old cell read back by Magic
+   Magic loads a cell of the same name from the folder it starts in, so a
+   ``core.mag`` left by an earlier run came back under the new drawing and
+   kept its stale wires. ``make layout`` now runs Magic in an emptied folder
+   and writes GDS only.
+
+Via stack joins that missed by 0.1 um
+   A Metal4 join was drawn from the edge of one bus to the edge of another,
+   and the via landings sat 0.1 um beyond its end, so the detector's two vss
+   buses stayed apart. Every wire is now drawn between via centres by one
+   procedure that extends it by half its width.
+
+Metal2 notches at the generated gate contacts
+   The kit generator puts small Metal2 tabs on each gate contact and stops
+   the strips 0.2 um short of the gate row. Gate wires drawn to the middle
+   of the row left slots of 0.005 to 0.18 um (M2.b). One Metal2 rectangle now
+   covers each whole gate contact row, and gate wires start above the strips.
+
+TopMetal1 notch beside the bank units
+   The drop from each row of bank units to its switch sat 1.4 um from the
+   nearest unit's top plate on the same net, a notch under the 1.64 um of
+   TM1.b. The drops moved to 5 um from the axis.
+
+Devices too far from a substrate tie
+   The ring at the edge left devices near the axis more than 20 um from a
+   tie (LU.b). Tie rows now run beside the pair, the varactors, the switch
+   column and both detector rows.
+
+rhigh not recognised in the layout
+   Magic writes rhigh without EXTBlock and nSD, so LVS found no resistor.
+   ``layout/rhigh_layers.py`` adds both layers to each rhigh cell of the GDS,
+   as the kit's own resistor cells draw them. The holds' vss ends then
+   reached vss only through their substrate ties, which LVS refuses, so each
+   side has a Metal2 return to the detector's vss bus.
+
+Drawn core over its capacitance budget
+   The first extraction moved the whole band down by about 130 MHz, about
+   80 fF of differential tank capacitance against a budget of 9 fF. Most of
+   it sits in the cross-coupled pair: the drain and source strips of its
+   100 um of fingers couple about 35 fF to the tail on each side, and the
+   two-finger units left every drain unshared. The middle strip of each unit
+   is now its drain, Metal2 covers half of each strip, and the tank spines
+   are 2 um wide. That left 47 fF over the loads that the core replaced,
+   which is still over the budget. The fixed MIM was then cut from 9.75 um
+   to 8.3 um square, and the bank unit widened from 3.6 um to 4.2 um to win
+   back the tuning range that the fixed wiring costs, so the band edges keep
+   74 MHz at ss_cold and 115 MHz at ff_hot.
+
+Extracted core five times slower
+   Magic writes one instance for each finger, 105 transistors where the
+   schematic has about 20, and the tune run of the core went from 1.7 to 7.7
+   CPU-minutes. ``layout/merge_fingers.py`` joins equal parallel fingers
+   into one instance with ``m`` and keeps every capacitor, and the receiver
+   is signed off on that netlist through signoff's ``extracted`` key. The
+   run is back to 2.3 CPU-minutes.
+
 Build and benches
 -----------------
 
@@ -101,8 +171,8 @@ Empty values table from the outside runs
    outside configuration had no rows, so the table held its header alone and
    the figures stood only in the run logs. The outside configuration now
    includes the locked limits, so signoff judges every figure at each
-   crossing. The crossings script reads the figures from the deck and post
-   logs and fails unless they agree with the summary that signoff prints.
+   crossing. The crossings script reads the figures and verdicts that
+   signoff prints.
 
 OOK bench slowed by the baseband test chain
    The test chain that gives the baseband midband gain was simulated in every
