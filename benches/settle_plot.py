@@ -25,12 +25,15 @@ def main(run, picture):
     top.set_ylabel("det_out (mV)")
     bottom.plot(time, tran["v(bb_out)"] * 1e3, color="tab:green", linewidth=0.8)
     bottom.set_ylabel("bb_out (mV)")
-    bottom.set_ylim(550, 650)
+    # Centre the baseband axis on its final level
+    final = tran["v(bb_out)"][-1] * 1e3
+    bottom.set_ylim(final - 50, final + 50)
     bottom.set_xlabel("time after start (us); en rises at 0.01 us, settle falls at 3.01 us")
     for axis in (top, bottom):
         axis.axvline(3.01, color="0.6", linewidth=0.8)
         axis.grid(alpha=0.3)
-    top.set_title("Settling from enable (extracted core, tt)", fontsize=10)
+    top.set_title(f"Settling from enable (extracted core, {os.path.basename(run.rstrip('/'))})",
+                  fontsize=10)
     figure.tight_layout()
     figure.savefig(picture)
 

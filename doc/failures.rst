@@ -97,7 +97,12 @@ Detector settling after enable
    30. A one-shot in ``bias`` now couples the rising edge of ``en`` through a
    0.3 pF MIM onto the gate of a 2 um switch, which pulls ``det_out`` under
    its level for about 30 ns. The pair then pulls it up from below, where it
-   has all its gain, and no current flows between edges.
+   has all its gain, and no current flows between edges. The first baseband
+   gate still rises to its bias through the 10 pF coupling MIM while
+   ``settle`` is high and lifts ``det_out`` by up to 0.1 V near 1 us, so the
+   last approach is from above. When ``settle`` falls, ``det_out`` sits
+   0.04 mV (ss_cold), 0.2 mV (tt) and 0.5 mV (ff_hot) under its final level,
+   and ``bb_out`` is within 5 mV of its own 7 to 85 ns later.
 
 Drawn core
 ----------
