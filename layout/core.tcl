@@ -28,6 +28,12 @@ proc via {level x y} {
     rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Strip extended on Metal2 down to a bus, with its cut
+proc drop {x from to} {
+    wire m2 0.2 $x $from $x $to
+    via 2 $x $to
+}
+
 # Via stack with square landings
 # Metals are painted before the cuts, because paint over a contact cuts it.
 proc stack {x y from to} {
@@ -302,17 +308,14 @@ foreach role {dummy a b b a dummy} x {-4.5 -2.7 -0.9 0.9 2.7 4.5} {
     set source [expr {$x + 0.44}]
     if {$role eq "dummy"} {
         rect m2 [expr {$x - 0.54}] [expr {$yP + 0.7}] [expr {$x + 0.54}] [expr {$yP + 1.27}]
-        wire m2 0.2 $drain [expr {$yP - 0.9}] $drain [expr {$yP - 3.8}]
-        via 2 $drain [expr {$yP - 3.8}]
+        drop $drain [expr {$yP - 0.9}] [expr {$yP - 3.8}]
         continue
     }
     set gate [expr {$role eq "a" ? $yP + 2.0 : $yP + 2.8}]
     wire m2 0.28 $x [expr {$yP + 1.25}] $x $gate
     via 2 $x $gate
-    wire m2 0.2 $source [expr {$yP - 0.9}] $source [expr {$yP - 2.0}]
-    via 2 $source [expr {$yP - 2.0}]
-    wire m2 0.2 $drain [expr {$yP - 0.9}] $drain [expr {$yP - 2.8}]
-    via 2 $drain [expr {$yP - 2.8}]
+    drop $source [expr {$yP - 0.9}] [expr {$yP - 2.0}]
+    drop $drain [expr {$yP - 0.9}] [expr {$yP - 2.8}]
 }
 wire m3 0.4 [expr {-$spine}] [expr {$yP + 2.0}] 4.0 [expr {$yP + 2.0}]
 wire m3 0.4 -4.0 [expr {$yP + 2.8}] $spine [expr {$yP + 2.8}]
@@ -334,17 +337,14 @@ foreach role {dummy tail diode tail dummy} x {-6.4 -3.2 0.0 3.2 6.4} {
     set source [expr {$x + 1.19}]
     if {$role eq "dummy"} {
         rect m2 [expr {$x - 1.29}] [expr {$yM + 0.2}] [expr {$x + 1.29}] [expr {$yM + 0.77}]
-        wire m2 0.2 $source [expr {$yM - 0.4}] $source [expr {$yM - 3.0}]
-        via 2 $source [expr {$yM - 3.0}]
+        drop $source [expr {$yM - 0.4}] [expr {$yM - 3.0}]
         continue
     }
     wire m2 0.28 $x [expr {$yM + 0.6}] $x [expr {$yM + 1.5}]
     via 2 $x [expr {$yM + 1.5}]
-    set drop [expr {$role eq "tail" ? $yM - 1.4 : $yM - 2.2}]
-    wire m2 0.2 $drain [expr {$yM - 0.4}] $drain $drop
-    via 2 $drain $drop
-    wire m2 0.2 $source [expr {$yM - 0.4}] $source [expr {$yM - 3.0}]
-    via 2 $source [expr {$yM - 3.0}]
+    set bus [expr {$role eq "tail" ? $yM - 1.4 : $yM - 2.2}]
+    drop $drain [expr {$yM - 0.4}] $bus
+    drop $source [expr {$yM - 0.4}] [expr {$yM - 3.0}]
 }
 wire m3 0.4 -8.8 [expr {$yM + 1.5}] $edge [expr {$yM + 1.5}]
 wire m3 0.4 -9.8 [expr {$yM - 1.4}] 4.4 [expr {$yM - 1.4}]
