@@ -38,29 +38,29 @@ and no LO synthesizer, so the receiver can listen all the time.
 
 ## Results
 
-Every figure below comes from the schematic netlists of every block, with the
-lumped coil, match inductor and estimated wire loads, simulated in ngspice by
-`signoff run signoff/rustle.toml` in a run of `.ci/run` on a clean clone. No
-circuit has changed since that run. The tune bench has since learned to print
-`switch_low_v` as well, and `signoff sim` runs of it on revision 8c3bb6c gave
-the same band edges at all three corners. Each column is the corner of the run: tt (1.0 V, 27 C),
+Every figure below was made by `signoff run signoff/rustle.toml` in a run of
+`.ci/run` on a clean clone of revision 5107e93. The oscillator core and
+detector are simulated as the netlist extracted from their layout, with
+equal fingers merged, and the injection stage, baseband and bias as their
+schematics, with the lumped coil, match inductor and estimated routes
+between the blocks. Each column is the corner of the run: tt (1.0 V, 27 C),
 ss_cold (0.9 V, -20 C, resistors and MIM at their worst case) and ff_hot
-(1.1 V, 85 C, resistors and MIM at their best case). No figure comes from an
-extracted layout or from the model yet. Every transistor row is met at every
-corner, and the verdict is SIGNOFF OPEN because the rows of the model, the
-logic and its flow are not built.
+(1.1 V, 85 C, resistors and MIM at their best case). No figure comes from
+the model yet. Every transistor row is met at every corner and in the
+mismatch samples, and the verdict is SIGNOFF OPEN because the rows of the
+model, the logic and its flow are not built.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | tuning coverage of 2.40 to 2.48 GHz (`tune.covered_pct`) | at least 100% | 100% | 100% | 100% |
-| band edges reached (`tune.f_min_ghz`, `tune.f_max_ghz`) | | 2.280 to 2.589 GHz | 2.207 to 2.522 GHz | 2.353 to 2.651 GHz |
-| start-up, enable to 90% amplitude (`startup.t90_us`) | at most 2 us | 0.097 us | 0.096 us | 0.096 us |
-| peak Vds on the tank from enable (`startup.peak_vds_v`) | at most 1.32 V | 0.748 V | 0.758 V | 0.730 V |
-| swing at -30 dBm (`ook.swing_mv`) | at least 8 mV at tt, 4 mV elsewhere | 378 mV | 523 mV | 184 mV |
-| swing, least of 8 mismatch samples at tt (`ook.swing_mv`) | at least 4 mV | 302 mV | | |
-| swing over baseband noise (`ook.snr`) | at least 4 | 418 | 521 | 244 |
-| peak Vds on the tank in space and mark (`ook.peak_vds_v`) | at most 1.32 V | 0.809 V | 0.820 V | 0.769 V |
-| supply power, reference included (`ook.power_mw`) | at most 1.2 mW at tt | 0.906 mW | 0.721 mW | 1.184 mW |
+| band edges reached (`tune.f_min_ghz`, `tune.f_max_ghz`) | 2.50 GHz or more at the top at ss_cold, 2.38 GHz or less at the bottom at ff_hot | 2.218 to 2.607 GHz | 2.153 to 2.554 GHz | 2.285 to 2.657 GHz |
+| start-up, enable to 90% amplitude (`startup.t90_us`) | at most 2 us | 0.099 us | 0.097 us | 0.098 us |
+| peak Vds on the tank from enable (`startup.peak_vds_v`) | at most 1.32 V | 0.736 V | 0.746 V | 0.718 V |
+| swing at -30 dBm (`ook.swing_mv`) | at least 8 mV at tt, 4 mV elsewhere | 352 mV | 480 mV | 179 mV |
+| swing, least of 8 mismatch samples at tt (`ook.swing_mv`) | at least 4 mV | 280 mV | | |
+| swing over baseband noise (`ook.snr`) | at least 4 | 390 | 479 | 237 |
+| peak Vds on the tank in space and mark (`ook.peak_vds_v`) | at most 1.32 V | 0.807 V | 0.813 V | 0.765 V |
+| supply power, reference included (`ook.power_mw`) | at most 1.2 mW at tt | 0.908 mW | 0.722 mW | 1.179 mW |
 | baseband lower -3 dB point (`bb.f_low_khz`) | at most 10 kHz | 3.1 kHz | 2.1 kHz | 5.3 kHz |
 | baseband upper -3 dB point (`bb.f_high_khz`) | at least 300 kHz | 30.0 MHz | 27.5 MHz | 32.6 MHz |
 | worst S11 from 2.40 to 2.48 GHz (`s11.s11_db`) | at most -8 dB (stretch -10 dB at tt) | -22.0 dB | -13.9 dB | -17.6 dB |
@@ -71,12 +71,13 @@ These figures support the rows above.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| free-running frequency at code 7 (`ook.f0_ghz`) | 2.429 GHz | 2.368 GHz | 2.486 GHz |
-| tank amplitude in space and mark, single-ended (`ook.space_amp_mv`, `ook.mark_amp_mv`) | 244 and 261 mV | 188 and 207 mV | 269 and 282 mV |
-| detector step (`ook.det_step_mv`) | 12.6 mV | 14.1 mV | 8.2 mV |
+| free-running frequency at code 7 (`ook.f0_ghz`) | 2.401 GHz | 2.350 GHz | 2.452 GHz |
+| tank amplitude in space and mark, single-ended (`ook.space_amp_mv`, `ook.mark_amp_mv`) | 243 and 259 mV | 184 and 201 mV | 269 and 281 mV |
+| detector step (`ook.det_step_mv`) | 11.8 mV | 13.0 mV | 8.0 mV |
 | baseband midband gain (`ook.gain_db`) | 29.5 dB | 31.4 dB | 27.0 dB |
 | baseband output noise, 1 kHz to 1 MHz (`ook.noise_mv`) | 0.90 mV | 1.00 mV | 0.76 mV |
 | injection device current (`ook.inj_ua`) | 105 uA | 95 uA | 135 uA |
+| lowest voltage of an off bank switch node (`tune.switch_low_v`) | -0.284 V | -0.251 V | -0.264 V |
 
 The swing is the detector step between space and mark, averaged over the last
 0.2 us of each, times the baseband midband gain from `.ac` at the same corner.
@@ -90,25 +91,90 @@ is included, which errs high. The power includes the 10 uA reference current.
 The plot was written by `benches/ook_plot.py` from the OOK bench at tt of
 that CI run, as `make ook` writes it. At the start of the mark the tank
 amplitude first dips while the oscillator pulls into lock with the carrier,
-and then settles about 7% above its space level.
+and then settles above its space level.
 
 The supply power is above the plan's budget of 0.76 mW, though under the
 1.2 mW limit. The oscillator tail carries about 440 uA rather than 400 uA,
 because its drain sits higher than its diode's, and the balance dummy on
 `outn` draws as much current as the injection device.
 
+## Drawn core
+
+The oscillator core and detector (`core`) are drawn by `layout/core.tcl`, one
+Magic script that places the kit's device generators and draws every wire as
+a rectangle or a via stack. `make layout` runs it in batch and writes
+`build/layout/core.gds`. The tank is mirror-symmetric about a vertical axis,
+with `outp` on the left and `outn` on the right, each on a 2 um Metal5 spine
+that reaches the coil on a TopMetal1 pad at the top edge.
+
+![Layout of the core, 88 um wide](doc/core_layout.png)
+
+From the top, the picture shows the cross-coupled pair as twenty two-finger
+units in A B B A order with the tail source on the axis, the tail mirror in
+one row (dummy, ten units, diode, ten units, dummy), the varactors, the two
+fixed MIMs with their top plates crossing the axis on TopMetal1, and the MIM
+bank with its switches on the axis and its rhigh holds under the plates.
+Below them sit the detector pair in common centroid (dummy A B B A dummy),
+the detector's mirror row and the four 29 um units of the filter MIM. Every
+port is labelled on Metal3 at the side edges, except `outp` and `outn` on
+TopMetal1, and a substrate ring on `vss` surrounds the core with tie rows
+beside every device row. `layout/plot.py` drew the picture from the GDS
+(`make picture`).
+
+`signoff/core.toml` judges the core alone. It runs the kit's KLayout DRC deck,
+LVS by Magic and netgen, and the extraction, and then the bench `core_tune`:
+the tune sweep of the core with the lumped coil, reference currents into
+`itail` and `idet`, the code and `vtune` through source resistances, and the
+`inj` and `bb` blocks as its loads. Its result in the CI run above:
+
+| item | result |
+|---|---|
+| DRC in the kit's KLayout deck | no violation |
+| LVS | 33 devices and 12 ports match |
+| area (`core.area_um2`) | 16,909 um2 (88 by 192 um) |
+| tuning coverage, core alone (`core_tune.covered_pct`) | 100% at tt, ss_cold and ff_hot |
+| band edges, core alone (`core_tune.f_min_ghz`, `core_tune.f_max_ghz`) | 2.218 to 2.607 GHz at tt, 2.155 to 2.554 GHz at ss_cold, 2.285 to 2.658 GHz at ff_hot |
+| planted fault: one Via2 of the detector pair left out | caught by LVS |
+| verdict | SIGNOFF PASS |
+
+Magic writes one transistor instance for each finger, which made every run
+of the receiver about five times slower. `make extracted` therefore has
+`signoff extract` write the netlist, and `layout/merge_fingers.py` joins
+equal parallel fingers into one instance with `m`, keeping every capacitor.
+Both configurations simulate that merged netlist through signoff's
+`extracted` key, and LVS still compares the layout with the schematic.
+
+The command bench `core_tank` reads the capacitors of the extracted core and
+prints the differential load on the tank: the ground capacitance of each
+node over two plus the `outp` to `outn` coupling in full. In the CI run it
+gives 56.1 fF, from 88.7 fF and 82.8 fF to ground on `outp` and `outn` and
+13.2 fF between them. The core adds 46.4 fF beyond the 27.3 fF wire loads
+per node that it replaced (8 fF of route to the coil and `inj` stays in
+`spice/lumped.spice`). That is far over the plan's budget of 9 fF, so the
+stretch row `core_added_capacitance` prints it as missed. Most of it is the
+cross-coupled pair's drain and source strips, which couple about 30 fF to
+the tail on each side. The fixed MIM was cut from 9.75 um to 8.3 um square
+and the bank unit widened from 3.6 um to 4.2 um, so the band edges on the
+extracted core keep 74 MHz at the top at ss_cold and 115 MHz at the bottom
+at ff_hot. The rows `band_top_margin` and `band_bottom_margin` hold those
+two edges to 20 MHz on both the receiver's `tune` and the core's
+`core_tune`.
+
 ## Getting started
 
-You need the tools that the project builds and judges with: xschem, ngspice,
-the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the
-project's sign-off command. Install the Python packages with
+You need the tools that the project builds and judges with: xschem, Magic,
+ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
+`signoff`, the project's sign-off command. Install the Python packages with
 `python3 -m pip install -r requirements.txt`. Then:
 
 | command | what it does |
 |---|---|
 | `make ook` | runs the OOK bench at the typical corner, prints its figures and writes `doc/ook_tt.png` |
+| `make layout` | draws the core and writes `build/layout/core.gds` |
+| `make picture` | writes the layout picture `doc/core_layout.png` |
+| `make -j3 settle` | runs the settling from enable at tt, ss_cold and ff_hot, outside CI, and writes `doc/settle_tt.png` |
 | `make crossings` | runs every bench once at six crossings of the corners, four runs at once, outside CI, and writes `doc/crossings.rst` |
-| `make test` | runs everything that CI runs: the netlists, the measurement tests and `signoff run` on every configuration |
+| `make test` | runs everything that CI runs: the netlists, the layout and its extraction, the measurement tests and `signoff run` on every configuration |
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in
@@ -137,7 +203,7 @@ through its bias diode instead of through its coupling network of about
 50 us. Open the listen window only after `settle` falls.
 
 Choose the bank code so that the free-running frequency lies near the
-channel, and trim it with `vtune`. The codes span 2.28 to 2.59 GHz at tt, and
+channel, and trim it with `vtune`. The codes span 2.22 to 2.61 GHz at tt, and
 adjacent codes overlap by the varactor range, so that every frequency from
 2.40 to 2.48 GHz is reached by some code at every corner (the tune bench).
 Code 15 is the lowest frequency.
@@ -148,13 +214,29 @@ low at under 1.2 nA at every corner (`bb.bias_off_na`).
 
 ### Settling from enable
 
-`make settle` runs the whole receiver at tt in plain ngspice, outside CI,
-for 8 us from `en` rising at 0.01 us, with `settle` high until 3.01 us. In
-its run on this revision, `bb_out` came within 5 mV of its final level of
-0.590 V 3.08 us after `en` rose. The detector output settles in about 2 us,
-which is the 4 uA detector tail discharging its filter and the first coupling
-MIM. When `settle` falls, charge from the switches kicks `bb_out` by about
-15 mV, and it recovers in under 0.1 us.
+With `en` low the detector's tail is off and `det_out` floats up to 0.8 to
+1.0 V, depending on the corner. At each rising edge of `en` a one-shot in `bias` (a 0.3 pF MIM from
+`en` onto the gate of a 2 um switch, held at 0 V by an rhigh) pulls
+`det_out` under its level for about 30 ns. The detector pair then pulls it
+up with its full gain, and no current flows between edges.
+
+`make -j3 settle` runs the whole receiver, with the extracted core, for 6 us
+from `en` rising at 0.01 us, with `settle` high until 3.01 us, at tt, ss_cold
+and ff_hot (the bench `settle` of `runs/outside.toml`, outside CI). Each run
+takes its `en` and `settle` edges from the saved waveforms. Its run on
+revision cc50f5e gave:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `bb_out` within 5 mV of its final level, after `settle` falls (`settle.ready_us`) | 0.074 us | 0.007 us | 0.085 us |
+| `det_out` against its final level when `settle` falls (`settle.det_left_mv`) | -0.20 mV | -0.04 mV | -0.54 mV |
+| final `bb_out` (`settle.bb_final_v`) | 0.590 V | 0.517 V | 0.676 V |
+
+The first baseband gate rises to its bias through its 10 pF coupling MIM
+while `settle` is high and lifts `det_out` by up to 0.1 V near 1 us, so the
+last approach of `det_out` is from above, and it is settled by about 2.5 us
+at ss_cold. When `settle` falls, charge from the switches kicks `bb_out` by
+about 15 mV, and it recovers in under 0.1 us.
 
 ![Detector and baseband outputs from enable](doc/settle_tt.png)
 
@@ -162,13 +244,13 @@ MIM. When `settle` falls, charge from the switches kicks `bb_out` by about
 
 | cell | source | contents |
 |---|---|---|
-| `rustle` | `spice/rustle.spice` | top level, with the lumped coil, match inductor and wire loads of `spice/lumped.spice` |
-| `core` | `xschem/core.sch` | `osc` and `det`, the part that will be drawn |
+| `rustle` | `spice/rustle.spice` | top level, with the lumped coil, match inductor and route loads of `spice/lumped.spice` |
+| `core` | `xschem/core.sch`, drawn by `layout/core.tcl` | `osc` and `det` |
 | `osc` | `xschem/osc.sch` | cross-coupled pair, 1:20 tail mirror, NMOS varactors, fixed MIM and 4-bit MIM bank |
-| `det` | `xschem/det.sch` | source-coupled detector pair, 1:2 tail mirror, 5 pF filter MIM |
+| `det` | `xschem/det.sch` | source-coupled detector pair, 1:2 tail mirror, 5 pF filter MIM in four units |
 | `inj` | `xschem/inj.sch` | DC-blocking MIM, L match with rppd termination, cascoded injection device, balance dummy |
 | `bb` | `xschem/bb.sch` | two AC-coupled common-source stages with rppd loads and settle switches |
-| `bias` | `xschem/bias.sch` | reference mirror, enable, PMOS branch currents to every block |
+| `bias` | `xschem/bias.sch` | reference mirror, enable, PMOS branch currents to every block, detector one-shot |
 
 Each schematic gives the reason for each device size beside the device. The
 Makefile netlists them into `build/netlist/`.
@@ -177,20 +259,24 @@ Makefile netlists them into `build/netlist/`.
 
 The benches are plain ngspice decks in `benches/`, each with a Python post
 script that prints its figures through the measurement package in `measure/`.
-Every deck includes `spice/rustle.spice` and drives the whole receiver
-through `benches/harness.inc`, which feeds every input through a source
-impedance with real edges and loads `bb_out` with 1 pF.
+Every receiver deck includes `spice/rustle.spice` and drives the whole
+receiver through `benches/harness.inc`, which feeds every input through a
+source impedance with real edges and loads `bb_out` with 1 pF.
 
 | bench | analysis | figures |
 |---|---|---|
 | `tune` | every code at both ends of `vtune`, 15 ns each, started near its amplitude; a point counts only where it sustains | `covered_pct`, `f_min_ghz`, `f_max_ghz`, `switch_low_v` |
 | `startup` | 2.5 us from `en` at code 15 and the largest varactor capacitance, seeded by the tank's thermal noise | `t90_us`, `peak_vds_v` |
 | `ook` | free-running frequency, then 0.5 us settle, 0.5 us space and 0.5 us mark at -30 dBm with the carrier at that frequency; `.ac` and `.noise` | `swing_mv`, `snr`, `power_mw`, `peak_vds_v`, `space_amp_mv`, `inj_ua` |
-| `bb` | `.ac` of the baseband driven by the detector, in a test chain beside the receiver | `f_low_khz`, `f_high_khz` |
+| `bb` | `.ac` of the baseband driven by the drawn detector, in a test chain beside the receiver | `f_low_khz`, `f_high_khz` |
 | `s11` | `.ac` at `rf_in` at the operating point, S11 by scikit-rf | `s11_db` |
+| `core_tune` | the tune sweep of the core alone, with its next stages as loads | `covered_pct`, `f_min_ghz`, `f_max_ghz` |
+| `core_tank` | the capacitors of the extracted core, read from its netlist | `tank_ff`, `added_ff` |
 
 signoff runs every bench at tt, ss_cold and ff_hot, and the OOK bench also at
-8 fixed-seed mismatch samples at tt.
+8 fixed-seed mismatch samples at tt. Benches probe the core's inner nets by
+the names that the extraction gives them (`x_core.x_osc_tail`), listed in
+`benches/tank.py`.
 
 The supply and temperature ranges also allow the locked corners apart, so
 `make crossings` runs every bench once more, outside CI, at six crossings:
@@ -198,27 +284,29 @@ slow and cold at 1.1 V, slow and hot at 0.9 V, fast and hot at 0.9 V, fast
 and cold at 1.1 V, and each process corner with the other passives. It uses
 `runs/outside.toml`, which includes the locked rows, so signoff judges every
 figure, and `runs/crossings.py` writes the figures and verdicts into
-`doc/crossings.rst`. In its run on revision 8c3bb6c no row was missed. The
-narrowest band edge margin there is 21.7 MHz over 2.48 GHz with ff
-transistors and wcs passives, and the slowest run, the OOK bench, took 7.9
-CPU-minutes.
+`doc/crossings.rst`. In its run on revision cc50f5e, with the extracted
+core, no row was missed. The narrowest band edge margins there are 62 MHz
+over 2.48 GHz with ff transistors and wcs passives and 108 MHz under
+2.40 GHz with ss transistors and bcs passives, and the slowest run, the OOK
+bench, took 10.5 CPU-minutes.
 
-The off switch nodes of the MIM bank swing below ground with the tank. The
-tune bench prints the lowest voltage that they reach, over every code and
-both ends of `vtune`, as `switch_low_v`. It is -0.240 V at tt and -0.260 V
-at its lowest, fast and cold at 1.1 V.
+The off switch nodes of the MIM bank swing below ground with the tank, which
+biases their junctions to the substrate slightly forward. The tune bench
+prints the lowest voltage that they reach, over every code and both ends of
+`vtune`, as `switch_low_v`. It is -0.284 V at tt and -0.298 V at its lowest,
+slow and cold at 1.1 V.
 
 A bench fails a dead oscillator. The least amplitude that counts is 80 mV
 single-ended. The OOK bench exits with an error when the space amplitude is
 below it, and the start-up bench prints the whole run length as t90 when the
 final amplitude is below it.
 
-Parts of the specification that are not built or not run yet (the drawn
-core, the envelope model, the logic and its flow, three of the four planted
-faults, and the crossings on the extracted core) are listed in
-`signoff/pending` with their reasons. The
-planted fault that is built makes the first baseband coupling MIM a thousand
-times too small, and must fail the baseband lower corner.
+Two planted faults are built. One makes the first baseband coupling MIM a
+thousand times too small and must fail the baseband lower corner. The other
+leaves out one Via2 of the detector pair in a copy of `layout/core.tcl` and
+must fail LVS. The envelope model, the logic and its flow, and the two faults
+that come with them are not built yet and are listed in `signoff/pending`
+with their reasons.
 
 The design review of the plan is kept in `doc/design_review.rst`, and every
 design failure met on the way in `doc/failures.rst`.
@@ -226,7 +314,16 @@ design failure met on the way in `doc/failures.rst`.
 ## CI
 
 `.ci/run` installs the Python packages, checks that the tools and the kit are
-present, and calls `make test`. The CI run whose figures are given above took
-1177 s (20 minutes) of wall time on 8 cores, with signoff running the
-benches, corners and mismatch samples side by side. A second run, on the
-revision that added this README, took 1027 s and gave the same figures.
+present, and calls `make test`. The CI run whose figures are given above, on revision 5107e93,
+took 1394 s (23 minutes) of wall time and 134 CPU-minutes on 8 cores, with
+signoff running the benches, corners and mismatch samples side by side. The
+drawn core's configuration took under 3 minutes of it: DRC 12 s, LVS and
+extraction 4 s, and its benches 108 s.
+
+Most of the time goes to the eleven OOK runs, at three corners and eight
+mismatch samples, which took 470 to 605 s of wall time each with every core
+busy (7.4 CPU-minutes alone at tt) and ran in two waves. The next slowest
+runs were the start-up bench (334 s at tt) and the tune bench (about 3
+minutes). The extracted core costs no more than the schematic did, because
+it is simulated with its fingers merged; with one instance for each finger
+the tune run of the core took 4.6 times as long.
