@@ -15,6 +15,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
+SETTLE_CORNERS := tt ss_cold ff_hot
 
 .PHONY: all netlist layout extracted picture pytest signoff test ook settle $(SETTLE_CORNERS:%=settle-%) crossings clean
 
@@ -86,7 +87,6 @@ ook: netlist layout extracted
 
 # Settling from enable at three corners, outside CI
 # Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.
-SETTLE_CORNERS := tt ss_cold ff_hot
 settle: $(SETTLE_CORNERS:%=settle-%)
 	$(PYTHON) benches/settle_plot.py build/runs/settle-tt/spec/settle/tt doc/settle_tt.png
 

@@ -8,6 +8,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from measure import MeasureError  # noqa: E402
+from measure.oscillation import rising_crossings  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.waveform import settling_time, window_mean  # noqa: E402
@@ -17,14 +18,12 @@ DETECTOR_TOLERANCE = 0.2e-3
 FINAL = 0.5e-6
 
 
-def edge(time, value, level, rising):
-    """Time of the first crossing of level in one direction."""
-    above = value > level
-    crossings = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+def first_crossing(time, value, level):
+    """Time at which a waveform first rises through a level."""
+    crossings = rising_crossings(time, value - level)
     if crossings.size == 0:
-        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V")
-    i = crossings[0]
-    return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
+        raise MeasureError(f"no crossing of {level:.3g} V")
+    return crossings[0]
 
 
 def main():
@@ -38,8 +37,8 @@ def main():
     time, out, detector = tran["time"], tran["v(bb_out)"], tran["v(x_dut.det_out)"]
 
     # Take both edges from the saved pins
-    enabled = edge(time, tran["v(en)"], vdd / 2, rising=True)
-    released = edge(time, tran["v(settle)"], vdd / 2, rising=False)
+    enabled = first_crossing(time, tran["v(en)"], vdd / 2)
+    released = first_crossing(time, -tran["v(settle)"], -vdd / 2)
     progress(f"en rises at {enabled * 1e6:.3f} us, settle falls at {released * 1e6:.3f} us")
 
     # Final levels over the end of the run
