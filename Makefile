@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 SETTLE_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist layout extracted picture pytest signoff test ook settle $(SETTLE_CORNERS:%=settle-%) crossings clean
+.PHONY: all netlist layout extracted picture pytest signoff test ook settle crossings clean
 
 all: netlist layout extracted
 
