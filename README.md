@@ -318,7 +318,8 @@ present, and calls `make test`. The CI run whose figures are given above, on rev
 took 1394 s (23 minutes) of wall time and 134 CPU-minutes on 8 cores, with
 signoff running the benches, corners and mismatch samples side by side. The
 drawn core's configuration took under 3 minutes of it: DRC 12 s, LVS and
-extraction 4 s, and its benches 108 s.
+extraction 4 s, and its benches 108 s. A second run, on revision f05a17e,
+took 1321 s and gave the same figures.
 
 Most of the time goes to the eleven OOK runs, at three corners and eight
 mismatch samples, which took 470 to 605 s of wall time each with every core
