@@ -29,7 +29,10 @@ def logical_lines(text):
 
 def multiplier(text):
     """Value of an m parameter, which must be a whole number."""
-    value = float(text)
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"multiplier {text} is not a number")
     if value <= 0 or value != int(value):
         raise NetlistError(f"multiplier {text} is not a whole number of fingers")
     return int(value)

@@ -52,6 +52,7 @@ def test_other_widths_stay_apart_and_multipliers_add():
     "X0 outp outn tail sg13_lv_nmos w=5u l=0.13u",
     "X0 outp outn tail vss sg13_lv_nmos w=5u l",
     "X0 outp outn tail vss sg13_lv_nmos w=5u m=1.5",
+    "X0 outp outn tail vss sg13_lv_nmos w=5u m=two",
 ])
 def test_garbled_transistor_fails(line):
     with pytest.raises(NetlistError):
