@@ -16,10 +16,12 @@ CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 SETTLE_CORNERS := tt ss_cold ff_hot
+LOGIC_RTL := rtl/wake_ctrl.sv rtl/wake_corr.sv rtl/wake_top.sv
+LOGIC_BENCHES := wake_bench wake_enable wake_reset
 
-.PHONY: all netlist layout extracted picture pytest signoff test ook settle crossings clean
+.PHONY: all netlist layout extracted logic picture pytest signoff test ook settle crossings clean
 
-all: netlist layout extracted
+all: netlist layout extracted logic
 
 # Netlist each schematic
 netlist: $(NETLISTS)
@@ -61,6 +63,16 @@ build/extracted/core_merged.spice: build/layout/core.gds build/netlist/core.spic
 	@test -s build/extracted/core.spice || (echo "signoff wrote no build/extracted/core.spice"; exit 1)
 	@$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
+# Compile the logic for its benches
+# The logic bench and the start-up bench load these into d_cosim, and the
+# reset test runs alone in vvp.
+logic: $(LOGIC_BENCHES:%=build/logic/%.vvp)
+
+build/logic/%.vvp: benches/%.sv $(LOGIC_RTL)
+	@mkdir -p build/logic
+	@echo "compile $*"
+	@iverilog -g2012 -Wall -o $@ $^
+
 # Picture of the core layout for the README
 picture: build/layout/core.gds
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
@@ -70,7 +82,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration
-signoff: netlist layout extracted
+signoff: netlist layout extracted logic
 	@echo "open items in signoff/pending:"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
