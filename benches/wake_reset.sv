@@ -57,9 +57,9 @@ module wake_reset;
         dut.control.settle = $random(state);
         dut.control.listen = $random(state);
         dut.correlator.synchronizer = $random(state);
-        for (int word = 0; word < $bits(dut.correlator.history); word += 32) begin
-            dut.correlator.history = {dut.correlator.history, 32'($random(state))};
-        end
+        dut.correlator.previous = $random(state);
+        dut.correlator.phase = $random(state);
+        dut.correlator.chips = $random(state);
         dut.correlator.fill = $random(state);
         dut.correlator.matched = $random(state);
     endtask

@@ -15,17 +15,23 @@ module wake_corr #(
     output logic                   wake
 );
 
-    localparam int DEPTH = (CHIPS - 1) * SAMPLES_PER_CHIP + 1;
-    localparam int FILL_WIDTH = $clog2(DEPTH + 1);
+    localparam int PHASE_WIDTH = $clog2(SAMPLES_PER_CHIP);
+    localparam int FILL_WIDTH = $clog2(CHIPS + 1);
+    localparam int CENTRE = SAMPLES_PER_CHIP / 2;
 
     logic [1:0]             synchronizer;
-    logic [DEPTH-1:0]       history;
+    logic                   sample;
+    logic                   previous;
+    logic                   edge_seen;
+    logic [PHASE_WIDTH-1:0] phase;
+    logic [PHASE_WIDTH-1:0] position;
+    logic                   centre;
+    logic [CHIPS-1:0]       chips;
     logic [FILL_WIDTH-1:0]  fill;
     logic                   full;
-    logic                   matched;
-    logic [CHIPS-1:0]       chips;
     logic [CHIPS-1:0]       mismatch;
     logic [ERROR_WIDTH-1:0] errors;
+    logic                   matched;
 
     // Synchronise the sliced baseband
     always_ff @(posedge clock or negedge reset_n) begin
@@ -36,41 +42,46 @@ module wake_corr #(
         end
     end
 
-    // Shift in one sample a cycle
-    // The history is cleared outside the listen window, so a wake needs
-    // every chip of the signature to arrive while listening.
+    assign sample = synchronizer[1];
+
+    // Find the chip boundaries
+    // Every edge of the data starts a chip, and a chip with no edge starts
+    // when the phase wraps. Manchester coding gives an edge at least every
+    // two chips, so the phase never drifts far.
+    assign edge_seen = sample != previous;
+    assign position = edge_seen ? '0 : phase;
+    assign centre = position == PHASE_WIDTH'(CENTRE);
+
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            history <= '0;
-        end else if (!listen) begin
-            history <= '0;
+            previous <= 1'b0;
+            phase    <= '0;
         end else begin
-            history <= {history[DEPTH-2:0], synchronizer[1]};
+            previous <= sample;
+            phase    <= position + 1'b1;
         end
     end
 
-    // Count samples since the window opened
+    // Shift in the centre sample of each chip
+    // Chips are cleared outside the listen window, so a wake needs every
+    // chip of the signature to arrive while listening. Bit 0 is the newest
+    // chip, so the signature holds the first chip sent in its top bit.
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            fill <= '0;
+            chips <= '0;
+            fill  <= '0;
         end else if (!listen) begin
-            fill <= '0;
-        end else if (!full) begin
-            fill <= fill + 1'b1;
+            chips <= '0;
+            fill  <= '0;
+        end else if (centre) begin
+            chips <= {chips[CHIPS-2:0], sample};
+            if (!full) begin
+                fill <= fill + 1'b1;
+            end
         end
     end
 
-    assign full = fill == FILL_WIDTH'(DEPTH);
-
-    // Tap one sample a chip
-    // Taps lie one chip apart, so one of every eight alignments takes each
-    // chip near its centre. Tap 0 is the newest chip, signature bit 0 the last
-    // chip sent.
-    always_comb begin
-        for (int chip = 0; chip < CHIPS; chip++) begin
-            chips[chip] = history[chip * SAMPLES_PER_CHIP];
-        end
-    end
+    assign full = fill == FILL_WIDTH'(CHIPS);
 
     // Count chip errors
     assign mismatch = chips ^ signature;
