@@ -107,7 +107,7 @@ settle-%: netlist layout extracted
 
 # Every receiver bench at the crossings of the corners, outside CI
 CROSSINGS_JOBS ?= 4
-crossings: netlist layout extracted
+crossings: netlist layout extracted logic
 	$(PYTHON) runs/crossings.py run --jobs $(CROSSINGS_JOBS)
 	$(PYTHON) runs/crossings.py report
 

@@ -8,14 +8,10 @@ v_reference vdd_reference 0 {vdd}
 i_reference vdd_reference iref 10u
 r_reference vdd_reference iref 10meg
 
-* Enable and settle from CMOS drivers
-* A t_enable of zero or less holds en high from the start, and a
-* t_settle_end of zero or less holds settle low from the start.
-v_en en_drive 0 pwl(0 {t_enable > 0 ? 0 : vdd}
-+ {max(t_enable, 1p)} {t_enable > 0 ? 0 : vdd} {max(t_enable, 1p)+0.2n} {vdd})
+* Enable and settle through their source resistance
+* Each bench drives en_drive and settle_drive, from enable.inc or from the
+* logic.
 r_en en_drive en 1k
-v_settle settle_drive 0 pwl(0 {t_settle_end > 0 ? vdd : 0}
-+ {max(t_settle_end, 1p)} {t_settle_end > 0 ? vdd : 0} {max(t_settle_end, 1p)+0.2n} 0)
 r_settle settle_drive settle 1k
 
 * Bank code, 15 is the lowest frequency

@@ -2,6 +2,7 @@ rustle OOK demodulation at -30 dBm
 
 .include ../spice/rustle.spice
 .include harness.inc
+.include enable.inc
 
 * Baseband test chain, for the gain only, because it would slow every
 * transient step by about 40%

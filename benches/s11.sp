@@ -2,6 +2,7 @@ rustle input match
 
 .include ../spice/rustle.spice
 .include harness.inc
+.include enable.inc
 
 * Listen with code and vtune at mid range
 .param code=8 vtune={vdd/2} t_enable=0 t_settle_end=0

@@ -2,6 +2,7 @@ rustle settling from enable
 
 .include ../spice/rustle.spice
 .include harness.inc
+.include enable.inc
 
 * Enable at 10 ns, settle high for the first 3 us after it
 .param code=7 vtune={vdd/2} t_enable=10n t_settle_end=3.01u

@@ -3,8 +3,31 @@
 .include ../spice/rustle.spice
 
 * Lowest loop gain: code 15, varactors at their largest capacitance
-.param code=15 vtune=0 t_enable=10n t_settle_end=1
+.param code=15 vtune=0
 .include harness.inc
+
+* Clock at 1.6 MHz and reset, with real edges
+.param clock_hz=1.6e6 t_release=5n t_clock=10n
+v_clock clock_drive 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n {0.5/clock_hz-0.2n} {1/clock_hz})
+r_clock clock_drive clock 1k
+c_clock clock 0 10f
+v_reset reset_drive 0 pwl(0 0 {t_release} 0 {t_release+0.2n} {vdd})
+r_reset reset_drive reset_n 1k
+c_reset reset_n 0 10f
+
+* Enable and settle from the duty cycle in Icarus
+* The logic comes out of reset in its on-phase, so en rises on the first
+* clock edge and settle stays high for the whole run. Each bridge samples
+* at vdd/2 alone, because an unknown state between two thresholds would
+* give Verilog a second rising clock edge. The bridges' default 1 ns delays
+* are cut to 1 ps.
+a_sample [clock reset_n] [clock_digital reset_digital] sample
+.model sample adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+a_logic [clock_digital reset_digital] [en_digital settle_digital] duty_cycle
+.model duty_cycle d_cosim simulation="ivlng" delay=1p
++ sim_args=["$ROOT/build/logic/wake_enable.vvp" "+period=1024" "+on_time=480"]
+a_drive [en_digital settle_digital] [en_drive settle_drive] drive
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 * Antenna at rest
 v_rf rf_source 0 0
@@ -40,11 +63,19 @@ save v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
 + v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
-+ v(vdd) v(x_dut.det_out)
++ v(vdd) v(x_dut.det_out) v(en)
+
+* Keep the truncation tolerance with the logic in the run
+* ngspice cuts trtol to 1 once a deck has XSPICE devices, unless xtrtol
+* says otherwise. The bridges act only at the clock edges.
+set xtrtol=20
 
 * Step 20 ps at most, 20 steps a cycle
-tran 20p 2.51u
-wrdata startup.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
+* The run ends 2.51 us after the first clock edge at t_clock, which en
+* follows within a nanosecond. The post script checks the 2.5 us from the
+* saved en edge.
+tran 20p 2.52u
+wrdata startup.txt v(en) v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n)
 + v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)
 + v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)

@@ -6,6 +6,7 @@
 * en is high from t = 0, so the operating point has the bias on
 .param code=0 vtune=0 t_enable=0 t_settle_end=1
 .include harness.inc
+.include enable.inc
 
 * Antenna at rest
 v_rf rf_source 0 0

@@ -1,0 +1,9 @@
+* Enable and settle from fixed edges
+
+* Drive both pins like CMOS outputs
+* A t_enable of zero or less holds en high from the start, and a
+* t_settle_end of zero or less holds settle low from the start.
+v_en en_drive 0 pwl(0 {t_enable > 0 ? 0 : vdd}
++ {max(t_enable, 1p)} {t_enable > 0 ? 0 : vdd} {max(t_enable, 1p)+0.2n} {vdd})
+v_settle settle_drive 0 pwl(0 {t_settle_end > 0 ? vdd : 0}
++ {max(t_settle_end, 1p)} {t_settle_end > 0 ? vdd : 0} {max(t_settle_end, 1p)+0.2n} 0)
