@@ -169,6 +169,7 @@ ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
 
 | command | what it does |
 |---|---|
+| `make logic` | compiles the wake-up logic and its test wrappers with Icarus into `build/logic/` |
 | `make ook` | runs the OOK bench at the typical corner, prints its figures and writes `doc/ook_tt.png` |
 | `make layout` | draws the core and writes `build/layout/core.gds` |
 | `make picture` | writes the layout picture `doc/core_layout.png` |
@@ -240,6 +241,45 @@ about 15 mV, and it recovers in under 0.1 us.
 
 ![Detector and baseband outputs from enable](doc/settle_tt.png)
 
+## Wake-up logic
+
+`wake_top` in `rtl/` duty-cycles the receiver and looks for a wake-up
+signature in its sliced baseband. It joins `wake_ctrl`, which makes `en`,
+`settle` and `listen`, and `wake_corr`, the signature correlator. It runs
+from one 1.6 MHz clock with an asynchronous active-low reset and has 64
+flops. The slicer that turns `bb_out` into `bb_sliced` is not part of the
+macro.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clock` | in | 1 | 1.6 MHz clock |
+| `reset_n` | in | 1 | asynchronous reset, active low |
+| `bb_sliced` | in | 1 | sliced baseband, high in mark, synchronised inside by two flops |
+| `period` | in | 16 | duty-cycle period in clock cycles |
+| `on_time` | in | 16 | on-time in clock cycles; `period` or more keeps `en` high |
+| `signature` | in | 32 | chips of the signature, the first chip sent in bit 31 |
+| `allowance` | in | 6 | most chip errors that still wake |
+| `en` | out | 1 | receiver enable, to the `en` pin |
+| `settle` | out | 1 | high for the first 5 cycles (3.1 us) of each on-time, to the `settle` pin |
+| `listen` | out | 1 | high from the fall of `settle` to the end of the on-time |
+| `wake` | out | 1 | high from a match to the end of its listen window |
+
+Every output comes from a flop except `wake`, which is its match flop gated
+by `listen`. After reset the logic is in its on-phase, so `en` and `settle`
+rise on the first clock edge. `settle` falls 5 cycles later and `listen`
+rises with that edge. `en` and `listen` fall after `on_time` cycles, and the
+next on-phase starts `period` cycles after the last.
+
+The correlator samples `bb_sliced` at 1.6 MHz, eight samples a chip at
+200 kchip/s, which is 100 kbit/s in Manchester code. Each edge of the data
+starts a chip, and the fifth sample of the chip, its centre, is shifted into
+a 32-chip register. Manchester code has an edge at least every two chips,
+so the sampling stays near the centres. Once 32 chips have arrived inside
+the window, `wake` rises on the first chip at which at most `allowance`
+chips differ from `signature`, and it stays high until `listen` falls. The
+register is cleared outside `listen`, so a wake needs the whole signature
+inside one window.
+
 ## Blocks
 
 | cell | source | contents |
@@ -266,12 +306,31 @@ source impedance with real edges and loads `bb_out` with 1 pF.
 | bench | analysis | figures |
 |---|---|---|
 | `tune` | every code at both ends of `vtune`, 15 ns each, started near its amplitude; a point counts only where it sustains | `covered_pct`, `f_min_ghz`, `f_max_ghz`, `switch_low_v` |
-| `startup` | 2.5 us from `en` at code 15 and the largest varactor capacitance, seeded by the tank's thermal noise | `t90_us`, `peak_vds_v` |
+| `startup` | 2.5 us from `en` at code 15 and the largest varactor capacitance, seeded by the tank's thermal noise, with `en` and `settle` from `wake_ctrl` | `t90_us`, `peak_vds_v` |
+| `logic` | command bench: the wake-up logic around the receiver model in eight cases, and the reset test | `failures`, `reset_unknowns` |
 | `ook` | free-running frequency, then 0.5 us settle, 0.5 us space and 0.5 us mark at -30 dBm with the carrier at that frequency; `.ac` and `.noise` | `swing_mv`, `snr`, `power_mw`, `peak_vds_v`, `space_amp_mv`, `inj_ua` |
 | `bb` | `.ac` of the baseband driven by the drawn detector, in a test chain beside the receiver | `f_low_khz`, `f_high_khz` |
 | `s11` | `.ac` at `rf_in` at the operating point, S11 by scikit-rf | `s11_db` |
 | `core_tune` | the tune sweep of the core alone, with its next stages as loads | `covered_pct`, `f_min_ghz`, `f_max_ghz` |
 | `core_tank` | the capacitors of the extracted core, read from its netlist | `tank_ff`, `added_ff` |
+
+The start-up bench runs the logic in the transistor run. A 1.6 MHz clock
+with 0.2 ns edges and a reset, each through 1 kohm, drive `wake_ctrl` in
+ngspice's `d_cosim` under Icarus, and its `en` and `settle` reach the
+receiver through `dac_bridge` outputs with 0.2 ns edges and the harness's
+1 kohm source resistance. `en` rises on the first clock edge after reset,
+at 10 ns. The post script takes the enable edge from the saved `en` pin
+crossing vdd/2, checks that the run lasts 2.5 us past it, and measures t90
+from it. The other receiver benches drive `en` and `settle` from fixed edges
+in `benches/enable.inc`. In `signoff sim` runs of the start-up bench on
+revision 334c40d, `en` crossed vdd/2 at 10.24 ns at every corner, and the
+figures matched the Results above:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `startup.t90_us` | 0.099 us | 0.097 us | 0.098 us |
+| `startup.peak_vds_v` | 0.736 V | 0.746 V | 0.718 V |
+| wall time of the run | 392 s | 445 s | 448 s |
 
 signoff runs every bench at tt, ss_cold and ff_hot, and the OOK bench also at
 8 fixed-seed mismatch samples at tt. Benches probe the core's inner nets by
@@ -301,11 +360,56 @@ single-ended. The OOK bench exits with an error when the space amplitude is
 below it, and the start-up bench prints the whole run length as t90 when the
 final amplitude is below it.
 
-Two planted faults are built. One makes the first baseband coupling MIM a
-thousand times too small and must fail the baseband lower corner. The other
+### Logic bench
+
+The command bench `logic` (`benches/logic.py`) checks the wake-up logic
+around the receiver model. Each case is one ngspice run of the model's OSDI
+with the parameters in `model/receiver_tt.spice`, which the model bench's
+make target writes from its run at tt. A PWL source gives the carrier's EMF
+envelope at the model's input, 20 mV (-30 dBm) in mark with 20 ns edges. A
+bench slicer compares `bb` with its running mean (100 kohm and 200 pF,
+20 us) plus 10 mV, so that it reads space when no carrier comes. The logic
+runs in `d_cosim` under Icarus through `benches/wake_bench.sv`, with one
+input and one output vector and its settings as plusargs, from a 1.6 MHz
+clock and a reset with real edges.
+
+The cases and settings are in `tests/cases/logic.toml`. The period is 1024
+cycles (640 us), the on-time 480 cycles (300 us), the signature 96666a56,
+which is the Manchester code of the bits 9571 (hexadecimal), and the
+allowance 3 chips. Each transmission starts with a preamble of eight zero
+bits, and the signature differs from every other alignment of preamble,
+signature and silence in at least 14 chips.
+
+| case | input | passes when |
+|---|---|---|
+| `signature_wakes` | preamble and signature at -30 dBm | `wake` rises between one chip before and two chips after the last chip ends |
+| `allowed_errors_wake` | chips 5, 16 and 27 of the signature inverted | as above |
+| `one_error_too_many_stays` | chip 10 inverted as well | no wake |
+| `random_data_stays` | 28 random bits, seed 1 | no wake |
+| `no_carrier_stays` | no carrier | no wake |
+| `offset_1mhz_wakes` | the signature with the carrier 1 MHz above the free-running frequency | as the first case |
+| `outside_listen_stays` | the signature, its last chip ending one chip after `listen` falls | no wake |
+| `duty_cycle` | no carrier, for one whole period | every edge of `en`, `settle` and `listen` within 20 ns of its clock edge |
+
+In every case `wake` must never be high outside `listen`. The bench reports
+each case as it runs, names each failed case, and prints their count as
+`failures`. A case that fails stays in the list.
+
+The reset test (`benches/wake_reset.sv`) runs in vvp alone. It resets
+`wake_top` from all-X and from random states of every flop with seeds 1 to
+5, each time with a reset pulse between clock edges, and then runs 600
+cycles with random data. It counts each output that is X or Z during reset
+or after it, and the bench prints that count as `reset_unknowns`.
+
+### Faults
+
+Three planted faults are built. One makes the first baseband coupling MIM a
+thousand times too small and must fail the baseband lower corner. Another
 leaves out one Via2 of the detector pair in a copy of `layout/core.tcl` and
-must fail LVS. The envelope model, the logic and its flow, and the two faults
-that come with them are not built yet and are listed in `signoff/pending`
+must fail LVS. The third makes the correlator take its allowance as a strict
+bound, so that a signature with as many chip errors as allowed no longer
+wakes, and must fail the logic bench. The envelope model, the logic's flow
+and the model's fault are not built yet and are listed in `signoff/pending`
 with their reasons.
 
 The design review of the plan is kept in `doc/design_review.rst`, and every
