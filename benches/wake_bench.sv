@@ -25,7 +25,9 @@ module wake_bench (
                  period, on_time, signature, allowance);
     end
 
-    // Clock, reset and sliced baseband in; en, settle, listen and wake out
+    // Map the vectors onto the ports
+    // Inputs are clock, reset and sliced baseband from the top bit down, and
+    // outputs en, settle, listen and wake.
     wake_top logic_top (
         .clock    (inputs[2]),
         .reset_n  (inputs[1]),

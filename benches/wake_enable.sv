@@ -20,7 +20,9 @@ module wake_enable (
         $display("wake_enable: period %0d, on time %0d", period, on_time);
     end
 
-    // Clock and reset in; en and settle out
+    // Map the vectors onto the ports
+    // Inputs are clock and reset from the top bit down, and outputs en and
+    // settle.
     wake_ctrl #(
         .COUNT_WIDTH(16),
         .SETTLE_CYCLES(5)

@@ -20,7 +20,7 @@ module wake_reset;
     int unknowns = 0;
     int seed;
 
-    // Short duty cycle so that every output toggles within the check
+    // Toggle every output within the check by a short duty cycle
     wake_top dut (
         .clock    (clock),
         .reset_n  (reset_n),
