@@ -395,11 +395,19 @@ In every case `wake` must never be high outside `listen`. The bench reports
 each case as it runs, names each failed case, and prints their count as
 `failures`. A case that fails stays in the list.
 
+In a `signoff sim` run of the logic bench at tt on revision 0261dd3, with
+`model/receiver_tt.spice` as the model bench wrote it from its run at
+revision 4460176, every case was met (`failures` 0). `wake` rose at
+270.00 us in the three waking cases, 0.30 us before the last chip ended,
+and `bb` swung from 0.38 to 0.89 V. The run took 82 s of wall time. With
+the correlator fault planted, only `allowed_errors_wake` failed.
+
 The reset test (`benches/wake_reset.sv`) runs in vvp alone. It resets
 `wake_top` from all-X and from random states of every flop with seeds 1 to
 5, each time with a reset pulse between clock edges, and then runs 600
 cycles with random data. It counts each output that is X or Z during reset
-or after it, and the bench prints that count as `reset_unknowns`.
+or after it, and the bench prints that count as `reset_unknowns`. It was 0
+in the same run.
 
 ### Faults
 
