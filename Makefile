@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 SETTLE_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist layout extracted picture pytest signoff test ook settle crossings clean
+.PHONY: all netlist layout extracted picture pytest signoff test ook datasheet settle crossings clean
 
 all: netlist layout extracted
 
@@ -84,6 +84,14 @@ test: netlist pytest signoff
 ook: netlist layout extracted
 	signoff sim $(CONFIG) ook --corner tt --samples 0
 	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt doc/ook_tt.png
+
+# Datasheet tables and plots from a signoff run
+# SKIP_MODEL=1 leaves out the plots of the model bench's records.
+RUN ?= build/signoff/rustle
+SKIP_MODEL ?=
+datasheet:
+	$(PYTHON) datasheet/build.py $(RUN) --out doc/datasheet $(if $(SKIP_MODEL),--skip-model)
+	$(PYTHON) benches/ook_plot.py $(RUN)/spec/ook/tt doc/ook_tt.png
 
 # Settling from enable at three corners, outside CI
 # Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.

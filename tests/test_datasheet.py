@@ -1,0 +1,84 @@
+"""Datasheet rows"""
+
+import json
+
+import pytest
+
+from datasheet.rows import (DatasheetError, corner_cell, read_statuses, read_values,
+                            row_source, table_rows)
+
+CONFIGURATION = {
+    "corner": [{"name": "tt"}, {"name": "ss_cold"}],
+    "library": {"cells": ["core", "inj", "bb"]},
+    "cell": [{"name": "core", "extracted": "build/extracted/core.spice"}],
+    "bench": [{"name": "ook", "deck": "benches/ook.sp"},
+              {"name": "model", "command": "python3 benches/model.py", "cell": ["core", "inj"]}],
+    "spec": [{"name": "swing", "figure": "ook.swing_mv", "min": 4, "unit": "mV"},
+             {"name": "agreement", "figure": "model.ook_error_db", "max": 2, "unit": "dB"}],
+}
+
+
+def test_reads_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nswing,tt,352.2,mV,schematic\nswing,ss_cold,480.5,mV,schematic\n")
+    assert read_values(str(path))["swing"] == [("tt", 352.2, "mV"), ("ss_cold", 480.5, "mV")]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,unit\nswing,tt,mV\n",
+    "row,where,value,unit,netlist\nswing,tt,many,mV,schematic\n",
+    "row,where,value,unit,netlist\nswing,tt,nan,mV,schematic\n",
+    "row,where,value,unit,netlist\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        read_values(str(path))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="no such file"):
+        read_values(str(tmp_path / "values.csv"))
+
+
+@pytest.mark.parametrize("samples", [[5.0, 3.0], [3.0, 5.0]])
+def test_worst_sample_in_either_order(samples):
+    values = [(f"tt sample {index}", value, "mV") for index, value in enumerate(samples, start=1)]
+    assert corner_cell({"name": "swing", "min": 4}, "tt", values).startswith("3.000, least of 2")
+    assert corner_cell({"name": "swing", "max": 4}, "tt", values).startswith("5.000, greatest of 2")
+
+
+def test_source_follows_configuration():
+    assert row_source(CONFIGURATION["spec"][0], CONFIGURATION) == "extracted core, schematic inj and bb"
+    assert row_source(CONFIGURATION["spec"][1], CONFIGURATION) == "Verilog-A model"
+
+
+def test_statuses_and_table(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {
+        "items": [{"name": "swing", "status": "pass"}, {"name": "agreement", "status": "fail"}],
+        "notes": ["stretch row fsk, not measured: there is no [[bench]] named model yet"]}}}))
+    verdict, statuses = read_statuses(str(path))
+    assert verdict == "OPEN"
+    assert statuses == {"swing": "met", "agreement": "not met", "fsk": "not measured, stretch"}
+
+    # Row with no value and a pending entry
+    values = {"swing": [("tt", 352.2, "mV"), ("ss_cold", 480.5, "mV")]}
+    corners, rows = table_rows(CONFIGURATION, values, statuses, ["agreement"])
+    assert corners == ["tt", "ss_cold"]
+    assert rows[0][2:5] == ["352.2", "480.5", "mV"]
+    assert rows[1][-1] == "not measured, pending"
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(DatasheetError, match="no spec check"):
+        read_statuses(str(path))
+
+
+def test_row_without_verdict_fails():
+    with pytest.raises(DatasheetError, match="no verdict"):
+        table_rows(CONFIGURATION, {}, {"swing": "met"}, [])
