@@ -80,10 +80,11 @@ signoff: netlist layout extracted
 
 test: netlist pytest signoff
 
-# OOK bench at the typical corner, with a plot
+# OOK bench at the typical corner, with a plot in build/
 ook: netlist layout extracted
+	@echo "ook: one OOK run at tt, which takes about seven CPU-minutes and prints its figures at the end"
 	signoff sim $(CONFIG) ook --corner tt --samples 0
-	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt doc/ook_tt.png
+	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt build/ook_tt.png
 
 # Datasheet tables and plots from a signoff run
 # SKIP_MODEL=1 leaves out the plots of the model bench's records.

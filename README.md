@@ -89,7 +89,7 @@ is included, which errs high. The power includes the 10 uA reference current.
 ![Tank amplitude and detector output during space and mark](doc/ook_tt.png)
 
 The plot was written by `benches/ook_plot.py` from the OOK bench at tt of
-that CI run, as `make ook` writes it. At the start of the mark the tank
+that CI run, as `make datasheet` writes it. At the start of the mark the tank
 amplitude first dips while the oscillator pulls into lock with the carrier,
 and then settles above its space level.
 
@@ -169,7 +169,8 @@ ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
 
 | command | what it does |
 |---|---|
-| `make ook` | runs the OOK bench at the typical corner, prints its figures and writes `doc/ook_tt.png` |
+| `make ook` | runs the OOK bench at the typical corner (about seven CPU-minutes), prints its figures and writes `build/ook_tt.png` |
+| `make datasheet` | writes the datasheet's table and plots from a signoff run (`RUN=`, default `build/signoff/rustle`) into `doc/datasheet/`, and `doc/ook_tt.png` |
 | `make layout` | draws the core and writes `build/layout/core.gds` |
 | `make picture` | writes the layout picture `doc/core_layout.png` |
 | `make -j3 settle` | runs the settling from enable at tt, ss_cold and ff_hot, outside CI, and writes `doc/settle_tt.png` |
