@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 SETTLE_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist layout extracted picture pytest signoff test ook datasheet settle crossings clean
+.PHONY: all netlist layout extracted picture pytest signoff test ook datasheet flow settle crossings clean
 
 all: netlist layout extracted
 
@@ -93,6 +93,12 @@ SKIP_MODEL ?=
 datasheet:
 	$(PYTHON) datasheet/build.py $(RUN) --out doc/datasheet $(if $(SKIP_MODEL),--skip-model)
 	$(PYTHON) benches/ook_plot.py $(RUN)/spec/ook/tt doc/ook_tt.png
+
+# Wake-up logic through the stock flow, outside signoff, with its picture
+flow:
+	@echo "flow: wake_top on ihp-sg13g2, about 5 minutes on two threads"
+	$(PYTHON) flow/run.py --out build/flow
+	$(PYTHON) flow/picture.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png
 
 # Settling from enable at three corners, outside CI
 # Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.

@@ -172,6 +172,7 @@ ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
 | `make ook` | runs the OOK bench at the typical corner (about seven CPU-minutes), prints its figures and writes `build/ook_tt.png` |
 | `make datasheet` | writes the datasheet's table and plots from a signoff run (`RUN=`, default `build/signoff/rustle`) into `doc/datasheet/`, and `doc/ook_tt.png` |
 | `make layout` | draws the core and writes `build/layout/core.gds` |
+| `make flow` | runs the wake-up logic through the stock OpenROAD flow into `build/flow/` (about 5 minutes on two threads), prints its slack and violations, and writes `doc/logic_layout.png` |
 | `make picture` | writes the layout picture `doc/core_layout.png` |
 | `make -j3 settle` | runs the settling from enable at tt, ss_cold and ff_hot, outside CI, and writes `doc/settle_tt.png` |
 | `make crossings` | runs every bench once at six crossings of the corners, four runs at once, outside CI, and writes `doc/crossings.rst` |
