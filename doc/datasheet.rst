@@ -1,0 +1,316 @@
+rustle datasheet
+================
+
+rustle is a 2.4 GHz wake-up receiver front end, delivered as an open hard
+macro for IHP SG13G2. It demodulates 100 kbit/s Manchester-coded OOK at
+-30 dBm from a 1.0 V supply and draws under 1.2 mW at the typical corner.
+
+The carrier injection-pulls an LC oscillator biased in moderate inversion, so
+the tank amplitude rises while the carrier is on. A square-law detector on
+the tank turns that rise into a step at ``det_out``, and a two-stage
+AC-coupled baseband amplifier brings it to ``bb_out``. There is no LNA and no
+LO synthesizer, so the receiver can listen all the time. You slice
+``bb_out`` outside the macro.
+
+The wake-up logic (``wake_top``) is a separate hardened block. It duty-cycles ``en`` and ``settle`` from a 1.6 MHz clock, samples
+the sliced baseband, and raises ``wake`` when the last 32 chips match your
+signature within your error allowance.
+
+Ports
+-----
+
+Receiver
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 54
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - ``rf_in``
+     - in
+     - 50 ohm, DC 0 V
+     - carrier input through the lumped match
+   * - ``bb_out``
+     - out
+     - analog, about 0.6 V
+     - baseband output, for a slicer of about 1 pF
+   * - ``en``
+     - in
+     - CMOS 0/vdd
+     - enables every bias branch; low leaves leakage only
+   * - ``settle``
+     - in
+     - CMOS 0/vdd
+     - high shorts the baseband bias resistors so that the coupling networks settle
+   * - ``bank3`` to ``bank0``
+     - in
+     - CMOS 0/vdd
+     - binary MIM bank code ``bank[3:0]``; 15 is the lowest frequency
+   * - ``vtune``
+     - in
+     - 0 to vdd
+     - varactor fine tuning
+   * - ``iref``
+     - in
+     - 10 uA sunk
+     - reference current from a source at vdd
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.0 V
+     - one supply
+
+Wake-up logic
+~~~~~~~~~~~~~
+
+The logic runs on the rising edge of ``clock``. ``en``, ``settle`` and
+``listen`` come straight from flip-flops, and ``wake`` is the AND of the
+match flip-flop and ``listen``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - direction
+     - function
+   * - ``clock``
+     - in
+     - 1.6 MHz clock
+   * - ``reset_n``
+     - in
+     - asynchronous reset, active low; the first cycle after reset is on
+   * - ``bb_sliced``
+     - in
+     - sliced ``bb_out``, synchronised inside with two flip-flops
+   * - ``period[15:0]``
+     - in
+     - duty-cycle period in clock cycles
+   * - ``on_time[15:0]``
+     - in
+     - clock cycles of each period during which ``en`` is high
+   * - ``signature[31:0]``
+     - in
+     - wake-up signature in chips; bit 0 is the last chip sent
+   * - ``allowance[5:0]``
+     - in
+     - chip errors allowed in a match
+   * - ``en``
+     - out
+     - to the receiver's ``en``
+   * - ``settle``
+     - out
+     - to the receiver's ``settle``; high for the first 5 cycles (3.1 us) of each on-time
+   * - ``listen``
+     - out
+     - high for the rest of the on-time
+   * - ``wake``
+     - out
+     - high while listening once the signature has matched
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - quantity
+     - range
+   * - supply ``vdd``
+     - 1.0 V, from 0.9 to 1.1 V
+   * - temperature
+     - -20 to 85 C
+   * - reference current into ``iref``
+     - 10 uA
+   * - carrier
+     - 2.40 to 2.48 GHz, -30 dBm at ``rf_in``
+   * - data
+     - 100 kbit/s Manchester-coded OOK (200 kchip/s)
+   * - logic clock
+     - 1.6 MHz
+
+The figures below are given at three corners. Each moves process, supply,
+temperature and the passives together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - corner
+     - transistors
+     - supply
+     - temperature
+     - resistors and MIM
+   * - tt
+     - typical
+     - 1.0 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 0.9 V
+     - -20 C
+     - worst case (rhigh high, MIM 10% high)
+   * - ff_hot
+     - fast
+     - 1.1 V
+     - 85 C
+     - best case (rhigh low, MIM 10% low)
+
+Operation
+---------
+
+Raise ``en`` with ``settle`` high, and hold ``settle`` high for 3 us. The
+oscillator starts from its own noise within about 0.1 us. While ``settle`` is
+high, the baseband's coupling networks settle through their bias diodes
+instead of through their time constant of about 50 us. Open the listen
+window only after ``settle`` falls. The wake-up logic keeps this sequence
+for you in every on-time.
+
+Choose the bank code so that the free-running frequency lies near the
+channel, and trim it with ``vtune``. Adjacent codes overlap by the varactor
+range, so every frequency from 2.40 to 2.48 GHz is reached by some code at
+every corner.
+
+With ``en`` low every bias branch is off and only leakage flows.
+
+Performance
+-----------
+
+Each row of the specification is given at every corner where it is judged.
+The source column says what was simulated. The oscillator core and detector
+are the netlist extracted from their layout, and the injection stage,
+baseband and bias are their schematics, with the lumped coil, match inductor
+and estimated routes between the blocks. Rows of the model bench come from
+the Verilog-A envelope model, and the logic's rows from its RTL and its
+routed block. signoff's own ``values.csv`` labels every row "schematic"; the
+source here is taken from the configuration instead.
+
+.. include:: datasheet/rows.rst
+
+A status of "pending" means that the row is listed as open in
+``signoff/pending``, with its reason.
+
+Plots
+-----
+
+The plots below come from the same run as the table, and the foot of each
+names that run.
+
+.. figure:: datasheet/tuning.png
+
+   Free-running frequency of every bank code at both ends of ``vtune``. A
+   code that does not sustain its oscillation would be marked with a cross
+   on the lower band edge. The grey band is 2.40 to 2.48 GHz.
+
+.. figure:: datasheet/startup.png
+
+   Single-ended tank amplitude from the rising edge of ``en``, at code 15
+   with the varactors at their largest capacitance, where the loop gain is
+   lowest.
+
+.. figure:: datasheet/space_mark.png
+
+   ``det_out`` and ``bb_out`` at tt during 0.5 us of space and 0.5 us of mark
+   at -30 dBm, with the carrier at the free-running frequency. The swing is
+   taken from the averages over the shaded windows.
+
+.. figure:: datasheet/s11.png
+
+   S11 at ``rf_in`` against 50 ohm over the sweep of the S11 bench, with the
+   band shaded and the specification's limit of -8 dB dashed.
+
+.. figure:: datasheet/baseband.png
+
+   Gain from ``det_out`` to ``bb_out`` of the baseband, driven by the drawn
+   detector, with the limits of 10 kHz and 300 kHz dashed.
+
+The swing against input power and against carrier offset comes from the
+model bench's sweeps on the Verilog-A model at tt.
+
+.. include:: datasheet/model.rst
+
+Baseband output range
+~~~~~~~~~~~~~~~~~~~~~
+
+At high input power ``bb_out`` is limited by the baseband's output stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value at tt
+   * - range of ``bb_out``
+     - **gap**: to be read from the model bench's swing against power
+   * - input power at which ``bb_out`` stops growing
+     - **gap**: to be read from the model bench's swing against power
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   Oscillator core and detector, 88 by 192 um, drawn by ``layout/core.tcl``
+   and pictured by ``layout/plot.py`` (``make picture``).
+
+.. figure:: logic_layout.png
+
+   Wake-up logic after the stock OpenROAD flow, 268 by 268 um, pictured by
+   ``flow/picture.py`` from the flow's final GDS (``make flow``).
+
+The wake-up logic goes through the stock OpenROAD flow for ihp-sg13g2 with
+``flow/config.mk`` and ``flow/constraint.sdc``, on two threads with a fixed
+seed. Timing is checked on the routed block with its extracted parasitics at
+the kit's slow corner (1.08 V, 125 C) and fast corner (1.32 V, -40 C), with
+a 5% derate. Note that the kit's standard cells are characterised at neither
+end of the receiver's 0.9 to 1.1 V supply, so the slack is not given at the
+macro's own supply. The ``flow`` bench prints the flow's rows in the table
+above, and ``make flow`` runs the same script outside signoff.
+
+The picture and the figures below come from a run of ``make flow`` on
+revision 64f75c0 with the RTL of revision 2c4ad36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - standard cells, fill left out
+     - 1,305
+   * - cell area
+     - 25,340 um2
+   * - die area
+     - 72,057 um2
+   * - violations after detailed routing
+     - 0
+   * - worst setup slack
+     - 495.36 ns, slow corner
+   * - worst hold slack
+     - 0.117 ns, fast corner
+   * - wall time of the flow
+     - 5.2 minutes (7.7 CPU-minutes)
+
+Where the figures come from
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figures
+     - made by
+   * - table and plots of the performance section
+     - ``make datasheet RUN=<run>``, which runs ``datasheet/build.py`` on a
+       signoff run, named in the table's first paragraph
+   * - swing against power and offset, baseband output range
+     - the model bench's records in the same signoff run
+   * - core layout picture
+     - ``make picture``
+   * - logic layout picture
+     - ``make flow``
