@@ -111,7 +111,7 @@ def main():
         else:
             plots.model_sweep(run, plots.MODEL_POWER, "carrier power at rf_in (dBm)",
                               "Swing against input power", stamp,
-                              os.path.join(arguments.out, "swing_power.png"))
+                              os.path.join(arguments.out, "swing_power.png"), logarithmic=True)
             plots.model_sweep(run, plots.MODEL_OFFSET, "carrier offset from the free-running frequency (MHz)",
                               "Swing against carrier offset", stamp,
                               os.path.join(arguments.out, "swing_offset.png"))
@@ -119,9 +119,15 @@ def main():
                 These two plots come from the model bench's records in the same run,
                 written by ``{SCRIPT}``."""))
             # Give the pictures' paths from the including document
-            for picture in ("swing_power.png", "swing_offset.png"):
+            captions = {
+                "swing_power.png": "Swing against the carrier power at rf_in, with the carrier "
+                                   "at the free-running frequency.",
+                "swing_offset.png": "Swing at -30 dBm against the carrier's offset from the "
+                                    "free-running frequency.",
+            }
+            for picture, caption in captions.items():
                 path = os.path.relpath(os.path.join(arguments.out, picture), os.path.dirname(arguments.document))
-                handle.write(f"\n.. image:: {path}\n")
+                handle.write(f"\n.. figure:: {path}\n\n   {caption}\n")
     print(f"wrote {model}", flush=True)
 
 

@@ -30,8 +30,8 @@ BAND = (2.40, 2.48)
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple"]
 
 # Model records that the model bench writes at tt
-MODEL_POWER = ("swing_power.txt", "power_dbm", "swing_mv")
-MODEL_OFFSET = ("swing_offset.txt", "offset_mhz", "swing_mv")
+MODEL_POWER = ("model_power.txt", "power_dbm", "swing_mv")
+MODEL_OFFSET = ("model_offset.txt", "offset_mhz", "swing_mv")
 
 
 def progress(text):
@@ -172,7 +172,7 @@ def baseband(run, corners, stamp, path):
     finish(figure, stamp, path)
 
 
-def model_sweep(run, record, xlabel, title, stamp, path):
+def model_sweep(run, record, xlabel, title, stamp, path, logarithmic=False):
     """Swing on the model against one input."""
     name, column, swing = record
     folder = os.path.join(run, "spec", "model", "tt")
@@ -186,8 +186,10 @@ def model_sweep(run, record, xlabel, title, stamp, path):
 
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(data[column], data[swing], color="tab:blue", marker=".", linewidth=1)
+    if logarithmic:
+        axis.set_yscale("log")
     axis.set_xlabel(xlabel)
-    axis.set_ylabel("swing (mV)")
+    axis.set_ylabel("detector step times midband gain (mV)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.set_title(f"{title}, Verilog-A model at tt", fontsize=10)
     finish(figure, stamp, path)
