@@ -16,8 +16,8 @@ export SDC_FILE = $(RUSTLE_ROOT)/flow/constraint.sdc
 
 # Corners
 # The kit's Liberty is characterised at 1.08 V, 125 C and 1.32 V, -40 C,
-# not at the receiver's 0.9 to 1.1 V. At a 625 ns period the slow corner's
-# margin covers that, but the slack figures are not at the macro's supply.
+# not at the receiver's 0.9 to 1.1 V, so the slack is not given at the
+# macro's own supply.
 export LOAD_ADDITIONAL_FILES = 0
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
