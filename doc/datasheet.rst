@@ -12,9 +12,10 @@ AC-coupled baseband amplifier brings it to ``bb_out``. There is no LNA and no
 LO synthesizer, so the receiver can listen all the time. You slice
 ``bb_out`` outside the macro.
 
-The wake-up logic (``wake_top``) is a separate hardened block. It duty-cycles ``en`` and ``settle`` from a 1.6 MHz clock, samples
-the sliced baseband, and raises ``wake`` when the last 32 chips match your
-signature within your error allowance.
+The wake-up logic (``wake_top``) is a separate hardened block. It
+duty-cycles ``en`` and ``settle`` from a 1.6 MHz clock, samples the sliced
+baseband, and raises ``wake`` when the last 32 chips match your signature
+within your error allowance.
 
 Ports
 -----
@@ -187,8 +188,8 @@ are the netlist extracted from their layout, and the injection stage,
 baseband and bias are their schematics, with the lumped coil, match inductor
 and estimated routes between the blocks. Rows of the model bench come from
 the Verilog-A envelope model, and the logic's rows from its RTL and its
-routed block. signoff's own ``values.csv`` labels every row "schematic"; the
-source here is taken from the configuration instead.
+routed block. signoff's own ``values.csv`` labels every row as schematic, so
+the source column here is taken from the configuration instead.
 
 .. include:: datasheet/rows.rst
 
@@ -237,7 +238,10 @@ model bench's sweeps on the Verilog-A model at tt.
 Baseband output range
 ~~~~~~~~~~~~~~~~~~~~~
 
-At high input power ``bb_out`` is limited by the baseband's output stage.
+At high input power ``bb_out`` is limited by the range that the baseband's
+output stage can reach, while the swing in the table is the detector step
+times the small-signal gain. The two figures below are left open until the
+model bench's records are in a signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +250,9 @@ At high input power ``bb_out`` is limited by the baseband's output stage.
    * - figure
      - value at tt
    * - range of ``bb_out``
-     - **gap**: to be read from the model bench's swing against power
+     - **gap**, from the model bench's records
    * - input power at which ``bb_out`` stops growing
-     - **gap**: to be read from the model bench's swing against power
+     - **gap**, from the model bench's records
 
 Layout
 ------
@@ -273,7 +277,7 @@ macro's own supply. The ``flow`` bench prints the flow's rows in the table
 above, and ``make flow`` runs the same script outside signoff.
 
 The picture and the figures below come from a run of ``make flow`` on
-revision 64f75c0 with the RTL of revision 2c4ad36.
+revision 2a3ed31 with the RTL of revision 2c4ad36.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +298,7 @@ revision 64f75c0 with the RTL of revision 2c4ad36.
    * - worst hold slack
      - 0.117 ns, fast corner
    * - wall time of the flow
-     - 5.2 minutes (7.7 CPU-minutes)
+     - 4.8 minutes (7.5 CPU-minutes)
 
 Where the figures come from
 ---------------------------
