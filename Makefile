@@ -19,7 +19,7 @@ SETTLE_CORNERS := tt ss_cold ff_hot
 LOGIC_RTL := rtl/wake_ctrl.sv rtl/wake_corr.sv rtl/wake_top.sv
 LOGIC_BENCHES := wake_bench wake_enable wake_reset
 
-.PHONY: all netlist layout extracted logic picture pytest signoff test ook settle crossings clean
+.PHONY: all netlist layout extracted logic picture pytest signoff test ook datasheet flow settle crossings clean
 
 all: netlist layout extracted logic
 
@@ -92,10 +92,25 @@ signoff: netlist layout extracted logic
 
 test: netlist pytest signoff
 
-# OOK bench at the typical corner, with a plot
+# OOK bench at the typical corner, with a plot in build/
 ook: netlist layout extracted
+	@echo "ook: one OOK run at tt, which takes about seven CPU-minutes and prints its figures at the end"
 	signoff sim $(CONFIG) ook --corner tt --samples 0
-	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt doc/ook_tt.png
+	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt build/ook_tt.png
+
+# Datasheet tables and plots from a signoff run
+# SKIP_MODEL=1 leaves out the plots of the model bench's records.
+RUN ?= build/signoff/rustle
+SKIP_MODEL ?=
+datasheet:
+	$(PYTHON) datasheet/build.py $(RUN) --out doc/datasheet $(if $(SKIP_MODEL),--skip-model)
+	$(PYTHON) benches/ook_plot.py $(RUN)/spec/ook/tt doc/ook_tt.png
+
+# Wake-up logic through the stock flow, outside signoff, with its picture
+flow:
+	@echo "flow: wake_top on ihp-sg13g2, about 5 minutes on two threads"
+	$(PYTHON) flow/run.py --out build/flow
+	$(PYTHON) flow/picture.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png
 
 # Settling from enable at three corners, outside CI
 # Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.
