@@ -17,9 +17,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 SETTLE_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist layout extracted picture pytest signoff test ook settle crossings clean
+.PHONY: all netlist layout extracted model model-params model-check picture pytest signoff test ook settle crossings clean
 
-all: netlist layout extracted
+all: netlist layout extracted model
 
 # Netlist each schematic
 netlist: $(NETLISTS)
@@ -61,6 +61,24 @@ build/extracted/core_merged.spice: build/layout/core.gds build/netlist/core.spic
 	@test -s build/extracted/core.spice || (echo "signoff wrote no build/extracted/core.spice"; exit 1)
 	@$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
+# Compile the envelope model
+model: build/model/mood.osdi
+
+build/model/mood.osdi: model/mood.va
+	@mkdir -p build/model
+	@echo "openvaf mood"
+	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+	@test -s $@ || (cat build/model/openvaf.log; echo "openvaf wrote no $@"; exit 1)
+
+# Fit the model at tt and write its receiver subcircuit
+model-params: netlist layout extracted model
+	signoff sim $(CONFIG) model --corner tt --out build/model/run
+	$(PYTHON) model/write_params.py build/model/run/spec/model/tt model/receiver_tt.spice
+
+# Transistor OOK at +2 MHz and at -45 dBm beside the model, outside CI
+model-check: netlist layout extracted model
+	signoff sim runs/model_check.toml model_check --corner tt --out build/model/check
+
 # Picture of the core layout for the README
 picture: build/layout/core.gds
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
@@ -70,7 +88,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration
-signoff: netlist layout extracted
+signoff: netlist layout extracted model
 	@echo "open items in signoff/pending:"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
