@@ -1,0 +1,178 @@
+"""Fits of the envelope model"""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import MeasureError
+
+
+def _check_series(time, *values, least=3):
+    """Arrays of equal length, ascending time, finite values."""
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(value, dtype=float) for value in values]
+    if any(array.shape != time.shape for array in arrays) or time.size < least:
+        raise MeasureError("series differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not ascending")
+    if not all(np.all(np.isfinite(array)) for array in [time] + arrays):
+        raise MeasureError("series holds a value that is not finite")
+    return [time] + arrays
+
+
+def recovery_time(time, value, start, stop):
+    """Time constant of an exponential settling between start and stop.
+
+    Fits value = final + (first - final) exp(-(t - start) / tau) to the
+    points inside the window and returns tau. A window with fewer than four
+    points, or a settling that does not decay, raises MeasureError.
+    """
+    time, value = _check_series(time, value)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"fewer than four points from {start:.4g} to {stop:.4g} s")
+    t = time[inside] - start
+    v = value[inside]
+    span = t[-1]
+
+    # Fit final level, step and rate
+    def residual(p):
+        final, step, rate = p
+        return final + step * np.exp(-rate * t / span) - v
+
+    guess = [v[-1], v[0] - v[-1], 5.0]
+    fit = least_squares(residual, guess, bounds=([-np.inf, -np.inf, 0.01], [np.inf, np.inf, 1e4]))
+    final, step, rate = fit.x
+    if not fit.success or abs(step) == 0 or rate <= 0.011 or rate >= 0.99e4:
+        raise MeasureError("no exponential settling in the window")
+    return span / rate
+
+
+def first_order(time, target, tau, start=None):
+    """Response of tau dy/dt = target - y, exact for a target linear between points.
+
+    The output starts at the first target value unless `start` gives it.
+    """
+    time, target = _check_series(time, target, least=2)
+    if tau <= 0:
+        raise MeasureError("time constant of zero or less")
+    out = np.empty_like(target)
+    out[0] = target[0] if start is None else start
+    for i in range(1, time.size):
+        step = time[i] - time[i - 1]
+        decay = np.exp(-step / tau)
+        slope = (target[i] - target[i - 1]) / step
+        out[i] = (target[i] - slope * tau
+                  + (out[i - 1] - target[i - 1] + slope * tau) * decay)
+    return out
+
+
+def detector_fit(time, amplitude, det, centre, tau_guess=40e-9):
+    """Static curve and pole of a detector from its input and output.
+
+    Fits det = first_order(D(amplitude), tau) with
+    D(A) = d0 + d1 (A - centre) + d2 (A - centre)^2, starting from the
+    first detector value. Returns (d0, d1, d2, tau).
+    """
+    time, amplitude, det = _check_series(time, amplitude, det, least=8)
+    if np.ptp(amplitude) <= 0:
+        raise MeasureError("amplitude never changes, so no curve can be fitted")
+    offset = amplitude - centre
+    scale = np.ptp(amplitude)
+
+    # Fit the curve and the log of the pole
+    def residual(p):
+        d0, d1, d2, log_tau = p
+        curve = d0 + d1 * offset + d2 * offset ** 2
+        return first_order(time, curve, np.exp(log_tau), start=det[0]) - det
+
+    slope = np.polyfit(offset, det, 1)[0]
+    guess = [np.median(det), slope, 0.0, np.log(tau_guess)]
+    fit = least_squares(residual, guess, x_scale=[1e-3, 1e-3 / scale, 1e-3 / scale ** 2, 0.1])
+    if not fit.success:
+        raise MeasureError(f"detector fit failed: {fit.message}")
+    d0, d1, d2, log_tau = fit.x
+    return d0, d1, d2, float(np.exp(log_tau))
+
+
+def bandpass_response(freq, gain, f_low1, f_low2, f_high):
+    """Magnitude of G s^2 / ((s + wl1)(s + wl2)) / (1 + s/wh)."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    wl1, wl2, wh = (2 * np.pi * f for f in (f_low1, f_low2, f_high))
+    return np.abs(gain * s ** 2 / ((s + wl1) * (s + wl2)) / (1 + s / wh))
+
+
+def bandpass_fit(freq, gain):
+    """Midband gain, two high-pass corners and one low-pass corner.
+
+    Fits bandpass_response to a measured magnitude in dB over the whole
+    sweep. Returns (gain, f_low1, f_low2, f_high) with f_low1 <= f_low2.
+    """
+    freq, gain = _check_series(freq, np.abs(np.asarray(gain, dtype=float)), least=8)
+    if np.any(freq <= 0) or np.any(gain <= 0):
+        raise MeasureError("frequency or gain of zero or less")
+    peak = int(np.argmax(gain))
+    if peak in (0, freq.size - 1):
+        raise MeasureError("gain peaks at the end of the sweep, not a band-pass")
+
+    # Fit in dB, corners in log frequency
+    def residual(p):
+        midband, low1, low2, high = np.exp(p)
+        return 20 * np.log10(bandpass_response(freq, midband, low1, low2, high) / gain)
+
+    level = gain[peak] / np.sqrt(2)
+    low = freq[:peak][gain[:peak] < level]
+    high = freq[peak:][gain[peak:] < level]
+    f_low = low[-1] if low.size else freq[0]
+    f_high = high[0] if high.size else freq[-1]
+    guess = np.log([gain[peak], f_low / 1.5, f_low / 1.5, f_high])
+    fit = least_squares(residual, guess)
+    if not fit.success:
+        raise MeasureError(f"baseband fit failed: {fit.message}")
+    midband, low1, low2, high = np.exp(fit.x)
+    low1, low2 = sorted((low1, low2))
+    return float(midband), float(low1), float(low2), float(high)
+
+
+def soft_limit(linear, quiescent, high, low):
+    """Output held smoothly between low and high, slope one at the quiescent level."""
+    linear = np.asarray(linear, dtype=float)
+    up = (high - quiescent) * np.tanh(linear / (high - quiescent))
+    down = (quiescent - low) * np.tanh(linear / (quiescent - low))
+    return quiescent + np.where(linear > 0, up, down)
+
+
+def limit_fit(linear, output, quiescent):
+    """Levels high and low of soft_limit that fit output against linear.
+
+    `linear` is the output that gain alone would give, as a step from the
+    quiescent level, and `output` the level reached. Each side needs at
+    least two points.
+    """
+    linear = np.asarray(linear, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if linear.shape != output.shape:
+        raise MeasureError("linear and output differ in length")
+    levels = []
+    for side in (1, -1):
+        chosen = side * linear > 0
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError("fewer than two points on one side of the quiescent level")
+        x = side * linear[chosen]
+        y = side * (output[chosen] - quiescent)
+        if np.any(y <= 0):
+            raise MeasureError("an output moved against its linear step")
+
+        # Fit the headroom on this side
+        def residual(p):
+            return np.exp(p[0]) * np.tanh(x / np.exp(p[0])) - y
+
+        fit = least_squares(residual, [np.log(2 * y.max())])
+        levels.append(quiescent + side * float(np.exp(fit.x[0])))
+    return levels[0], levels[1]
+
+
+def ratio_db(value, reference):
+    """Magnitude of the ratio of two positive figures, in dB."""
+    if value <= 0 or reference <= 0:
+        raise MeasureError(f"ratio of {value:.4g} to {reference:.4g}: both must be positive")
+    return abs(20 * np.log10(value / reference))

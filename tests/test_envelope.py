@@ -1,0 +1,119 @@
+"""Fits of the envelope model"""
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.envelope import (bandpass_fit, bandpass_response, detector_fit, first_order,
+                              limit_fit, ratio_db, recovery_time, soft_limit)
+
+
+def test_recovery_time_of_known_decay():
+    time = np.linspace(0, 30e-9, 61)
+    value = 0.5 + 0.04 * np.exp(-time / 3e-9)
+    assert recovery_time(time, value, 0, 30e-9) == pytest.approx(3e-9, rel=1e-3)
+
+
+def test_recovery_time_of_rise_has_same_sign():
+    time = np.linspace(0, 30e-9, 61)
+    value = 0.5 - 0.04 * np.exp(-time / 6e-9)
+    assert recovery_time(time, value, 0, 30e-9) == pytest.approx(6e-9, rel=1e-3)
+
+
+def test_recovery_time_needs_points_and_decay():
+    time = np.linspace(0, 30e-9, 61)
+    with pytest.raises(MeasureError):
+        recovery_time(time, np.ones_like(time), 0, 30e-9)
+    with pytest.raises(MeasureError):
+        recovery_time(time, np.exp(-time / 3e-9), 40e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        recovery_time(time[:10], np.ones(11), 0, 30e-9)
+
+
+def test_first_order_step():
+    time = np.linspace(0, 1e-6, 1001)
+    target = np.where(time > 0.1e-6, 1.0, 0.0)
+    out = first_order(time, target, 50e-9)
+    assert out[np.searchsorted(time, 0.15e-6)] == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert out[-1] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_first_order_needs_positive_time_constant():
+    with pytest.raises(MeasureError):
+        first_order([0, 1], [0, 1], 0)
+
+
+def test_detector_fit_recovers_curve_and_pole():
+    time = np.linspace(0, 1e-6, 2001)
+    amplitude = 0.5 + 0.02 * (time > 0.2e-6) + 0.03 * (time > 0.5e-6) - 0.05 * (time > 0.8e-6)
+    curve = 0.6 + 0.3 * (amplitude - 0.5) + 2.0 * (amplitude - 0.5) ** 2
+    det = first_order(time, curve, 40e-9)
+    d0, d1, d2, tau = detector_fit(time, amplitude, det, 0.5)
+    assert d0 == pytest.approx(0.6, abs=1e-5)
+    assert d1 == pytest.approx(0.3, rel=1e-3)
+    assert d2 == pytest.approx(2.0, rel=1e-2)
+    assert tau == pytest.approx(40e-9, rel=1e-3)
+
+
+def test_detector_fit_of_falling_curve():
+    time = np.linspace(0, 1e-6, 2001)
+    amplitude = 0.5 + 0.05 * (time > 0.3e-6) - 0.08 * (time > 0.6e-6)
+    det = first_order(time, 0.6 - 0.2 * (amplitude - 0.5), 20e-9)
+    d0, d1, d2, tau = detector_fit(time, amplitude, det, 0.5)
+    assert d1 == pytest.approx(-0.2, rel=1e-2)
+    assert tau == pytest.approx(20e-9, rel=1e-2)
+
+
+def test_detector_fit_needs_moving_amplitude():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        detector_fit(time, np.full_like(time, 0.5), np.full_like(time, 0.6), 0.5)
+    with pytest.raises(MeasureError):
+        detector_fit(time, np.full_like(time, np.nan), np.full_like(time, 0.6), 0.5)
+
+
+def test_bandpass_fit_recovers_corners():
+    freq = np.logspace(1, 8, 281)
+    gain = bandpass_response(freq, 31.6, 1.5e3, 2.5e3, 30e6)
+    midband, low1, low2, high = bandpass_fit(freq, gain)
+    assert midband == pytest.approx(31.6, rel=1e-3)
+    assert low1 == pytest.approx(1.5e3, rel=1e-2)
+    assert low2 == pytest.approx(2.5e3, rel=1e-2)
+    assert high == pytest.approx(30e6, rel=1e-3)
+
+
+def test_bandpass_fit_orders_corners():
+    freq = np.logspace(1, 8, 281)
+    gain = bandpass_response(freq, 10, 4e3, 1e3, 1e6)
+    _, low1, low2, _ = bandpass_fit(freq, gain)
+    assert (low1, low2) == pytest.approx((1e3, 4e3), rel=1e-2)
+
+
+def test_bandpass_fit_needs_a_peak_inside():
+    freq = np.logspace(1, 8, 281)
+    with pytest.raises(MeasureError):
+        bandpass_fit(freq, freq)
+    with pytest.raises(MeasureError):
+        bandpass_fit(freq[:5], np.ones(6))
+
+
+def test_limit_fit_recovers_levels():
+    linear = np.array([-2, -1, -0.5, -0.1, 0.1, 0.5, 1.0, 2.0])
+    output = soft_limit(linear, 0.6, 1.0, 0.05)
+    high, low = limit_fit(linear, output, 0.6)
+    assert high == pytest.approx(1.0, rel=1e-4)
+    assert low == pytest.approx(0.05, abs=1e-4)
+
+
+def test_limit_fit_needs_both_sides():
+    with pytest.raises(MeasureError):
+        limit_fit([0.1, 0.2, -0.1], [0.7, 0.8, 0.5], 0.6)
+    with pytest.raises(MeasureError):
+        limit_fit([0.1, 0.2, -0.1, -0.2], [0.5, 0.8, 0.5, 0.4], 0.6)
+
+
+def test_ratio_db_either_order():
+    assert ratio_db(2.0, 1.0) == pytest.approx(6.0206, rel=1e-4)
+    assert ratio_db(1.0, 2.0) == pytest.approx(6.0206, rel=1e-4)
+    with pytest.raises(MeasureError):
+        ratio_db(0.0, 1.0)
