@@ -82,7 +82,11 @@ class Runner:
         """Write a deck and the kit's .spiceinit beside it."""
         folder = os.path.join(self.folder, subfolder) if subfolder else self.folder
         os.makedirs(folder, exist_ok=True)
-        shutil.copy(SPICEINIT, os.path.join(folder, ".spiceinit"))
+
+        # Copy the .spiceinit once, because a run may be reading it
+        spiceinit = os.path.join(folder, ".spiceinit")
+        if not os.path.isfile(spiceinit):
+            shutil.copy(SPICEINIT, spiceinit)
         path = os.path.join(folder, name)
         with open(path, "w") as handle:
             handle.write(text)
