@@ -14,10 +14,9 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from measure import MeasureError  # noqa: E402
-from measure.ac import corners  # noqa: E402
-from measure.envelope import (bandpass_fit, detector_fit, limit_fit, ratio_db,  # noqa: E402
-                              recovery_time)
-from measure.oscillation import cycle_amplitudes, rising_crossings  # noqa: E402
+from measure.envelope import (bandpass_fit, detector_fit, limit_fit,  # noqa: E402
+                              locked_pull, ratio_db, recovery_time, resonance, source_emf)
+from measure.oscillation import cycle_amplitudes, frequency  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.waveform import window_mean  # noqa: E402
@@ -50,11 +49,6 @@ POWERS_DBM = [-60 + 2.5 * i for i in range(17)]
 MANCHESTER_BITS = "1011001011100101"
 BIT_TIME = 10e-6
 PATTERN_LEAD = 20e-6
-
-
-def emf_of(dbm):
-    """Peak EMF of a 50 ohm source with this available power."""
-    return np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
 def spice_environment():
@@ -444,9 +438,8 @@ def fit_core(folder, f_test):
 
     # Free-running amplitude, frequency and tank level
     a0 = level(FREE[1])
-    crossings = rising_crossings(tran["time"], diff)
-    crossings = crossings[(crossings >= FREE[0]) & (crossings <= FREE[1])]
-    f0 = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    inside = (tran["time"] >= FREE[0]) & (tran["time"] <= FREE[1])
+    f0 = frequency(tran["time"][inside], diff[inside], cycles=200)
     tank_level = window_mean(tran["time"], (tran["v(x_dut.outp)"] + tran["v(x_dut.outn)"]) / 2,
                              *FREE)
 
@@ -467,13 +460,7 @@ def fit_core(folder, f_test):
     # Pull per current, taking out the phase that the test offset leaves
     # The test current sits at the 50 ns frequency of the ook bench, off the
     # settled f0, so the pulled tank locks at sin phi = dw A / (w0/2Q R I).
-    offset = 2 * np.pi * (f_test - f0)
-    pull = step / current
-    for _ in range(50):
-        sine = offset * a_pulled * recovery / (pull * current)
-        if abs(sine) >= 1:
-            raise MeasureError("test current is outside its lock range")
-        pull = step / (current * np.sqrt(1 - sine ** 2))
+    pull = locked_pull(step, current, 2 * np.pi * (f_test - f0), a_pulled, recovery)
     progress(f"test current {current * 1e6:.0f} uA lifts the differential amplitude by "
              f"{step * 1e3:.2f} mV at {(f_test - f0) / 1e6:+.2f} MHz from f0")
 
@@ -486,22 +473,9 @@ def fit_core(folder, f_test):
 
 
 def fit_tank(folder):
-    """Resistance and quality of the tank with the tail off."""
+    """Resistance, quality and frequency of the tank with the tail off."""
     table = read_table(os.path.join(folder, "tank_ac.txt"), ["frequency", "impedance"])
-    freq, impedance = table["frequency"], table["impedance"]
-    peak = int(np.argmax(impedance))
-    if peak in (0, freq.size - 1):
-        raise MeasureError("tank impedance peaks at the end of the sweep")
-    level = impedance[peak] / np.sqrt(2)
-    below = np.nonzero(impedance[:peak] < level)[0]
-    above = peak + np.nonzero(impedance[peak:] < level)[0]
-    if below.size == 0 or above.size == 0:
-        raise MeasureError("tank bandwidth lies outside the sweep")
-    low = np.interp(level, [impedance[below[-1]], impedance[below[-1] + 1]],
-                    [freq[below[-1]], freq[below[-1] + 1]])
-    high = np.interp(level, [impedance[above[0]], impedance[above[0] - 1]],
-                     [freq[above[0]], freq[above[0] - 1]])
-    return float(impedance[peak]), float(freq[peak] / (high - low)), float(freq[peak])
+    return resonance(table["frequency"], table["impedance"])
 
 
 def fit_bb(folder):
@@ -545,12 +519,11 @@ n_mood emf offset amplitude phase det bb receiver_mood
 """
 
 
-def model_deck(runner, name, receiver, emf, offset, stop, step=1e-9, record=None):
+def model_deck(runner, name, receiver, emf, offset, stop, step=1e-9):
     """One model run with pwl EMF and offset sources."""
     def pwl(points):
         return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
-    record = record or f"{name}.txt"
     text = f"""rustle model {name}
 
 .include {runner.header}
@@ -567,7 +540,7 @@ set wr_singlescale
 set wr_vecnames
 save v(emf) v(offset) v(x_model.amplitude) v(x_model.phase) v(det) v(bb)
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
-wrdata {record} v(emf) v(offset) v(x_model.amplitude) v(x_model.phase) v(det) v(bb)
+wrdata {name}.txt v(emf) v(offset) v(x_model.amplitude) v(x_model.phase) v(det) v(bb)
 .endc
 
 .end
@@ -585,16 +558,17 @@ def keyed(emf):
 
 
 def steady(value):
+    """A constant input over the OOK run."""
     return [(0, value), (1.5e-6, value)]
 
 
 def ook_steps(table):
     """Detector and single-ended amplitude steps of a model OOK run."""
-    time_ = table["time"]
-    det = (window_mean(time_, table["v(det)"], *MARK)
-           - window_mean(time_, table["v(det)"], *SPACE))
-    amplitude = (window_mean(time_, table["v(x_model.amplitude)"], *MARK)
-                 - window_mean(time_, table["v(x_model.amplitude)"], *SPACE)) / 2
+    times = table["time"]
+    det = (window_mean(times, table["v(det)"], *MARK)
+           - window_mean(times, table["v(det)"], *SPACE))
+    amplitude = (window_mean(times, table["v(x_model.amplitude)"], *MARK)
+                 - window_mean(times, table["v(x_model.amplitude)"], *SPACE)) / 2
     return det, amplitude
 
 
@@ -626,6 +600,7 @@ def run_commit():
 
 
 def write_record(path, header, rows):
+    """A record of plain columns under a header of names."""
     with open(path, "w") as handle:
         handle.write(" ".join(header) + "\n")
         for row in rows:
@@ -645,7 +620,7 @@ def main():
 
     # Transistor OOK runs, the longest, first
     if options.check:
-        cases = {"offset_2mhz": (2e6, EMF_30DBM), "power_45dbm": (0.0, emf_of(-45))}
+        cases = {"offset_2mhz": (2e6, EMF_30DBM), "power_45dbm": (0.0, source_emf(-45))}
     else:
         cases = {"ook": (0.0, EMF_30DBM)}
     ook_runs = {}
@@ -745,7 +720,7 @@ def main():
     for offset in OFFSETS_MHZ:
         runs[f"offset_{offset:+.1f}"] = (keyed(EMF_30DBM), steady(offset))
     for power in POWERS_DBM:
-        runs[f"power_{power:.1f}"] = (keyed(emf_of(power)), steady(0))
+        runs[f"power_{power:.1f}"] = (keyed(source_emf(power)), steady(0))
     for name, (emf, offset) in runs.items():
         runner.start(model_deck(runner, name, receiver, emf, offset, 1.5e-6))
     pattern, stop = manchester(MANCHESTER_BITS, EMF_30DBM)

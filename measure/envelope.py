@@ -176,3 +176,54 @@ def ratio_db(value, reference):
     if value <= 0 or reference <= 0:
         raise MeasureError(f"ratio of {value:.4g} to {reference:.4g}: both must be positive")
     return abs(20 * np.log10(value / reference))
+
+
+def resonance(freq, impedance):
+    """Peak, quality and frequency of a resonance.
+
+    Returns (peak impedance, Q, peak frequency), Q from the -3 dB points,
+    each interpolated linearly. A peak or a -3 dB point outside the sweep
+    raises MeasureError.
+    """
+    freq, impedance = _check_series(freq, np.abs(np.asarray(impedance, dtype=float)))
+    peak = int(np.argmax(impedance))
+    if peak in (0, freq.size - 1):
+        raise MeasureError("impedance peaks at the end of the sweep")
+
+    # Half-power points on both sides
+    level = impedance[peak] / np.sqrt(2)
+    below = np.nonzero(impedance[:peak] < level)[0]
+    above = peak + np.nonzero(impedance[peak:] < level)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("a half-power point lies outside the sweep")
+    i, j = below[-1], above[0]
+    low = np.interp(level, [impedance[i], impedance[i + 1]], [freq[i], freq[i + 1]])
+    high = np.interp(level, [impedance[j], impedance[j - 1]], [freq[j], freq[j - 1]])
+    return float(impedance[peak]), float(freq[peak] / (high - low)), float(freq[peak])
+
+
+def locked_pull(step, current, offset, amplitude, recovery):
+    """Amplitude step per injected current on the oscillator's own frequency.
+
+    A current `current` at `offset` (rad/s) from the free-running frequency
+    locks at sin phi = offset A / ((w0/2Q) R I) and lifts the amplitude by
+    (R/k) I cos phi, where (w0/2Q) R = (R/k) / recovery. Given the measured
+    `step` and the pulled `amplitude`, returns R/k.
+    """
+    if current <= 0 or recovery <= 0 or step <= 0:
+        raise MeasureError("step, current and recovery time must be positive")
+    pull = step / current
+    for _ in range(100):
+        sine = offset * amplitude * recovery / (pull * current)
+        if abs(sine) >= 1:
+            raise MeasureError("the current is outside its lock range")
+        updated = step / (current * np.sqrt(1 - sine ** 2))
+        if abs(updated - pull) <= 1e-12 * pull:
+            return float(updated)
+        pull = updated
+    raise MeasureError("the locked pull does not converge")
+
+
+def source_emf(dbm):
+    """Peak EMF of a 50 ohm source with this available power in dBm."""
+    return float(np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10)))

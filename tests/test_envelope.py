@@ -5,7 +5,8 @@ import pytest
 
 from measure import MeasureError
 from measure.envelope import (bandpass_fit, bandpass_response, detector_fit, first_order,
-                              limit_fit, ratio_db, recovery_time, soft_limit)
+                              limit_fit, locked_pull, ratio_db, recovery_time, resonance,
+                              soft_limit, source_emf)
 
 
 def test_recovery_time_of_known_decay():
@@ -117,3 +118,49 @@ def test_ratio_db_either_order():
     assert ratio_db(1.0, 2.0) == pytest.approx(6.0206, rel=1e-4)
     with pytest.raises(MeasureError):
         ratio_db(0.0, 1.0)
+
+
+def parallel_tank(freq, resistance, centre, quality):
+    detune = freq / centre - centre / freq
+    return resistance / np.abs(1 + 1j * quality * detune)
+
+
+@pytest.mark.parametrize("centre", [2.3e9, 2.6e9])
+def test_resonance_of_parallel_tank(centre):
+    freq = np.linspace(2.0e9, 2.9e9, 9001)
+    peak, quality, frequency = resonance(freq, parallel_tank(freq, 1300, centre, 10))
+    assert peak == pytest.approx(1300, rel=1e-4)
+    assert quality == pytest.approx(10, rel=1e-3)
+    assert frequency == pytest.approx(centre, rel=1e-4)
+
+
+def test_resonance_needs_whole_peak():
+    freq = np.linspace(2.0e9, 2.9e9, 901)
+    with pytest.raises(MeasureError):
+        resonance(freq, parallel_tank(freq, 1300, 3.0e9, 10))
+    with pytest.raises(MeasureError):
+        resonance(freq, parallel_tank(freq, 1300, 2.45e9, 0.5))
+    with pytest.raises(MeasureError):
+        resonance(freq[:10], np.ones(11))
+
+
+def test_locked_pull_on_and_off_frequency():
+    assert locked_pull(0.03, 20e-6, 0.0, 0.5, 1.3e-9) == pytest.approx(1500)
+    pull = 1500.0
+    sine = 0.5
+    offset = sine * pull * 20e-6 / (0.5 * 1.3e-9)
+    step = pull * 20e-6 * np.sqrt(1 - sine ** 2)
+    assert locked_pull(step, 20e-6, offset, 0.5, 1.3e-9) == pytest.approx(pull, rel=1e-9)
+    assert locked_pull(step, 20e-6, -offset, 0.5, 1.3e-9) == pytest.approx(pull, rel=1e-9)
+
+
+def test_locked_pull_out_of_lock_fails():
+    with pytest.raises(MeasureError):
+        locked_pull(0.03, 20e-6, 1e9, 0.5, 1.3e-9)
+    with pytest.raises(MeasureError):
+        locked_pull(-0.03, 20e-6, 0.0, 0.5, 1.3e-9)
+
+
+def test_source_emf_at_minus_30_dbm():
+    assert source_emf(-30) == pytest.approx(20e-3, rel=1e-9)
+    assert source_emf(-45) == pytest.approx(20e-3 / 10 ** 0.75, rel=1e-9)
