@@ -429,27 +429,28 @@ def fit_core(folder, f_test):
     centres, single = cycle_amplitudes(tran["time"], diff)
     amplitude = 2 * single
 
-    # Levels at the end of each step
+    # Average the amplitude at the end of a step
     def level(stop):
         inside = (centres >= stop - LEVEL_WINDOW) & (centres <= stop)
         if not np.any(inside):
             raise MeasureError(f"no whole cycle before {stop:.4g} s")
         return amplitude[inside].mean()
 
-    # Free-running amplitude, frequency and tank level
+    # Measure the free-running amplitude, frequency and tank level
     a0 = level(FREE[1])
     inside = (tran["time"] >= FREE[0]) & (tran["time"] <= FREE[1])
     f0 = frequency(tran["time"][inside], diff[inside], cycles=200)
     tank_level = window_mean(tran["time"], (tran["v(x_dut.outp)"] + tran["v(x_dut.outn)"]) / 2,
                              *FREE)
 
-    # Amplitude step of the first test current
+    # Measure the step of the first test current
     current = TEST_STEPS[0][1]
     a_pulled = level(TEST_STEPS[1][0])
     step = a_pulled - a0
 
-    # Recovery after the last step, where the amplitude is back within 1.5
-    # steps of A0 and R I1(A) - A is straight
+    # Fit the recovery after the last step
+    # Only the cycles within 1.5 steps of A0 are fitted, where R I1(A) - A is
+    # still straight.
     off = TEST_STEPS[-1][0]
     late = (centres > off) & (np.abs(amplitude - a0) <= 1.5 * abs(step))
     if np.count_nonzero(late) < 6:
@@ -457,14 +458,14 @@ def fit_core(folder, f_test):
     first = centres[late][0]
     recovery = recovery_time(centres, amplitude, first, first + 30e-9)
 
-    # Pull per current, taking out the phase that the test offset leaves
+    # Take out the phase that the test offset leaves
     # The test current sits at the 50 ns frequency of the ook bench, off the
     # settled f0, so the pulled tank locks at sin phi = dw A / (w0/2Q R I).
     pull = locked_pull(step, current, 2 * np.pi * (f_test - f0), a_pulled, recovery)
     progress(f"test current {current * 1e6:.0f} uA lifts the differential amplitude by "
              f"{step * 1e3:.2f} mV at {(f_test - f0) / 1e6:+.2f} MHz from f0")
 
-    # Detector on the tank from the free-running window on
+    # Fit the detector on the tank from the free-running window on
     chosen = centres >= FREE[0]
     det = np.interp(centres[chosen], tran["time"], tran["v(x_dut.det_out)"])
     d0, d1, d2, tau_d = detector_fit(centres[chosen], amplitude[chosen], det, a0)
@@ -484,7 +485,7 @@ def fit_bb(folder):
     gain, f_low1, f_low2, f_high = bandpass_fit(table["frequency"], table["gain"])
     quiescent = echoed(os.path.join(folder, "bb_ac.log"), "bb_quiescent")
 
-    # Levels reached against the linear step
+    # Compare the levels reached with the linear steps
     tran = read_table(os.path.join(folder, "bb_tran.txt"), ["time", "v(det_out)", "v(bb_out)"])
     linear, reached = [], []
     for i in range(len(BB_STEPS_MV)):
@@ -618,7 +619,7 @@ def main():
     runner = Runner(folder)
     progress(f"model bench at corner {os.environ['SIGNOFF_CORNER']} in {folder}")
 
-    # Transistor OOK runs, the longest, first
+    # Start the transistor OOK runs first, as the longest
     if options.check:
         cases = {"offset_2mhz": (2e6, EMF_30DBM), "power_45dbm": (0.0, source_emf(-45))}
     else:
@@ -629,7 +630,7 @@ def main():
         ook_runs[case] = ook_folder
         runner.start(deck)
 
-    # Block runs beside them
+    # Run the block runs beside them
     core = core_deck(runner)
     runner.start(core)
     for deck in (tank_deck(runner), bb_ac_deck(runner), bb_tran_deck(runner)):
@@ -646,7 +647,7 @@ def main():
     r_off, q_off, f_off = fit_tank(folder)
     bb = fit_bb(folder)
 
-    # Oscillator parameters
+    # Derive the oscillator parameters
     # The pulled level gives R/k and the recovery gives (w0/2Q) k, so the
     # pulled oscillator fixes only their product (w0/2Q) R. R is taken from
     # the tank with its tail off, which then sets Q and k.
@@ -683,19 +684,19 @@ def main():
     figure("bb_high_v", bb["bb_high"])
     figure("bb_low_v", bb["bb_low"])
 
-    # Receiver subcircuit with these parameters
+    # Write the receiver subcircuit
     receiver = runner.place("receiver.spice", receiver_model(parameters))
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump(dict(parameters, commit=run_commit()), handle, indent=1)
 
-    # Lock range at -30 dBm
+    # Print the lock range at -30 dBm
     injected = g_inj * EMF_30DBM
     lock = half_bandwidth * r_off * injected / parameters["a0"] / (2 * np.pi)
     progress(f"lock range is the full width, both sides of f0, at -30 dBm; "
              f"half of it is {lock / 1e6:.2f} MHz")
     figure("lock_range_mhz", 2 * lock / 1e6)
 
-    # Carrier of each transistor OOK run against the model's f0
+    # Place each transistor OOK carrier against the model's f0
     # The ook bench sets its carrier from the first 50 ns, before the
     # free-running frequency settles, so the model gets that same carrier.
     carriers = {case: ook_carrier(os.path.join(path, "ook.log"), runner) + cases[case][0]
@@ -704,7 +705,7 @@ def main():
         progress(f"{case}: carrier at {carrier / 1e9:.6f} GHz, "
                  f"{(carrier - f0) / 1e6:+.2f} MHz from the model's f0")
 
-    # Model OOK, FSK and the check cases
+    # Run the model's OOK, FSK, check cases and sweeps
     model_folder = os.path.join(folder, "model")
     runs = {"model_ook": (keyed(EMF_30DBM), steady(0))}
     centre = lock
@@ -731,7 +732,7 @@ def main():
     def model_run(name):
         return read_table(os.path.join(model_folder, f"{name}.txt"), MODEL_COLUMNS)
 
-    # Transistor OOK figures
+    # Compare with the transistor OOK
     runner.wait()
     transistor = {case: ook_figures(path) for case, path in ook_runs.items()}
     for case, figures in transistor.items():
@@ -752,7 +753,7 @@ def main():
         figure(f"space_amp_model_mv{suffix}", parameters["a0"] / 2 * 1e3)
         figure(f"ook_error_db{suffix}", ratio_db(swing_model, figures["swing_mv"] * 1e-3))
 
-    # FSK on the model
+    # Measure FSK on the model
     for name, label in (("model_fsk", "fsk_uv"), ("model_fsk_on_tone", "fsk_on_tone_uv")):
         fsk = model_run(name)
         fsk_step = (window_mean(fsk["time"], fsk["v(det)"], *MARK)
@@ -760,7 +761,7 @@ def main():
         figure(label, abs(fsk_step) * 1e6)
     progress("fsk_on_tone_uv places f0 on the inner tone instead")
 
-    # Records for the datasheet
+    # Write the records for the datasheet
     gain = bb["gain"]
     rows = []
     for offset in OFFSETS_MHZ:

@@ -190,7 +190,7 @@ def resonance(freq, impedance):
     if peak in (0, freq.size - 1):
         raise MeasureError("impedance peaks at the end of the sweep")
 
-    # Half-power points on both sides
+    # Find the half-power points
     level = impedance[peak] / np.sqrt(2)
     below = np.nonzero(impedance[:peak] < level)[0]
     above = peak + np.nonzero(impedance[peak:] < level)[0]

@@ -7,10 +7,10 @@ module mood(emf, offset, amplitude, phase, det, bb);
     inout emf, offset, amplitude, phase, det, bb;
     electrical emf, offset, amplitude, phase, det, bb;
 
-    // States, each an internal node
+    // Hold each state on an internal node
     electrical a_state, phi_state, det_state, low1_state, low2_state, high_state;
 
-    // Oscillator: f0 in Hz, a0 and r differential in V and ohm
+    // Oscillator, f0 in Hz, a0 and r differential in V and ohm
     parameter real f0 = 2.4e9 from (0:inf);
     parameter real q = 10 from (0:inf);
     parameter real r = 1200 from (0:inf);
@@ -21,7 +21,7 @@ module mood(emf, offset, amplitude, phase, det, bb);
     // Injection in A/V of source EMF, differential
     parameter real g_inj = 1e-3 from [0:inf);
 
-    // Detector curve around a0, in V, V/V and V/V^2; pole in s
+    // Detector curve around a0 in V, V/V and V/V^2, and its pole in s
     parameter real d0 = 0.6;
     parameter real d1 = 0.1;
     parameter real d2 = 0;
@@ -49,38 +49,38 @@ module mood(emf, offset, amplitude, phase, det, bb);
     analog begin
         half_bandwidth = `M_TWO_PI * f0 / (2 * q);
 
-        // Carrier offset, turned on after the operating point
+        // Turn the carrier offset on after the operating point
         // The free-running phase has no operating point under an offset,
         // so the offset starts with a 1 ps rise at time zero.
         start = 1 - exp(-$abstime / 1e-12);
         offset_rad = `M_TWO_PI * 1e6 * V(offset) * start;
 
-        // Injected differential current
+        // Take the injected differential current
         // The amplitude is bounded below only where it divides.
         amp = max(V(a_state), 1e-3 * a0);
         phi = V(phi_state);
         injected = g_inj * V(emf);
 
-        // Amplitude: dA/dt = (w0/2Q) (R I1(A) - A + R Ii cos phi)
+        // Integrate dA/dt = (w0/2Q) (R I1(A) - A + R Ii cos phi)
         drive = -k * (V(a_state) - a0) + r * injected * cos(phi);
         I(a_state) <+ gs * ns * (ddt(V(a_state)) - half_bandwidth * drive);
 
-        // Phase: dphi/dt = (w0 - wc) - (w0/2Q) (R Ii / A) sin phi
+        // Integrate dphi/dt = (w0 - wc) - (w0/2Q) (R Ii / A) sin phi
         phase_rate = -offset_rad - half_bandwidth * r * injected / amp * sin(phi);
         I(phi_state) <+ ns * (ddt(V(phi_state)) - phase_rate + (phi - phi_start) / leak);
 
-        // Detector: tau_d d(det)/dt = D(A) - det
+        // Filter the detector curve, tau_d d(det)/dt = D(A) - det
         curve = d0 + d1 * (V(a_state) - a0) + d2 * (V(a_state) - a0) * (V(a_state) - a0);
         I(det_state) <+ gs * (tau_d * ddt(V(det_state)) + V(det_state) - curve);
 
-        // Two high-pass corners on the detector's step from its quiescent level
+        // Pass the detector's step from its quiescent level through two high-pass corners
         x = V(det_state) - d0;
         I(low1_state) <+ gs * (ddt(V(low1_state)) / (`M_TWO_PI * f_low1) + V(low1_state) - x);
         low1 = x - V(low1_state);
         I(low2_state) <+ gs * (ddt(V(low2_state)) / (`M_TWO_PI * f_low2) + V(low2_state) - low1);
         low2 = low1 - V(low2_state);
 
-        // Midband gain and the upper corner
+        // Apply the midband gain and the upper corner
         I(high_state) <+ gs * (ddt(V(high_state)) / (`M_TWO_PI * f_high) + V(high_state) - gain * low2);
         y = V(high_state);
 
@@ -90,7 +90,7 @@ module mood(emf, offset, amplitude, phase, det, bb);
         else
             out = bb_q + (bb_q - bb_low) * tanh(y / (bb_q - bb_low));
 
-        // Outputs
+        // Drive the outputs
         V(amplitude) <+ V(a_state);
         V(phase) <+ V(phi_state);
         V(det) <+ V(det_state);
