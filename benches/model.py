@@ -614,10 +614,12 @@ def main():
                         help="transistor OOK at +2 MHz and at -45 dBm beside the model")
     options = parser.parse_args()
     folder = os.environ["SIGNOFF_DIR"]
+    commit = run_commit()
     if not os.path.isfile(OSDI):
         raise MeasureError(f"{OSDI}: no compiled model; run make model")
     runner = Runner(folder)
-    progress(f"model bench at corner {os.environ['SIGNOFF_CORNER']} in {folder}")
+    progress(f"model bench at corner {os.environ['SIGNOFF_CORNER']} in {folder}, "
+             f"commit {commit}")
 
     # Start the transistor OOK runs first, as the longest
     if options.check:
@@ -687,7 +689,7 @@ def main():
     # Write the receiver subcircuit
     receiver = runner.place("receiver.spice", receiver_model(parameters))
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
-        json.dump(dict(parameters, commit=run_commit()), handle, indent=1)
+        json.dump(dict(parameters, commit=commit), handle, indent=1)
 
     # Print the lock range at -30 dBm
     injected = g_inj * EMF_30DBM
