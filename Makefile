@@ -19,9 +19,9 @@ SETTLE_CORNERS := tt ss_cold ff_hot
 LOGIC_RTL := rtl/wake_ctrl.sv rtl/wake_corr.sv rtl/wake_top.sv
 LOGIC_BENCHES := wake_bench wake_enable wake_reset
 
-.PHONY: all netlist layout extracted logic picture pytest signoff test ook datasheet flow settle crossings clean
+.PHONY: all netlist layout extracted model model-params model-check logic picture pytest signoff test ook datasheet flow settle crossings clean
 
-all: netlist layout extracted logic
+all: netlist layout extracted model logic
 
 # Netlist each schematic
 netlist: $(NETLISTS)
@@ -63,6 +63,24 @@ build/extracted/core_merged.spice: build/layout/core.gds build/netlist/core.spic
 	@test -s build/extracted/core.spice || (echo "signoff wrote no build/extracted/core.spice"; exit 1)
 	@$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
+# Compile the envelope model
+model: build/model/mood.osdi
+
+build/model/mood.osdi: model/mood.va
+	@mkdir -p build/model
+	@echo "openvaf mood"
+	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+	@test -s $@ || (cat build/model/openvaf.log; echo "openvaf wrote no $@"; exit 1)
+
+# Fit the model at tt and write its receiver subcircuit
+model-params: netlist layout extracted model
+	signoff sim $(CONFIG) model --corner tt --out build/model/run
+	$(PYTHON) model/write_params.py build/model/run/spec/model/tt model/receiver_tt.spice
+
+# Transistor OOK at +2 MHz and at -45 dBm beside the model, outside CI
+model-check: netlist layout extracted model
+	signoff sim runs/model_check.toml model_check --corner tt --out build/model/check
+
 # Compile the logic for its benches
 # The logic bench and the start-up bench load these into d_cosim, and the
 # reset test runs alone in vvp.
@@ -82,7 +100,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration
-signoff: netlist layout extracted logic
+signoff: netlist layout extracted model logic
 	@echo "open items in signoff/pending:"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
