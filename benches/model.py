@@ -173,6 +173,7 @@ def ook_deck(runner, offset_hz=0.0, emf=EMF_30DBM, subfolder="ook"):
     edits = [
         (".include ../spice/rustle.spice\n", cells(runner, top)),
         (".include harness.inc\n", f".include {ROOT}/benches/harness.inc\n"),
+        (".include enable.inc\n", f".include {ROOT}/benches/enable.inc\n"),
         (".include baseband_chain.inc\n", f".include {ROOT}/benches/baseband_chain.inc\n"),
         ("alterparam f_carrier=$&f0\n",
          f"let f_shifted = f0 + {offset_hz:.6g}\nalterparam f_carrier=$&f_shifted\n"),
@@ -228,6 +229,7 @@ def core_deck(runner):
 
 .global test_level
 {cells(runner, top)}.include {ROOT}/benches/harness.inc
+.include {ROOT}/benches/enable.inc
 
 * Test current amplitude in amperes, as a voltage
 v_test_level test_level 0 pwl({' '.join(points)})
@@ -274,6 +276,7 @@ def tank_deck(runner):
     text = f"""rustle tank impedance, oscillator off
 
 {cells(runner, top)}.include {ROOT}/benches/harness.inc
+.include {ROOT}/benches/enable.inc
 
 .param code=7 vtune={{vdd/2}} t_enable=0 t_settle_end=0
 v_rf rf_source 0 dc 0
@@ -773,10 +776,14 @@ def main():
                  ["offset_mhz", "swing_mv", "det_step_mv", "amp_step_mv"], rows)
     rows = []
     for power in POWERS_DBM:
-        det, amp = ook_steps(model_run(f"power_{power:.1f}"))
-        rows.append((power, abs(det) * gain * 1e3, det * 1e3, amp * 1e3))
+        power_run = model_run(f"power_{power:.1f}")
+        det, amp = ook_steps(power_run)
+        bb_space = window_mean(power_run["time"], power_run["v(bb)"], *SPACE)
+        bb_mark = window_mean(power_run["time"], power_run["v(bb)"], *MARK)
+        rows.append((power, abs(det) * gain * 1e3, det * 1e3, amp * 1e3, bb_space, bb_mark))
     write_record(os.path.join(folder, "model_power.txt"),
-                 ["power_dbm", "swing_mv", "det_step_mv", "amp_step_mv"], rows)
+                 ["power_dbm", "swing_mv", "det_step_mv", "amp_step_mv", "bb_space_v", "bb_mark_v"],
+                 rows)
     pattern_run = model_run("manchester")
     write_record(os.path.join(folder, "model_manchester.txt"), ["time_us", "emf_mv", "det_v", "bb_v"],
                  zip(pattern_run["time"] * 1e6, pattern_run["v(emf)"] * 1e3,

@@ -118,6 +118,27 @@ def main():
             handle.write(paragraph(f"""
                 These two plots come from the model bench's records in the same run,
                 written by ``{SCRIPT}``."""))
+
+            # Give the baseband's output range from the power sweep
+            output = plots.baseband_output(run)
+            if output["compression_dbm"] is None:
+                compressed = "above -20 dBm, the top of the sweep"
+            else:
+                compressed = f"{output['compression_dbm']:.1f} dBm"
+            handle.write("\n")
+            handle.write(paragraph("""
+                In the model's power sweep, bb_out is averaged over the last 0.2 us
+                of space and of mark, as the swing is. Its step stops following the
+                detector step times the midband gain where the output stage reaches
+                the top of its range. The compression point is the input power at
+                which the step falls 1 dB under that product."""))
+            handle.write("\n")
+            handle.write(rows.list_table(
+                ["figure", "value at tt"],
+                [["lowest and highest bb_out over the sweep",
+                  f"{output['low']:.3f} to {output['high']:.3f} V"],
+                 ["input power at 1 dB compression of the bb_out step", compressed]],
+                [60, 40]))
             # Give the pictures' paths from the including document
             captions = {
                 "swing_power.png": "Swing against the carrier power at rf_in, with the carrier "

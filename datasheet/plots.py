@@ -32,6 +32,7 @@ COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple"]
 # Model records that the model bench writes at tt
 MODEL_POWER = ("model_power.txt", "power_dbm", "swing_mv")
 MODEL_OFFSET = ("model_offset.txt", "offset_mhz", "swing_mv")
+MODEL_OUTPUT = ("model_power.txt", "power_dbm", "swing_mv", "bb_space_v", "bb_mark_v")
 
 
 def progress(text):
@@ -193,3 +194,40 @@ def model_sweep(run, record, xlabel, title, stamp, path, logarithmic=False):
     axis.grid(alpha=0.3)
     axis.set_title(f"{title}, Verilog-A model at tt", fontsize=10)
     finish(figure, stamp, path)
+
+
+def compression(power, linear, step, limit_db=1.0):
+    """Input power at which a step falls limit_db under its linear value."""
+    power = np.asarray(power, dtype=float)
+    linear = np.asarray(linear, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if power.size < 2 or np.any(np.diff(power) <= 0):
+        raise DatasheetError("the power sweep must rise through at least two points")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(step))
+            and np.all(linear > 0) and np.all(step > 0)):
+        raise DatasheetError("the power sweep has a step of zero or a garbled value")
+    shortfall = 20 * np.log10(linear / step)
+    above = np.nonzero(shortfall >= limit_db)[0]
+    if above.size == 0:
+        return None
+    i = above[0]
+    if i == 0:
+        return float(power[0])
+
+    # Interpolate between the last point under the limit and the first over it
+    fraction = (limit_db - shortfall[i - 1]) / (shortfall[i] - shortfall[i - 1])
+    return float(power[i - 1] + fraction * (power[i] - power[i - 1]))
+
+
+def baseband_output(run):
+    """Range of bb_out and its compression point over the model's power sweep."""
+    name, power, swing, space, mark = MODEL_OUTPUT
+    source = os.path.join(run, "spec", "model", "tt", name)
+    if not os.path.isfile(source):
+        raise DatasheetError(f"{source}: the model bench's power record is missing")
+    data = read_table(source, [power, swing, space, mark])
+    step = data[mark] - data[space]
+    if np.any(step <= 0):
+        raise DatasheetError(f"{source}: bb_out does not rise in every mark")
+    return dict(low=float(np.min(data[space])), high=float(np.max(data[mark])),
+                compression_dbm=compression(data[power], data[swing] * 1e-3, step))

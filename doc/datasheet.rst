@@ -231,28 +231,13 @@ names that run.
    detector, with the limits of 10 kHz and 300 kHz dashed.
 
 The swing against input power and against carrier offset comes from the
-model bench's sweeps on the Verilog-A model at tt.
+model bench's sweeps on the Verilog-A model at tt. The swing is the detector
+step times the small-signal gain, so it keeps growing with the input power,
+while ``bb_out`` itself is held to the range that the baseband's output
+stage reaches. The table after the plots gives that range and the input
+power at which the step of ``bb_out`` stops following the swing.
 
 .. include:: datasheet/model.rst
-
-Baseband output range
-~~~~~~~~~~~~~~~~~~~~~
-
-At high input power ``bb_out`` is limited by the range that the baseband's
-output stage can reach, while the swing in the table is the detector step
-times the small-signal gain. The two figures below are left open until the
-model bench's records are in a signoff run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - figure
-     - value at tt
-   * - range of ``bb_out``
-     - **gap**, from the model bench's records
-   * - input power at which ``bb_out`` stops growing
-     - **gap**, from the model bench's records
 
 Layout
 ------
@@ -264,7 +249,7 @@ Layout
 
 .. figure:: logic_layout.png
 
-   Wake-up logic after the stock OpenROAD flow, 268 by 268 um, pictured by
+   Wake-up logic after the stock OpenROAD flow, 196 by 196 um, pictured by
    ``flow/picture.py`` from the flow's final GDS (``make flow``).
 
 The wake-up logic goes through the stock OpenROAD flow for ihp-sg13g2 with
@@ -277,7 +262,7 @@ macro's own supply. The ``flow`` bench prints the flow's rows in the table
 above, and ``make flow`` runs the same script outside signoff.
 
 The picture and the figures below come from a run of ``make flow`` on
-revision 2a3ed31 with the RTL of revision 2c4ad36.
+revision 6762e3a.
 
 .. list-table::
    :header-rows: 1
@@ -286,19 +271,19 @@ revision 2a3ed31 with the RTL of revision 2c4ad36.
    * - figure
      - value
    * - standard cells, fill left out
-     - 1,305
+     - 827
    * - cell area
-     - 25,340 um2
+     - 11,404 um2
    * - die area
-     - 72,057 um2
+     - 38,408 um2
    * - violations after detailed routing
      - 0
    * - worst setup slack
-     - 495.36 ns, slow corner
+     - 494.76 ns, slow corner
    * - worst hold slack
-     - 0.117 ns, fast corner
+     - 0.122 ns, fast corner
    * - wall time of the flow
-     - 4.8 minutes (7.5 CPU-minutes)
+     - 3.3 minutes on two threads
 
 Where the figures come from
 ---------------------------

@@ -57,9 +57,11 @@ The table keeps each finding with the test or run that now covers it.
      - medium
      - A ``settle`` pin closes switches across the rhigh bias resistors for
        the first 3 us after ``en``. The listen window opens after it falls.
-     - The settling run ``make settle``, whose result is in the README. The
-       logic bench, which will drive ``settle`` from the duty-cycle logic, is
-       not built yet.
+     - The settling run ``make -j3 settle``, whose result is in the README,
+       and the ``startup`` bench, which takes ``en`` and ``settle`` from the
+       duty-cycle logic at every corner. The ``logic`` bench checks that
+       ``listen`` opens only after ``settle`` falls (case
+       ``outside_listen_stays``).
    * - R5
      - The MIM is 87% of the tank at the lowest code, so the fast corner
        lifts that code by 4.7% and leaves 2.400 to 2.405 GHz uncovered at
@@ -105,9 +107,9 @@ waveforms showed a sixth, R12. No requirement was eased.
      - high
      - G_inj is (i_outp - i_outn) / (2 E) with both ``inj`` outputs at the
        tank's DC voltage, and A, R and I1 are all differential.
-     - Not covered yet. The model and its bench, which will print G_inj
-       beside the transistor amplitude step, are not built and are listed
-       in ``signoff/pending``.
+     - ``model_agreement`` at tt, and the ``model`` bench, which prints
+       ``g_inj_us`` and ``lock_range_mhz`` beside the transistor and model
+       amplitude steps (``amp_step_transistor_mv``, ``amp_step_model_mv``).
    * - R8
      - The band edges keep about 42 and 47 MHz at ss_cold and ff_hot, about
        17 fF of differential tank capacitance. A generous wiring allowance
@@ -128,6 +130,7 @@ waveforms showed a sixth, R12. No requirement was eased.
        recorded run times, and each new bench is timed once on the extracted
        core.
      - The CI wall time and the slowest runs recorded in the README. The
+       ``model`` bench's rows are at tt only, so signoff runs it once. The
        extracted core is simulated with merged fingers, because one
        instance a finger made every run about five times slower.
    * - R10
@@ -137,9 +140,9 @@ waveforms showed a sixth, R12. No requirement was eased.
      - medium
      - The logic comes out of reset in its on-phase, and t90 is measured from
        the saved ``en`` edge over a run that lasts 2.5 us past it.
-     - Not covered yet. The logic is not built and is listed in
-       ``signoff/pending``. The settling run already takes its ``en`` and
-       ``settle`` edges from the saved waveforms.
+     - The ``startup`` bench at tt, ss_cold and ff_hot, with ``en`` and
+       ``settle`` from ``wake_ctrl`` in ``d_cosim``. Its post script takes
+       the enable edge from the saved ``en`` crossing vdd/2.
    * - R11
      - The model is fitted on the slipped blocks, so a circuit slip seen by a
        block run moves the model with it and ``model_agreement`` does not
@@ -147,8 +150,9 @@ waveforms showed a sixth, R12. No requirement was eased.
      - medium
      - The model-moving slip is aimed at ``swing_typical``: the 2 pF
        DC-blocking MIM of ``inj`` a thousand times too small.
-     - Not covered yet. The slip comes with the model and is listed in
-       ``signoff/pending``.
+     - The ``[[fault]]`` entry ``tests/faults/inj_dc_block_small.patch``,
+       which must fail ``swing_typical``. The ``model`` bench run on the
+       patched copy is recorded in ``doc/failures.rst``.
    * - R12
      - With ``en`` low ``det_out`` floats to about 0.8 V and the 4 uA tail
        pulls it down through about 15 pF. At ss_cold it was still 12 mV high

@@ -2,8 +2,10 @@
 
 import json
 
+import numpy as np
 import pytest
 
+from datasheet import plots
 from datasheet.rows import (DatasheetError, corner_cell, read_statuses, read_values,
                             row_source, table_rows)
 
@@ -82,3 +84,41 @@ def test_report_without_spec_check_fails(tmp_path):
 def test_row_without_verdict_fails():
     with pytest.raises(DatasheetError, match="no verdict"):
         table_rows(CONFIGURATION, {}, {"swing": "met"}, [])
+
+
+# Compression of the baseband step
+
+def test_compression_of_a_clipped_step():
+    power = np.arange(-40.0, -19.0, 2.0)
+    linear = 10 ** (power / 20)
+    step = np.minimum(linear, 10 ** (-30 / 20))
+    assert plots.compression(power, linear, step) == pytest.approx(-29.0, abs=0.05)
+
+
+def test_compression_not_reached():
+    power = np.array([-60.0, -50.0, -40.0])
+    linear = np.array([1.0, 2.0, 3.0])
+    assert plots.compression(power, linear, linear * 0.95) is None
+
+
+def test_compression_of_a_halved_step_starts_at_once():
+    power = np.array([-60.0, -50.0])
+    linear = np.array([2.0, 4.0])
+    assert plots.compression(power, linear, linear / 2) == -60.0
+
+
+@pytest.mark.parametrize("power", [[-20.0, -40.0, -60.0], [-30.0]])
+def test_compression_needs_a_rising_sweep(power):
+    values = np.ones(len(power))
+    with pytest.raises(DatasheetError):
+        plots.compression(power, values, values)
+
+
+def test_compression_of_a_zero_step_fails():
+    with pytest.raises(DatasheetError):
+        plots.compression([-40.0, -30.0], [1.0, 2.0], [1.0, 0.0])
+
+
+def test_baseband_output_without_record_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        plots.baseband_output(str(tmp_path))
