@@ -128,7 +128,7 @@ datasheet:
 flow:
 	@echo "flow: wake_top on ihp-sg13g2, about 5 minutes on two threads"
 	$(PYTHON) flow/run.py --out build/flow
-	$(PYTHON) flow/picture.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png
+	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png --size 600 600
 
 # Settling from enable at three corners, outside CI
 # Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.

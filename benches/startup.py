@@ -13,6 +13,15 @@ import tank
 RUN_AFTER_ENABLE = 2.5e-6
 
 
+def enable_edge(data):
+    """First rise of the saved en pin through half the supply."""
+    half = data["v(vdd)"].mean() / 2
+    edges = oscillation.rising_crossings(data["time"], data["v(en)"] - half)
+    if edges.size == 0:
+        raise MeasureError(f"en never rises through {half:.3f} V")
+    return edges[0], half
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -26,11 +35,7 @@ def main():
     report.progress(f"read {time.size} points to {t_stop * 1e6:.3f} us")
 
     # Enable edge from the saved pin
-    half = data["v(vdd)"].mean() / 2
-    edges = oscillation.rising_crossings(time, data["v(en)"] - half)
-    if edges.size == 0:
-        raise MeasureError(f"en never rises through {half:.3f} V")
-    t_enable = edges[0]
+    t_enable, half = enable_edge(data)
     report.progress(f"en rises through {half:.3f} V at {t_enable * 1e9:.2f} ns")
     if t_stop - t_enable < RUN_AFTER_ENABLE:
         raise MeasureError(

@@ -94,9 +94,10 @@ def start(run, corners, stamp, path):
     for colour, corner in zip(COLOURS, corners):
         folder = bench_folder(run, "startup", corner)
         progress(f"start-up at {corner}")
-        data = read_table(os.path.join(folder, "startup.txt"), ["time", outp, outn])
+        data = read_table(os.path.join(folder, "startup.txt"), ["time", outp, outn, "v(vdd)", "v(en)"])
+        t_enable, _ = startup.enable_edge(data)
         centres, amplitudes = cycle_amplitudes(data["time"], data[outp] - data[outn])
-        axis.plot((centres - startup.T_ENABLE) * 1e6, amplitudes * 1e3, color=colour,
+        axis.plot((centres - t_enable) * 1e6, amplitudes * 1e3, color=colour,
                   linewidth=1, label=corner)
 
     axis.set_xlabel("time from en rising (us)")

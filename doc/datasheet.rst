@@ -250,7 +250,7 @@ Layout
 .. figure:: logic_layout.png
 
    Wake-up logic after the stock OpenROAD flow, 196 by 196 um, pictured by
-   ``flow/picture.py`` from the flow's final GDS (``make flow``).
+   ``layout/plot.py`` from the flow's final GDS (``make flow``).
 
 The wake-up logic goes through the stock OpenROAD flow for ihp-sg13g2 with
 ``flow/config.mk`` and ``flow/constraint.sdc``, on two threads with a fixed
@@ -261,8 +261,10 @@ end of the receiver's 0.9 to 1.1 V supply, so the slack is not given at the
 macro's own supply. The ``flow`` bench prints the flow's rows in the table
 above, and ``make flow`` runs the same script outside signoff.
 
-The picture and the figures below come from a run of ``make flow`` on
-revision 6762e3a.
+The figures below were printed by the ``flow`` bench in the same signoff
+run as the table above, on revision bc2a71c. The picture was drawn by a run
+of ``make flow`` on revision 6762e3a, whose RTL and flow files are the same,
+and which gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +285,7 @@ revision 6762e3a.
    * - worst hold slack
      - 0.122 ns, fast corner
    * - wall time of the flow
-     - 3.3 minutes on two threads
+     - 3.6 minutes on two threads
 
 Where the figures come from
 ---------------------------

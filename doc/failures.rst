@@ -184,3 +184,24 @@ OOK bench slowed by the baseband test chain
    step of the 1.5 us transient, which made each step about 40% slower. The
    chain now sits inside an ``.if`` on a parameter that the deck clears with
    ``alterparam`` and ``reset`` after the ``.ac`` run.
+
+Model bench without an enable
+   The start-up bench moved the fixed ``en`` and ``settle`` edges out of
+   ``benches/harness.inc`` into ``benches/enable.inc``, so that it can take
+   them from the logic instead. The model bench builds its decks from
+   ``benches/ook.sp`` and from the harness, so its decks lost both drivers and
+   could not find ``enable.inc`` from their run folder. Every deck of the
+   model bench now includes ``enable.inc`` by its full path.
+
+Start-up bench slowed by the logic
+   Once a deck holds an XSPICE device, ngspice sets its truncation tolerance
+   to 1 unless ``xtrtol`` is given, which would have undone the start-up
+   bench's loosened ``trtol``. ``benches/startup.sp`` sets ``xtrtol`` to the
+   same value.
+
+Model's FSK step under the stretch row with f0 on a tone
+   With the free-running frequency on one tone of the 1 MHz-deviation FSK,
+   both tones lie well inside the 16 MHz lock range and the detector step
+   between them was 433 uV, under 600 uV. The bench places the free-running
+   frequency half a lock range under the centre of the tones, so that one
+   tone locks and the other does not, and prints both figures.

@@ -39,16 +39,20 @@ and no LO synthesizer, so the receiver can listen all the time.
 ## Results
 
 Every figure below was made by `signoff run signoff/rustle.toml` in a run of
-`.ci/run` on a clean clone of revision 5107e93. The oscillator core and
+`.ci/run` on a clean clone of revision bc2a71c. The oscillator core and
 detector are simulated as the netlist extracted from their layout, with
 equal fingers merged, and the injection stage, baseband and bias as their
 schematics, with the lumped coil, match inductor and estimated routes
 between the blocks. Each column is the corner of the run: tt (1.0 V, 27 C),
 ss_cold (0.9 V, -20 C, resistors and MIM at their worst case) and ff_hot
-(1.1 V, 85 C, resistors and MIM at their best case). No figure comes from
-the model yet. Every transistor row is met at every corner and in the
-mismatch samples, and the verdict is SIGNOFF OPEN because the rows of the
-model, the logic and its flow are not built.
+(1.1 V, 85 C, resistors and MIM at their best case). The model's rows
+come from the Verilog-A envelope model, fitted on block runs at tt, beside
+one transistor OOK run at tt. The logic's rows come from its RTL in Icarus
+and from its block after the stock OpenROAD flow. Every row is met at every
+corner and in the mismatch samples, and the verdict of both configurations
+is SIGNOFF PASS. `signoff/pending` still lists one `tool:` item, because
+signoff labels every row of the receiver as simulated on the schematic,
+while the core is its extracted netlist.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -64,8 +68,12 @@ model, the logic and its flow are not built.
 | baseband lower -3 dB point (`bb.f_low_khz`) | at most 10 kHz | 3.1 kHz | 2.1 kHz | 5.3 kHz |
 | baseband upper -3 dB point (`bb.f_high_khz`) | at least 300 kHz | 30.0 MHz | 27.5 MHz | 32.6 MHz |
 | worst S11 from 2.40 to 2.48 GHz (`s11.s11_db`) | at most -8 dB (stretch -10 dB at tt) | -22.0 dB | -13.9 dB | -17.6 dB |
-| model agreement and FSK on the model (`model`) | at most 2 dB, at least 600 uV | not built | | |
-| logic bench, reset test and flow (`logic`, `flow`) | | not built | | |
+| model's OOK swing against the transistors (`model.ook_error_db`) | at most 2 dB at tt | 0.03 dB | | |
+| detector step for 1 MHz-deviation FSK on the model (`model.fsk_uv`) | stretch, at least 600 uV at tt | 5350 uV | | |
+| failed cases of the logic bench (`logic.failures`) | 0 | 0 | | |
+| outputs unknown after reset (`logic.reset_unknowns`) | 0 | 0 | | |
+| violations after routing (`flow.route_violations`) | 0 | 0 | | |
+| worst setup and hold slack, slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 494.76 ns and 0.122 ns | | |
 
 These figures support the rows above.
 
@@ -163,13 +171,19 @@ two edges to 20 MHz on both the receiver's `tune` and the core's
 ## Getting started
 
 You need the tools that the project builds and judges with: xschem, Magic,
-ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
-`signoff`, the project's sign-off command. Install the Python packages with
+ngspice, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the stock
+OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the
+IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the
+project's sign-off command. The project needs `signoff` and never changes
+it; its verdict is the last line that it prints. Install the Python packages with
 `python3 -m pip install -r requirements.txt`. Then:
 
 | command | what it does |
 |---|---|
+| `make model` | compiles the envelope model with OpenVAF into `build/model/mood.osdi` |
 | `make logic` | compiles the wake-up logic and its test wrappers with Icarus into `build/logic/` |
+| `make model-params` | runs the model bench at tt and writes the receiver model `model/receiver_tt.spice` that the logic bench reads |
+| `make model-check` | runs the transistor OOK at +2 MHz carrier offset and at -45 dBm beside the model, outside CI (about 20 CPU-minutes) |
 | `make ook` | runs the OOK bench at the typical corner (about seven CPU-minutes), prints its figures and writes `build/ook_tt.png` |
 | `make datasheet` | writes the datasheet's table and plots from a signoff run (`RUN=`, default `build/signoff/rustle`) into `doc/datasheet/`, and `doc/ook_tt.png` |
 | `make layout` | draws the core and writes `build/layout/core.gds` |
@@ -243,6 +257,92 @@ about 15 mV, and it recovers in under 0.1 us.
 
 ![Detector and baseband outputs from enable](doc/settle_tt.png)
 
+## Envelope model
+
+`model/mood.va` describes the receiver in envelope form, for the records
+that are too long for the transistors: full-rate patterns, swing against
+carrier offset and input power, and FSK. `make model` compiles it with
+OpenVAF into `build/model/mood.osdi`. Its inputs are voltages, the carrier's
+EMF amplitude E at the 50 ohm source and the carrier's offset from the
+free-running frequency (1 V for 1 MHz). Its outputs are the differential
+tank amplitude A, the phase phi between the tank voltage and the injected
+current, `det_out` and `bb_out`. Every state is a `ddt`, and the model has
+no events.
+
+```
+dA/dt           = (w0/2Q) (R I1(A) - A + R G_inj E cos phi),  R I1(A) - A = -k (A - A0)
+dphi/dt         = (w0 - wc) - (w0/2Q) (R G_inj E / A) sin phi
+tau_d d(det)/dt = D(A) - det,  D(A) = d0 + d1 (A - A0) + d2 (A - A0)^2
+bb              = G s^2 / ((s + wl1) (s + wl2)) / (1 + s/wh) applied to det - d0
+```
+
+`bb_out` follows the last line around its quiescent level and is held
+smoothly (a tanh on each side) within the range that the baseband's output
+stage reaches. The injection stage drives `outp` alone, so only half of the
+current into `outp` is differential: G_inj is (i_outp - i_outn) / (2 E),
+taken with both outputs of `inj` held at the tank's DC level, and A, R and
+I1 are all differential.
+
+The command bench `model` (`benches/model.py`) fits every parameter on
+block runs of the same netlists that signoff simulates, with the core
+extracted, and then runs the transistor OOK of the `ook` bench and the
+model with the same stimulus. Its rows are at tt only, so signoff runs it
+once. It took 7.2 minutes of wall time in the CI run.
+
+| parameter | block run | value at tt |
+|---|---|---|
+| w0 (`f0_ghz`), A0 (`a0_v`) | the core with its bias, free-running, over 0.35 to 0.45 us | 2.4025 GHz, 0.486 V |
+| R (`r_tank_ohm`) | `.ac` of the tank with the oscillator's tail off | 1304 ohm |
+| w0/2Q (`half_bandwidth_mhz`), k (`recovery_slope`) | the running core pulled by a test current across the tank at f0: the amplitude step gives R/k and the recovery after it gives (w0/2Q) k | 144.4 MHz (Q 8.3), 0.868 |
+| G_inj (`g_inj_us`) | `.ac` of `inj` through its match at f0, both outputs held at the tank's level | 1038 uS |
+| D(A), tau_d (`det_level_v`, `det_slope`, `det_curvature_per_v`, `tau_det_ns`) | the detector on the running tank, pulled to three amplitudes | 0.789 V, 0.379, 0.245 /V, 78 ns |
+| G, wl1, wl2, wh (`gain_db`, `f_low1_khz`, `f_low2_khz`, `f_high_khz`) | `.ac` of `bb` driven by the detector | 29.6 dB, 1.73 kHz, 2.30 kHz, 26.5 MHz |
+| output range (`bb_quiescent_v`, `bb_high_v`, `bb_low_v`) | `bb` driven through steps of the detector in a transient | 0.596 V, from -0.022 to 1.006 V |
+
+The model is never adjusted to the transistor OOK that it is compared with.
+The comparison in the CI run:
+
+| figure | transistors | model |
+|---|---|---|
+| single-ended amplitude step (`amp_step_transistor_mv`, `amp_step_model_mv`) | 15.68 mV | 15.31 mV |
+| detector step (`det_step_transistor_mv`, `det_step_model_mv`) | 11.76 mV | 11.72 mV |
+| swing (`swing_transistor_mv`, `swing_model_mv`) | 352.2 mV | 351.0 mV |
+| error of the model's swing (`ook_error_db`) | | 0.03 dB |
+
+The bench prints the lock range at -30 dBm beside them, 16.08 MHz in all
+(`lock_range_mhz`, 8.04 MHz each side of f0), from G_inj of 1038 uS. The
+`ook` bench sets its carrier to the frequency over cycles 80 to 100 of a
+short free-running run (2.4011 GHz), while the oscillator is still about
+1.4 MHz under its settled frequency. The model gets the same carrier,
+1.42 MHz under its own f0.
+
+For FSK with 1 MHz deviation the bench places the free-running frequency
+half a lock range (8.04 MHz) under the centre of the two tones. The inner
+tone then lies inside the lock range and pulls the oscillator, and the
+outer tone lies outside it. The detector step between the tones is
+`fsk_uv`, 5350 uV. With the free-running frequency on the inner tone
+instead, both tones lock, and the step is only 433 uV
+(`fsk_on_tone_uv`), under the 600 uV stretch row.
+
+The bench also writes three records for the datasheet: swing against the
+carrier offset from -5 to +5 MHz, swing and `bb_out` against the input power
+from -60 to -20 dBm, and a Manchester pattern of 16 bits at 100 kbit/s. The
+datasheet gives the baseband's output range from the power sweep.
+
+`make model-check` runs the transistor OOK at two more points beside the
+model, outside CI. Its run on revision 414d70c (20.5 CPU-minutes) gave:
+
+| case | transistors | model | error |
+|---|---|---|---|
+| carrier 2 MHz above the `ook` bench's carrier (0.59 MHz above the settled f0) | 369.6 mV | 355.7 mV | 0.33 dB |
+| -45 dBm | 47.1 mV | 42.2 mV | 0.97 dB |
+
+The model's response to the carrier offset is symmetric about f0, while
+the transistors' is not: their swing is 4.9% higher at +0.59 MHz than at
+-1.42 MHz, against 1.3% in the model. The model also keeps its phase from
+one mark to the next, so it does not show the dip of the tank amplitude
+for about 60 ns at the start of each mark that the transistors show.
+
 ## Wake-up logic
 
 `wake_top` in `rtl/` duty-cycles the receiver and looks for a wake-up
@@ -282,6 +382,21 @@ chips differ from `signature`, and it stays high until `listen` falls. The
 register is cleared outside `listen`, so a wake needs the whole signature
 inside one window.
 
+`flow/run.py` takes `wake_top` through the stock OpenROAD flow for
+ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc` (a 1.6 MHz clock
+and a 5% derate), on two threads with a fixed seed, and times the routed
+block with its extracted parasitics at the kit's slow and fast corners. The
+command bench `flow` runs it in signoff and prints the worst slack of the
+two corners. In the CI run it routed 827 cells with no violation. Note
+that the kit's standard cells are characterised at 1.08 V and 125 C (slow)
+and 1.32 V and -40 C (fast), so neither corner is at the macro's own
+supply of 0.9 to 1.1 V. With a setup slack of about 495 ns in a 625 ns
+period, the logic has a wide margin for the lower supply, but no timing is
+given at it. `make flow` runs the same script outside signoff and draws
+`doc/logic_layout.png`.
+
+![Wake-up logic after the stock flow](doc/logic_layout.png)
+
 ## Blocks
 
 | cell | source | contents |
@@ -309,7 +424,9 @@ source impedance with real edges and loads `bb_out` with 1 pF.
 |---|---|---|
 | `tune` | every code at both ends of `vtune`, 15 ns each, started near its amplitude; a point counts only where it sustains | `covered_pct`, `f_min_ghz`, `f_max_ghz`, `switch_low_v` |
 | `startup` | 2.5 us from `en` at code 15 and the largest varactor capacitance, seeded by the tank's thermal noise, with `en` and `settle` from `wake_ctrl` | `t90_us`, `peak_vds_v` |
+| `model` | command bench: block runs fit the envelope model at tt, then the transistor OOK and the model run the same stimulus | `ook_error_db`, `fsk_uv`, every parameter |
 | `logic` | command bench: the wake-up logic around the receiver model in eight cases, and the reset test | `failures`, `reset_unknowns` |
+| `flow` | command bench: the stock OpenROAD flow on `wake_top`, timed at the slow and fast corners | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 | `ook` | free-running frequency, then 0.5 us settle, 0.5 us space and 0.5 us mark at -30 dBm with the carrier at that frequency; `.ac` and `.noise` | `swing_mv`, `snr`, `power_mw`, `peak_vds_v`, `space_amp_mv`, `inj_ua` |
 | `bb` | `.ac` of the baseband driven by the drawn detector, in a test chain beside the receiver | `f_low_khz`, `f_high_khz` |
 | `s11` | `.ac` at `rf_in` at the operating point, S11 by scikit-rf | `s11_db` |
@@ -324,15 +441,8 @@ receiver through `dac_bridge` outputs with 0.2 ns edges and the harness's
 at 10 ns. The post script takes the enable edge from the saved `en` pin
 crossing vdd/2, checks that the run lasts 2.5 us past it, and measures t90
 from it. The other receiver benches drive `en` and `settle` from fixed edges
-in `benches/enable.inc`. In `signoff sim` runs of the start-up bench on
-revision 334c40d, `en` crossed vdd/2 at 10.24 ns at every corner, and the
-figures matched the Results above:
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `startup.t90_us` | 0.099 us | 0.097 us | 0.098 us |
-| `startup.peak_vds_v` | 0.736 V | 0.746 V | 0.718 V |
-| wall time of the run | 392 s | 445 s | 448 s |
+in `benches/enable.inc`. In the CI run, `en` crossed vdd/2 at 10.24 ns at
+every corner, and t90 and the peak Vds are those of the Results.
 
 signoff runs every bench at tt, ss_cold and ff_hot, and the OOK bench also at
 8 fixed-seed mismatch samples at tt. Benches probe the core's inner nets by
@@ -397,48 +507,60 @@ In every case `wake` must never be high outside `listen`. The bench reports
 each case as it runs, names each failed case, and prints their count as
 `failures`. A case that fails stays in the list.
 
-In a `signoff sim` run of the logic bench at tt on revision 0261dd3, with
-`model/receiver_tt.spice` as the model bench wrote it from its run at
-revision 4460176, every case was met (`failures` 0). `wake` rose at
-270.00 us in the three waking cases, 0.30 us before the last chip ended,
-and `bb` swung from 0.38 to 0.89 V. The run took 82 s of wall time. With
-the correlator fault planted, only `allowed_errors_wake` failed.
+`model/receiver_tt.spice` was written by `make model-params` from the model
+bench's run at revision 38e3bf8. Its parameters are identical to those that
+the model bench fitted in the CI run. In the CI run every case of the logic
+bench was met (`failures` 0). `wake` rose at 270.00 us in the three waking
+cases, 0.30 us before the last chip ended, and the bench took 31 s of wall
+time. With the correlator fault planted, only `allowed_errors_wake` failed.
 
 The reset test (`benches/wake_reset.sv`) runs in vvp alone. It resets
 `wake_top` from all-X and from random states of every flop with seeds 1 to
 5, each time with a reset pulse between clock edges, and then runs 600
 cycles with random data. It counts each output that is X or Z during reset
 or after it, and the bench prints that count as `reset_unknowns`. It was 0
-in the same run.
+in the CI run.
 
 ### Faults
 
-Three planted faults are built. One makes the first baseband coupling MIM a
-thousand times too small and must fail the baseband lower corner. Another
-leaves out one Via2 of the detector pair in a copy of `layout/core.tcl` and
-must fail LVS. The third makes the correlator take its allowance as a strict
-bound, so that a signature with as many chip errors as allowed no longer
-wakes, and must fail the logic bench. The envelope model, the logic's flow
-and the model's fault are not built yet and are listed in `signoff/pending`
-with their reasons.
+Four planted faults are built, each a patch in `tests/faults/` that signoff
+applies to a copy of the project, and each must fail its row.
+
+| fault | slip | must fail |
+|---|---|---|
+| `bb_coupling_small.patch` | the first baseband coupling MIM a thousand times too small | `baseband_lower_corner` |
+| `inj_dc_block_small.patch` | the 2 pF DC-blocking MIM of `inj` a thousand times too small | `swing_typical` |
+| `detector_via_open.patch` | one Via2 of the detector pair left out of `layout/core.tcl` | LVS of the core |
+| `correlator_off_by_one.patch` | the correlator takes its allowance as a strict bound | `logic_bench` |
+
+The model is fitted on the blocks of the copy, so a slip that a block run
+sees moves the model with it, and `model_agreement` cannot catch it. The
+slip in `inj` is therefore aimed at the transistor swing at tt. The model
+bench, run once by hand on a patched copy at revision 414d70c, showed the
+model moving with it: G_inj fell to 3.97 uS and the lock range to
+0.061 MHz, the model's swing fell from 351 to 0.77 mV and the transistors'
+to 1.26 mV, and `fsk_uv` fell from 5350 to 31 uV.
 
 The design review of the plan is kept in `doc/design_review.rst`, and every
 design failure met on the way in `doc/failures.rst`.
 
 ## CI
 
-`.ci/run` installs the Python packages, checks that the tools and the kit are
-present, and calls `make test`. The CI run whose figures are given above, on revision 5107e93,
-took 1394 s (23 minutes) of wall time and 134 CPU-minutes on 8 cores, with
-signoff running the benches, corners and mismatch samples side by side. The
-drawn core's configuration took under 3 minutes of it: DRC 12 s, LVS and
-extraction 4 s, and its benches 108 s. A second run, on revision f05a17e,
-took 1321 s and gave the same figures.
+`.ci/run` installs the Python packages, checks that the tools, the kit and
+the stock flow are present, and calls `make test`. The CI run whose figures
+are given above, on revision bc2a71c, took 1829 s (30.5 minutes) of wall
+time on 8 cores, with signoff running the benches, corners and mismatch
+samples side by side. The drawn core's configuration took under 3 minutes
+of it: DRC 13 s, LVS and extraction 4 s, and its benches 114 s. The
+receiver's benches took 1276 s and its three faults 417 s.
 
 Most of the time goes to the eleven OOK runs, at three corners and eight
-mismatch samples, which took 470 to 605 s of wall time each with every core
-busy (7.4 CPU-minutes alone at tt) and ran in two waves. The next slowest
-runs were the start-up bench (334 s at tt) and the tune bench (about 3
-minutes). The extracted core costs no more than the schematic did, because
-it is simulated with its fingers merged; with one instance for each finger
-the tune run of the core took 4.6 times as long.
+mismatch samples, which ran in two waves with every core busy (7.4
+CPU-minutes alone at tt). The start-up bench took 6.5 minutes at tt with
+the logic in `d_cosim`. The model bench, which starts after the OOK runs,
+took 7.2 minutes with its transistor OOK and its block runs side by side,
+the flow bench 3.6 minutes and the logic bench 31 s. The faults run after
+the benches, and the slip in `inj` reruns the OOK bench at tt alone, which
+sets their 417 s. The extracted core costs no more than the schematic did,
+because it is simulated with its fingers merged; with one instance for each
+finger the tune run of the core took 4.6 times as long.
