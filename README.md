@@ -552,7 +552,8 @@ are given above, on revision bc2a71c, took 1829 s (30.5 minutes) of wall
 time on 8 cores, with signoff running the benches, corners and mismatch
 samples side by side. The drawn core's configuration took under 3 minutes
 of it: DRC 13 s, LVS and extraction 4 s, and its benches 114 s. The
-receiver's benches took 1276 s and its three faults 417 s.
+receiver's benches took 1276 s and its three faults 417 s. A second run,
+on revision 0a353f8, took 1841 s and gave the same figures.
 
 Most of the time goes to the eleven OOK runs, at three corners and eight
 mismatch samples, which ran in two waves with every core busy (7.4
