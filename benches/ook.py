@@ -25,6 +25,12 @@ LISTEN = (0.5e-6, 1.5e-6)
 
 OUTP, OUTN, DET = "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"
 
+# Coil halves, injection device and baseband stages
+BRANCHES = ["i(l.x_dut.x_coil.l_plus)", "i(l.x_dut.x_coil.l_minus)",
+            "@n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]",
+            "@n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids]",
+            "@n.x_dut.x_bb.xmstage2.nsg13_lv_nmos[ids]"]
+
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
@@ -76,6 +82,24 @@ def main():
     current = -(window_mean(time, tran["i(v_supply)"], *LISTEN)
                 + window_mean(time, tran["i(v_reference)"], *LISTEN))
     figure("power_mw", vdd * current * 1e3)
+
+    # Supply current by branch
+    # The coil's centre tap carries the oscillator tail and the injection
+    # device's current, which its own drain current takes out again. The
+    # supply current left after the coil and the two baseband stages is the
+    # detector's and the bias branches'.
+    progress("reading ook_branches.txt")
+    branches = read_table(os.path.join(folder, "ook_branches.txt"),
+                          ["time", "i(v_supply)", "i(v_reference)"] + BRANCHES)
+    mean = {name: window_mean(branches["time"], branches[name], *LISTEN) * 1e6
+            for name in ["i(v_supply)", "i(v_reference)"] + BRANCHES}
+    coil = -(mean[BRANCHES[0]] + mean[BRANCHES[1]])
+    injection, stage1, stage2 = mean[BRANCHES[2]], mean[BRANCHES[3]], mean[BRANCHES[4]]
+    figure("tail_ua", coil - injection)
+    figure("stage1_ua", stage1)
+    figure("stage2_ua", stage2)
+    figure("detector_bias_ua", -mean["i(v_supply)"] - coil - stage1 - stage2)
+    figure("reference_ua", -mean["i(v_reference)"])
 
     # Device voltage on the tank
     listen = (time >= LISTEN[0]) & (time <= LISTEN[1])

@@ -1,9 +1,10 @@
 * Start-up from enable at the lowest loop gain
 
 .include ../spice/rustle.spice
+.include tuning.inc
 
 * Lowest loop gain: code 15, varactors at their largest capacitance
-.param code=15 vtune=0
+.param code=15 vtune={vtune_low}
 .include harness.inc
 
 * Clock at 1.6 MHz and reset, with real edges
@@ -17,7 +18,8 @@ c_reset reset_n 0 10f
 
 * Enable and settle from the duty cycle in Icarus
 * The logic comes out of reset in its on-phase, so en rises on the first
-* clock edge and settle stays high for the whole run. Each bridge samples
+* clock edge. An on-time of 5 cycles holds settle high throughout and lets
+* en fall 3.125 us later, inside the run. Each bridge samples
 * at vdd/2 alone, because an unknown state between two thresholds would
 * give Verilog a second rising clock edge. The bridges' default 1 ns delays
 * are cut to 1 ps.
@@ -25,7 +27,7 @@ a_sample [clock reset_n] [clock_digital reset_digital] sample
 .model sample adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 a_logic [clock_digital reset_digital] [en_digital settle_digital] duty_cycle
 .model duty_cycle d_cosim simulation="ivlng" delay=1p
-+ sim_args=["$ROOT/build/logic/wake_enable.vvp" "+period=1024" "+on_time=480"]
++ sim_args=["$ROOT/build/logic/wake_enable.vvp" "+period=1024" "+on_time=5"]
 a_drive [en_digital settle_digital] [en_drive settle_drive] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
@@ -56,14 +58,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Save the tank and every device voltage on it
-save v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
+* Save the tank and every terminal of the core and bias devices
+save v(en) v(vdd)
++ v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n)
 + v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)
 + v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
 + v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
-+ v(vdd) v(x_dut.det_out) v(en)
++ v(x_dut.det_out) v(vtune) v(bank0) v(bank1) v(bank2) v(bank3) v(iref)
++ v(x_dut.itail) v(x_dut.idet) v(x_dut.iinj) v(x_dut.ib1) v(x_dut.ib2)
++ v(x_dut.x_bias.disable) v(x_dut.x_bias.mirror) v(x_dut.x_bias.kick)
 
 * Keep the truncation tolerance with the logic in the run
 * ngspice cuts trtol to 1 once a deck has XSPICE devices, unless xtrtol
@@ -71,17 +76,20 @@ save v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 set xtrtol=20
 
 * Step 20 ps at most, 20 steps a cycle
-* The run ends 2.51 us after the first clock edge at t_clock, which en
-* follows within a nanosecond. The post script checks the 2.5 us from the
-* saved en edge.
-tran 20p 2.52u
-wrdata startup.txt v(en) v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
+* The run ends 0.55 us after en falls, which is 3.135 us after the first
+* clock edge at t_clock. The post script checks both spans from the saved
+* en edges.
+tran 20p 3.70u
+wrdata startup.txt v(en) v(vdd)
++ v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n)
 + v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)
 + v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
 + v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
-+ v(vdd) v(x_dut.det_out)
++ v(x_dut.det_out) v(vtune) v(bank0) v(bank1) v(bank2) v(bank3) v(iref)
++ v(x_dut.itail) v(x_dut.idet) v(x_dut.iinj) v(x_dut.ib1) v(x_dut.ib2)
++ v(x_dut.x_bias.disable) v(x_dut.x_bias.mirror) v(x_dut.x_bias.kick)
 .endc
 
 .end

@@ -7,12 +7,13 @@ import sys
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, band, oscillation, report, table, vds
+from measure import MeasureError, band, devices, oscillation, report, table, vds
 import tank
 
 CODES = range(16)
 LEVELS = (0, 1)
 BAND = (2.40e9, 2.48e9)
+LEVEL_NAMES = ("low", "vdd")
 
 
 def point(folder, code, level, dut):
@@ -28,11 +29,20 @@ def point(folder, code, level, dut):
     return frequency, amplitudes, sustains, data
 
 
+def core_device_voltage(folder):
+    """Largest terminal voltage of the core's devices in the device run."""
+    listed = devices.from_run(folder, ["x_core"])
+    data = table.read_table(os.path.join(folder, "tune-devices.txt"), devices.required(listed))
+    return devices.worst_voltage(data, listed)
+
+
 def main():
     # Read where the deck placed the core
     parser = argparse.ArgumentParser(description="Tuning coverage of the bank codes")
     parser.add_argument("--dut", default=tank.DUT,
                         help="instance path of the receiver, empty where the core is placed alone")
+    parser.add_argument("--devices", action="store_true",
+                        help="also bound the core's device voltages from the run at code 0")
     arguments = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -48,7 +58,7 @@ def main():
         for level in LEVELS:
             frequency, amplitudes, sustains, data = point(folder, code, level, arguments.dut)
             report.progress(
-                f"code {code:2d} vtune {'vdd' if level else '0  '}: "
+                f"code {code:2d} vtune {LEVEL_NAMES[level]}: "
                 f"{frequency / 1e9:.4f} GHz, amplitude {amplitudes[:10].mean():.3f} V "
                 f"to {amplitudes[-10:].mean():.3f} V, "
                 f"{'sustains' if sustains else 'does not sustain'}")
@@ -60,7 +70,7 @@ def main():
             off = tank.off_switch_vectors(code, arguments.dut)
             if off:
                 low, node = vds.lowest(data, off)
-                report.progress(f"code {code:2d} vtune {'vdd' if level else '0  '}: "
+                report.progress(f"code {code:2d} vtune {LEVEL_NAMES[level]}: "
                                 f"off switch node {node} reaches {low:.3f} V")
                 switch_low = low if switch_low is None else min(switch_low, low)
 
@@ -79,6 +89,13 @@ def main():
     if switch_low is None:
         raise MeasureError("no code leaves a bank bit off")
     report.figure("switch_low_v", switch_low)
+
+    # Device voltages at the largest amplitude
+    if arguments.devices:
+        worst, device, pair = core_device_voltage(folder)
+        report.progress(f"highest terminal voltage of the core at code 0 and the lowest vtune: "
+                        f"V{pair} of {device}")
+        report.figure("device_voltage_v", worst)
 
 
 if __name__ == "__main__":
