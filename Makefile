@@ -122,7 +122,6 @@ RUN ?= build/signoff/rustle
 SKIP_MODEL ?=
 datasheet:
 	$(PYTHON) datasheet/build.py $(RUN) --out doc/datasheet $(if $(SKIP_MODEL),--skip-model)
-	$(PYTHON) benches/ook_plot.py $(RUN)/spec/ook/tt doc/ook_tt.png
 
 # Wake-up logic through the stock flow, outside signoff, with its picture
 flow:

@@ -11,7 +11,7 @@ import tank
 
 # Spans of the run from the enable edges
 RUN_AFTER_ENABLE = 2.5e-6
-RUN_AFTER_DISABLE = 0.5e-6
+RUN_AFTER_DISABLE = 0.3e-6
 
 # Blocks whose every device voltage is bounded
 BOUNDED_BLOCKS = ["x_core", "x_bias"]

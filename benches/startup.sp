@@ -76,10 +76,10 @@ save v(en) v(vdd)
 set xtrtol=20
 
 * Step 20 ps at most, 20 steps a cycle
-* The run ends 0.55 us after en falls, which is 3.135 us after the first
+* The run ends 0.3 us after en falls, which is 3.135 us after the first
 * clock edge at t_clock. The post script checks both spans from the saved
 * en edges.
-tran 20p 3.70u
+tran 20p 3.45u
 wrdata startup.txt v(en) v(vdd)
 + v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail)
 + v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n)

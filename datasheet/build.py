@@ -3,11 +3,10 @@
 import argparse
 import os
 import sys
-import textwrap
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from datasheet import plots, rows  # noqa: E402
+from datasheet import fragments, plots, rows  # noqa: E402
 from datasheet.rows import DatasheetError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -36,8 +35,7 @@ def model_records(run):
             "run the model bench first, or skip the model's plots with make datasheet SKIP_MODEL=1")
 
 
-def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), 78) + "\n"
+paragraph = rows.paragraph_text
 
 
 def main():
@@ -47,6 +45,11 @@ def main():
     parser.add_argument("--revision", help="revision of the run, where the clone's own is not it")
     parser.add_argument("--skip-model", action="store_true", help="leave out the model's plots")
     parser.add_argument("--document", default="doc/datasheet.rst", help="document that includes the fragments")
+    parser.add_argument("--core", default="build/signoff/core", help="signoff run of the core's configuration")
+    parser.add_argument("--before", default="doc/datasheet/before_cut.txt", help="record of the runs before the power cut")
+    parser.add_argument("--model-check", default="doc/datasheet/model_check.txt", help="record of make model-check")
+    parser.add_argument("--settle", default="doc/datasheet/settle.txt", help="record of make settle")
+    parser.add_argument("--readme", default="README.md", help="front page whose results block is generated")
     arguments = parser.parse_args()
 
     # Find the run's clone and configuration
@@ -150,6 +153,34 @@ def main():
                 path = os.path.relpath(os.path.join(arguments.out, picture), os.path.dirname(arguments.document))
                 handle.write(f"\n.. figure:: {path}\n\n   {caption}\n")
     print(f"wrote {model}", flush=True)
+
+    # Write the tables of the other documents
+    figures_of_run = fragments.Run(run)
+    where = f"``{where}`` of {clone}"
+    core_root, core_name, _ = locate(arguments.core)
+    core_where = f"``build/signoff/{core_name}`` of {clone}"
+    written = {
+        "supporting.rst": fragments.supporting(figures_of_run, where),
+        "power.rst": fragments.power(figures_of_run, fragments.Record(arguments.before), where),
+        "model_fit.rst": fragments.model_fit(figures_of_run, where),
+        "model_check.rst": fragments.model_check(fragments.Record(arguments.model_check)),
+        "settle.rst": fragments.settle(fragments.Record(arguments.settle)),
+        "logic.rst": fragments.logic(figures_of_run, where),
+        "core.rst": fragments.core(os.path.join(core_root, "build", "signoff", core_name), core_where),
+    }
+    for fragment_name, text in written.items():
+        path = os.path.join(arguments.out, fragment_name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"wrote {path}", flush=True)
+
+    # Write the README's results
+    core_verdict, _ = rows.read_statuses(os.path.join(core_root, "build", "signoff", core_name, "report.json"))
+    verdicts = f"{name} SIGNOFF {verdict}, {core_name} SIGNOFF {core_verdict}"
+    block = fragments.readme(figures_of_run, values, configuration, verdicts,
+                             where.replace("``", "`"), pending)
+    fragments.replace_block(arguments.readme, block)
+    print(f"wrote the results of {arguments.readme}", flush=True)
 
 
 if __name__ == "__main__":

@@ -95,12 +95,13 @@ def start(run, corners, stamp, path):
         folder = bench_folder(run, "startup", corner)
         progress(f"start-up at {corner}")
         data = read_table(os.path.join(folder, "startup.txt"), ["time", outp, outn, "v(vdd)", "v(en)"])
-        t_enable, _ = startup.enable_edge(data)
+        t_enable, t_disable, _ = startup.enable_edges(data)
         centres, amplitudes = cycle_amplitudes(data["time"], data[outp] - data[outn])
         axis.plot((centres - t_enable) * 1e6, amplitudes * 1e3, color=colour,
                   linewidth=1, label=corner)
+        axis.axvline((t_disable - t_enable) * 1e6, color=colour, linestyle=":", linewidth=0.8)
 
-    axis.set_xlabel("time from en rising (us)")
+    axis.set_xlabel("time from en rising (us); dotted, en falling")
     axis.set_ylabel("tank amplitude, single-ended (mV)")
     axis.set_xlim(left=0)
     axis.grid(alpha=0.3)
@@ -110,25 +111,31 @@ def start(run, corners, stamp, path):
 
 
 def space_mark(run, corner, stamp, path):
-    """Detector and baseband outputs in space and mark."""
+    """Tank amplitude and detector output in space and mark.
+
+    bb_out is left out, because the OOK bench ends settle after 0.4 us, so
+    its baseband sits far from where the logic's 3.1 us of settle leaves it.
+    """
     folder = bench_folder(run, "ook", corner)
     progress(f"space and mark at {corner}")
-    detector, baseband = ook.DET, "v(bb_out)"
-    data = read_table(os.path.join(folder, "ook_tran.txt"), ["time", detector, baseband])
+    outp, outn, detector = ook.OUTP, ook.OUTN, ook.DET
+    data = read_table(os.path.join(folder, "ook_tran.txt"), ["time", outp, outn, detector])
     time = data["time"] * 1e6
+    centres, amplitudes = cycle_amplitudes(data["time"], data[outp] - data[outn])
 
-    # Draw both outputs over the averaging windows
+    # Draw both over the averaging windows
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
-    top.plot(time, data[detector] * 1e3, color="tab:red", linewidth=0.8)
-    top.set_ylabel("det_out (mV)")
-    bottom.plot(time, data[baseband] * 1e3, color="tab:green", linewidth=0.8)
-    bottom.set_ylabel("bb_out (mV)")
+    top.plot(centres * 1e6, amplitudes * 1e3, color="tab:blue", linewidth=0.8)
+    top.set_ylabel("amplitude (mV)")
+    bottom.plot(time, data[detector] * 1e3, color="tab:red", linewidth=0.8)
+    bottom.set_ylabel("det_out (mV)")
     bottom.set_xlabel("time (us); space from 0.5 us, mark from 1.0 us")
     for axis in (top, bottom):
         for window in (ook.SPACE, ook.MARK):
             axis.axvspan(window[0] * 1e6, window[1] * 1e6, color="0.9")
         axis.grid(alpha=0.3)
-    top.set_title(f"Space and mark at -30 dBm, {corner}", fontsize=10)
+        axis.set_xlim(0.4, time[-1])
+    top.set_title(f"Tank amplitude and detector in space and mark at -30 dBm, {corner}", fontsize=10)
     finish(figure, stamp, path)
 
 

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import subprocess
+import textwrap
 import tomllib
 
 
@@ -226,6 +227,11 @@ def table_rows(configuration, values, statuses, pending):
         cells += [units.pop(), row_source(spec, configuration), status]
         rows.append(cells)
     return corners, rows
+
+
+def paragraph_text(text):
+    """A paragraph filled to 78 columns."""
+    return textwrap.fill(" ".join(text.split()), 78) + "\n"
 
 
 def list_table(header, rows, widths):

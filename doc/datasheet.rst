@@ -3,7 +3,8 @@ rustle datasheet
 
 rustle is a 2.4 GHz wake-up receiver front end, delivered as an open hard
 macro for IHP SG13G2. It demodulates 100 kbit/s Manchester-coded OOK at
--30 dBm from a 1.0 V supply and draws under 1.2 mW at the typical corner.
+-30 dBm from a 1.0 V supply and draws about 0.6 mW at the typical corner
+while it listens.
 
 The carrier injection-pulls an LC oscillator biased in moderate inversion, so
 the tank amplitude rises while the carrier is on. A square-law detector on
@@ -41,7 +42,7 @@ Receiver
      - baseband output, for a slicer of about 1 pF
    * - ``en``
      - in
-     - CMOS 0/vdd
+     - CMOS 0/vdd, edges of 100 ns or less
      - enables every bias branch; low leaves leakage only
    * - ``settle``
      - in
@@ -53,12 +54,14 @@ Receiver
      - binary MIM bank code ``bank[3:0]``; 15 is the lowest frequency
    * - ``vtune``
      - in
-     - 0 to vdd
-     - varactor fine tuning
+     - 0.2 V to vdd
+     - varactor fine tuning; below 0.2 V the varactors' gate oxide holds
+       more than 1.32 V at the fast corner
    * - ``iref``
      - in
      - 10 uA sunk
-     - reference current from a source at vdd
+     - reference current from a source at vdd that stops while ``en`` is
+       low, such as a PMOS mirror gated by ``en``
    * - ``vdd``, ``vss``
      - supply
      - 1.0 V
@@ -126,7 +129,12 @@ Operating conditions
    * - temperature
      - -20 to 85 C
    * - reference current into ``iref``
-     - 10 uA
+     - 10 uA from a source with at least 0.5 V of compliance below vdd,
+       stopped while ``en`` is low
+   * - edges of ``en``
+     - 100 ns or faster, rising and falling
+   * - ``vtune``
+     - 0.2 V to vdd
    * - carrier
      - 2.40 to 2.48 GHz, -30 dBm at ``rf_in``
    * - data
@@ -177,7 +185,11 @@ channel, and trim it with ``vtune``. Adjacent codes overlap by the varactor
 range, so every frequency from 2.40 to 2.48 GHz is reached by some code at
 every corner.
 
-With ``en`` low every bias branch is off and only leakage flows.
+With ``en`` low every bias branch is off, and the receiver draws leakage
+only, as long as your reference source stops with ``en``. The verification
+document gives that power at every corner, counting everything drawn from
+``vdd`` and from the reference. The one-shot that sets the detector's start
+fires on the rising edge of ``en`` for any edge of 100 ns or faster.
 
 Performance
 -----------
@@ -216,9 +228,12 @@ names that run.
 
 .. figure:: datasheet/space_mark.png
 
-   ``det_out`` and ``bb_out`` at tt during 0.5 us of space and 0.5 us of mark
-   at -30 dBm, with the carrier at the free-running frequency. The swing is
-   taken from the averages over the shaded windows.
+   Tank amplitude and ``det_out`` at tt during 0.5 us of space and 0.5 us of
+   mark at -30 dBm, with the carrier at the free-running frequency. The swing
+   is the detector step between the averages over the shaded windows times
+   the baseband's midband gain. ``bb_out`` is not shown, because this bench
+   ends ``settle`` after 0.4 us, far sooner than the logic does, and its
+   baseband then sits away from its settled level.
 
 .. figure:: datasheet/s11.png
 
@@ -234,8 +249,16 @@ The swing against input power and against carrier offset comes from the
 model bench's sweeps on the Verilog-A model at tt. The swing is the detector
 step times the small-signal gain, so it keeps growing with the input power,
 while ``bb_out`` itself is held to the range that the baseband's output
-stage reaches. The table after the plots gives that range and the input
-power at which the step of ``bb_out`` stops following the swing.
+stage reaches. The model starts from its operating point, where the
+baseband's coupling networks are settled as the logic's 3.1 us of
+``settle`` leaves them, so the table after the plots gives that range and
+the input power at which the step of ``bb_out`` stops following the swing.
+
+The swing over noise uses the specification's noise estimate: ``.noise`` at
+the receiver's operating point, summed over every device from 1 kHz to
+1 MHz at ``bb_out``. It leaves out the RF noise that the detector folds down
+from around the carrier and the oscillator's phase noise, so the direction
+of its error is not known.
 
 .. include:: datasheet/model.rst
 
@@ -261,31 +284,7 @@ end of the receiver's 0.9 to 1.1 V supply, so the slack is not given at the
 macro's own supply. The ``flow`` bench prints the flow's rows in the table
 above, and ``make flow`` runs the same script outside signoff.
 
-The figures below were printed by the ``flow`` bench in the same signoff
-run as the table above, on revision bc2a71c. The picture was drawn by a run
-of ``make flow`` on revision 6762e3a, whose RTL and flow files are the same,
-and which gave the same figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - figure
-     - value
-   * - standard cells, fill left out
-     - 827
-   * - cell area
-     - 11,404 um2
-   * - die area
-     - 38,408 um2
-   * - violations after detailed routing
-     - 0
-   * - worst setup slack
-     - 494.76 ns, slow corner
-   * - worst hold slack
-     - 0.122 ns, fast corner
-   * - wall time of the flow
-     - 3.6 minutes on two threads
+.. include:: datasheet/logic.rst
 
 Where the figures come from
 ---------------------------
@@ -296,11 +295,20 @@ Where the figures come from
 
    * - figures
      - made by
-   * - table and plots of the performance section
+   * - tables and plots of the performance section, and the tables of the
+       other documents that name the same run
      - ``make datasheet RUN=<run>``, which runs ``datasheet/build.py`` on a
-       signoff run, named in the table's first paragraph
+       signoff run of the receiver and on the run of the core's
+       configuration beside it
    * - swing against power and offset, baseband output range
      - the model bench's records in the same signoff run
+   * - figures before the power cut
+     - ``doc/datasheet/before_cut.txt``, written by ``datasheet/record.py``
+       from the runs that it names
+   * - settling from enable and the model check
+     - ``doc/datasheet/settle.txt`` and ``doc/datasheet/model_check.txt``,
+       written by ``datasheet/record.py`` from ``make settle`` and
+       ``make model-check``
    * - core layout picture
      - ``make picture``
    * - logic layout picture

@@ -57,7 +57,7 @@ The table keeps each finding with the test or run that now covers it.
      - medium
      - A ``settle`` pin closes switches across the rhigh bias resistors for
        the first 3 us after ``en``. The listen window opens after it falls.
-     - The settling run ``make -j3 settle``, whose result is in the README,
+     - The settling run ``make -j3 settle``, whose result is in the verification document,
        and the ``startup`` bench, which takes ``en`` and ``settle`` from the
        duty-cycle logic at every corner. The ``logic`` bench checks that
        ``listen`` opens only after ``settle`` falls (case
@@ -129,7 +129,7 @@ waveforms showed a sixth, R12. No requirement was eased.
      - The model bench's rows are set at tt only, the budget is kept from
        recorded run times, and each new bench is timed once on the extracted
        core.
-     - The CI wall time and the slowest runs recorded in the README. The
+     - The CI wall and CPU time recorded in the README. The
        ``model`` bench's rows are at tt only, so signoff runs it once. The
        extracted core is simulated with merged fingers, because one
        instance a finger made every run about five times slower.
@@ -163,4 +163,183 @@ waveforms showed a sixth, R12. No requirement was eased.
        rising edge of ``en``, so the detector settles from below with its
        full gain.
      - The settling run ``make -j3 settle`` at tt, ss_cold and ff_hot on the
-       extracted core, whose results are in the README.
+       extracted core, whose results are in the verification document.
+
+Review of the drawn core, model and logic as built
+--------------------------------------------------
+
+The built receiver was read against the specification and the plan, with
+its waveforms at ff_hot, after both configurations first ended SIGNOFF PASS.
+Seven findings were made. R15 and R16 concern the drawn core and come with
+its redraw in the drawn macro, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At each falling edge of ``en`` the one-shot's MIM drove its node to
+       about -vdd, so its discharge switch held -1.88 V from gate to drain
+       at ff_hot. With a 100 ns ``en`` edge the pulse never turned the switch
+       on.
+     - high
+     - The one-shot is made from ``en`` and a delayed copy of it through
+       logic gates, so no node goes below ground and the pulse does not
+       depend on the edge rate.
+     - The row ``device_voltage_enable`` at every corner, from ``en``
+       rising to 0.3 us after it falls, and ``make settle`` with a 100 ns
+       ``en`` edge at ss_cold and ff_hot.
+   * - R14
+     - The tank reaches about 1.39 V at ff_hot, so a varactor at ``vtune``
+       0 held about 1.39 V across its oxide.
+     - medium
+     - ``vtune`` is kept at 0.2 V or above; the tune benches sweep from
+       there to vdd.
+     - The row ``device_voltage_tuning`` at code 0 and the lowest ``vtune``
+       at every corner, and the coverage rows over that range.
+   * - R15
+     - The bank code lines couple to ``outp``'s bank plates alone, which
+       unbalances the tank nodes by 5.6 fF.
+     - medium
+     - Code lines along the axis, or both plates shielded alike.
+     - Not built yet: the drawn macro.
+   * - R16
+     - Single-cut via stacks carry the tail current, and no resistance,
+       electromigration or antenna check was run; the band margin left is
+       about what a real coil's tolerance takes.
+     - medium
+     - Via arrays, the antenna deck, and a row of tuning coverage with the
+       coil's L moved by 5% either way.
+     - Not built yet: the drawn macro.
+   * - R17
+     - The OOK bench ends ``settle`` at 0.4 us, so the datasheet's ``bb_out``
+       plots and output range came from a state that operation never has.
+     - low
+     - The datasheet's ``bb_out`` range comes from the model, which starts
+       from its settled operating point, and the transistor plot of space
+       and mark shows the tank and ``det_out`` only.
+     - ``datasheet/build.py`` and the datasheet's plots, each named by its
+       run.
+   * - R18
+     - The noise figure was said to err high, though the direction of its
+       error is not known, and the off current left out the clamp that sank
+       the reference.
+     - low
+     - The noise figure is described as the specification's estimate with
+       what it leaves out, and the off current counts everything that
+       flows.
+     - The ``off`` bench's ``off_uw`` at every corner and the verification
+       document.
+   * - R24
+     - Below about -50 dBm the lock range is narrower than the OOK bench's
+       carrier offset, so a short window reads a beat as a swing.
+     - high
+     - Sensitivity is taken with the carrier on the settled frequency and a
+       mark of at least one chip. Frequency calibration follows in the plan.
+     - The model bench's ``sensitivity_dbm`` with the row
+       ``sensitivity_kept``, and ``make model-check``. The calibration is
+       not built yet.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section on the power cut, the device voltages, the slicer, the
+sniff mode and the drawn macro was read against the specification and the
+built receiver, by reading and arithmetic. Five findings were made. R19 and
+R20 concern the slicer and the sniff mode, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - ``bb_out`` still moves by several millivolts after ``settle`` falls,
+       so a slicer average released with it fires ``sense`` with no carrier.
+     - high
+     - The average follows ``bb_out`` for a few cycles after ``settle``
+       falls.
+     - Not built yet: the slicer.
+   * - R20
+     - A preamble already on air when ``settle`` falls references the
+       average to that chip, and a one-sided ``sense`` misses weak windows.
+     - high
+     - A two-sided ``sense`` counted over at least two samples.
+     - Not built yet: the slicer and the sniff mode.
+   * - R21
+     - The power budget left too little current for the branches that slew
+       the injection gate's and the first coupling MIM's charge after
+       ``en``.
+     - medium
+     - About 45 uA of reference, fold and branches, each branch that slews a
+       MIM at least 1 uA, and the bias settled within 0.5 us of ``en``.
+     - The rows ``supply_power_cut`` and ``startup_time``, the OOK bench's
+       current of each branch, and ``make settle``.
+   * - R22
+     - With ``en`` low a clamp sank the 10 uA reference, and removing it
+       let the benches' ideal source drive the pin above vdd.
+     - high
+     - The benches feed ``iref`` from a PMOS mirror gated by ``en``, the
+       clamp is gone, and the off current counts everything drawn from
+       ``vdd`` and the reference.
+     - The ``off`` bench at every corner. The sniff mode's average power
+       is not built yet.
+   * - R23
+     - A gate-voltage row with gate to bulk fails by construction at ff_hot,
+       because the tank devices' gates sit on the tank over a grounded bulk.
+     - medium
+     - The rows bound |Vgs|, |Vgd| and |Vds| of every device of the core and
+       ``bias``.
+     - The rows ``device_voltage_enable`` and ``device_voltage_tuning``.
+
+Review of the frequency calibration in the plan
+-----------------------------------------------
+
+The plan's subsection on frequency calibration was read against the
+specification, the built tank and the other new sections. Five findings
+were made, R25 to R29, on the divider, the counter, the DAC and the
+calibration logic. None of these parts is built yet, so each stands as not
+built until its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Item
+     - Failing case
+     - Severity
+     - Covered by
+   * - R25
+     - The divider's buffer loads the tank only while counting, which moves
+       f0 by 2 to 3 MHz when ``cal`` falls.
+     - high
+     - Not built yet: the divider.
+   * - R26
+     - A 1.6 MHz logic cannot count the prescaler's edges or time the gate
+       closely enough.
+     - high
+     - Not built yet: the counter.
+   * - R27
+     - The accuracy budget left out the crystal's temperature curve, the
+       DAC's real step and supply pushing.
+     - high
+     - Not built yet: the DAC and the calibration bench.
+   * - R28
+     - A carrier on air during calibration locks the oscillator and every
+       count near the target reads the target.
+     - high
+     - Not built yet: the calibration logic.
+   * - R29
+     - Calibration gates and a DAC string left on add several microwatts
+       to the sniff average and blank windows.
+     - medium
+     - Not built yet: the calibration and the sniff mode.

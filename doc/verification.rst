@@ -1,0 +1,229 @@
+Verification
+============
+
+The benches are plain ngspice decks in ``benches/``, each with a Python post
+script that prints its figures through the measurement package in
+``measure/``. Every receiver deck includes ``spice/rustle.spice`` and drives
+the whole receiver through ``benches/harness.inc``, which feeds every input
+through a source impedance with real edges, feeds ``iref`` from a PMOS
+mirror gated by ``en`` (``benches/reference.inc``), and loads ``bb_out``
+with 1 pF. signoff runs every bench at tt, ss_cold and ff_hot, and the OOK
+bench also at 8 fixed-seed mismatch samples at tt.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - bench
+     - analysis
+     - figures
+   * - ``tune``
+     - every code at both ends of ``vtune`` (0.2 V and vdd), 15 ns each,
+       started near its amplitude; a point counts only where it sustains;
+       then 100 ns at code 0 and 0.2 V for the device voltages
+     - ``covered_pct``, ``f_min_ghz``, ``f_max_ghz``, ``switch_low_v``,
+       ``device_voltage_v``
+   * - ``startup``
+     - ``en`` and ``settle`` from ``wake_ctrl`` with an on-time of 5
+       cycles, at code 15 and ``vtune`` 0.2 V, seeded by the tank's thermal
+       noise, to 0.3 us after ``en`` falls
+     - ``t90_us``, ``peak_vds_v``, ``device_voltage_v``
+   * - ``ook``
+     - free-running frequency, then 0.5 us settle, 0.5 us space and 0.5 us
+       mark at -30 dBm with the carrier at that frequency; ``.ac`` and
+       ``.noise``
+     - ``swing_mv``, ``snr``, ``power_mw``, ``peak_vds_v``, the current of
+       each branch
+   * - ``off``
+     - ``en`` falls 0.2 us after the operating point, and the current is
+       averaged from 15 to 20 us after it
+     - ``off_uw``, ``supply_na``, ``reference_na``
+   * - ``inj_balance``
+     - ``.ac`` of ``inj`` alone at 2.44 GHz with both outputs held at vdd
+     - ``imbalance_ff``, ``dummy_ua``
+   * - ``bb``
+     - ``.ac`` of the baseband driven by the drawn detector, in a test chain
+       beside the receiver
+     - ``f_low_khz``, ``f_high_khz``
+   * - ``s11``
+     - ``.ac`` at ``rf_in`` at the operating point, S11 by scikit-rf
+     - ``s11_db``
+   * - ``model``
+     - command bench: block runs fit the envelope model at tt, then the
+       transistor OOK and the model run the same stimulus
+     - ``ook_error_db``, ``fsk_uv``, ``sensitivity_dbm``
+   * - ``logic``
+     - command bench: the wake-up logic around the receiver model, and the
+       reset test
+     - ``failures``, ``reset_unknowns``
+   * - ``flow``
+     - command bench: the stock OpenROAD flow on ``wake_top``
+     - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``
+   * - ``core_tune``, ``core_tank``
+     - the core alone, in ``signoff/core.toml``
+     - ``covered_pct``, ``added_ff``
+
+A bench fails a dead oscillator. The least amplitude that counts is 80 mV
+single-ended. The OOK bench exits with an error when the space amplitude is
+below it, and the start-up bench prints the whole run length as t90 when the
+final amplitude is below it.
+
+The start-up bench runs the logic in the transistor run. A 1.6 MHz clock
+and a reset, each through 1 kohm, drive ``wake_ctrl`` in ngspice's
+``d_cosim`` under Icarus, and its ``en`` and ``settle`` reach the receiver
+through ``dac_bridge`` outputs with 0.2 ns edges and the harness's 1 kohm
+source resistance. The post script takes both edges of ``en`` from the
+saved pin crossing vdd/2, checks that ``en`` stays high for 2.5 us and that
+the run goes on for 0.3 us after it falls, and measures t90 from the rising
+edge.
+
+The supporting figures of the benches in the CI run are these:
+
+.. include:: datasheet/supporting.rst
+
+The noise is the specification's estimate: ``.noise`` at the receiver's
+operating point, summed over every device and integrated from 1 kHz to
+1 MHz at ``bb_out``. It leaves out what the operating point cannot hold,
+chiefly the RF noise of the tank and the injection stage that the detector
+folds down from around the carrier, and the oscillator's phase noise. The
+direction of its error is therefore not known.
+
+Device voltages
+---------------
+
+The specification bounds the drain-source voltage of the devices on the
+tank, and the rows ``startup_peak_vds`` and ``ook_peak_vds`` hold it. The
+project's rows also bound |Vgs|, |Vgd| and |Vds| of every device of the core
+and ``bias`` at 1.32 V, because a gate oxide that holds more than that
+fails on silicon whatever its drain does. Gate to bulk is not bounded: the
+pair, the detector and the varactors have their gates on the tank over a
+grounded bulk, in inversion, where the oxide holds the gate-to-channel
+voltage.
+
+``measure/devices.py`` reads the netlists that the run simulated (its
+``cells.spice`` and ``run.sp``), lists every MOS device of the core and
+``bias`` with its terminals, and takes the largest of the three voltages of
+each over the saved waveforms. A terminal that the run did not save fails
+the figure, so a device added later cannot be left out unseen.
+
+- ``device_voltage_enable`` (``startup.device_voltage_v``) covers ``en``
+  rising and falling with the tank running, at every corner.
+- ``device_voltage_tuning`` (``tune.device_voltage_v``) covers the core at
+  code 0, where the tank resistance and so the amplitude are highest, and at
+  the lowest ``vtune``, where the varactors hold the most.
+
+The tank peaks at about vdd plus 0.29 V at ff_hot, so a varactor whose
+source and drain sit at a ``vtune`` of 0 V would hold about 1.39 V across
+its oxide. ``vtune`` is therefore kept at 0.2 V or above, which the
+varactor range barely notices because the varactors stay in strong
+inversion there. The one-shot of ``bias``, which pulls ``det_out`` under its
+level at each rising edge of ``en``, used to couple ``en`` through a MIM
+onto its switch's gate, driving that node to about -vdd at each falling edge
+and failing to fire at all with a slow edge. It is now made from ``en`` and
+a delayed copy through logic gates, so no node goes below ground and the
+pulse does not depend on the edge rate.
+
+Settling from enable
+--------------------
+
+With ``en`` low the detector's tail is off and ``det_out`` floats up. At
+each rising edge of ``en`` the one-shot pulls ``det_out`` under its level,
+and the detector pair then pulls it up with its full gain. While ``settle``
+is high, switches across the rhigh bias resistors of the baseband let each
+stage gate settle through its bias diode instead of through its coupling
+network of about 50 us.
+
+``make -j5 settle`` runs the whole receiver for 6 us from ``en`` rising at
+0.01 us, with ``settle`` high until 3.01 us, at tt, ss_cold and ff_hot with
+a 0.2 ns ``en`` edge and at ss_cold and ff_hot with a 100 ns edge (the bench
+``settle`` of ``runs/outside.toml``, outside CI). Each run takes its ``en``
+and ``settle`` edges from the saved waveforms. The requirement is that
+``bb_out`` is within 5 mV of its final level within 0.5 us of ``settle``
+falling.
+
+.. include:: datasheet/settle.rst
+
+.. figure:: settle_tt.png
+
+   ``det_out`` and ``bb_out`` from enable at tt.
+
+Power
+-----
+
+The power cut follows the plan's budget. The balance dummy of ``inj`` keeps
+the drain capacitance on ``outn`` equal to that on ``outp`` and carries no
+current (``injection_balance``, ``balance_dummy_current``). The baseband's
+stages run on about 20 uA each, the oscillator's tail branch in ``bias``
+drops from 20 to 18 uA, and the reference, the fold and the other branches
+take about 45 uA in all. The row ``supply_power_cut`` holds the supply power
+at tt to 0.60 mW, and every locked row stays met at every corner and in the
+mismatch samples.
+
+The OOK bench splits the supply current over its listening window into
+branches. The coil's centre tap carries the oscillator's tail and the
+injection device's current, which the injection device's own drain current
+takes out again. What is left after the coil and the two baseband stages is
+the detector's and the bias branches'. The reference current is counted
+apart.
+
+With ``en`` low, everything that the receiver draws from ``vdd`` and from
+the reference is counted by the ``off`` bench, from a transient, because a
+failed operating point with ``en`` low would silently become one. The
+benches feed ``iref`` from a PMOS mirror whose output stops with ``en``
+low, and the receiver no longer sinks the reference then.
+
+.. include:: datasheet/power.rst
+
+Crossings
+---------
+
+The supply and temperature ranges also allow the locked corners apart, so
+``make crossings`` runs every bench once more, outside CI, at six crossings:
+slow and cold at 1.1 V, slow and hot at 0.9 V, fast and hot at 0.9 V, fast
+and cold at 1.1 V, and each process corner with the other passives. It uses
+``runs/outside.toml``, which includes the locked rows, so signoff judges
+every figure, and ``runs/crossings.py`` writes the figures and verdicts into
+``doc/crossings.rst``, which names its run.
+
+Faults
+------
+
+Four planted faults are built, each a patch in ``tests/faults/`` that
+signoff applies to a copy of the project, and each must fail its row. Each
+patch's first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - fault
+     - slip
+     - must fail
+   * - ``bb_coupling_small.patch``
+     - the first baseband coupling MIM a thousand times too small
+     - ``baseband_lower_corner``
+   * - ``inj_dc_block_small.patch``
+     - the 2 pF DC-blocking MIM of ``inj`` a thousand times too small
+     - ``swing_typical``
+   * - ``detector_via_open.patch``
+     - one Via2 of the detector pair left out of ``layout/core.tcl``
+     - LVS of the core
+   * - ``correlator_off_by_one.patch``
+     - the correlator takes its allowance as a strict bound
+     - ``logic_bench``
+
+The model is fitted on the blocks of the copy, so a slip that a block run
+sees moves the model with it, and ``model_agreement`` cannot catch it. The
+slip in ``inj`` is therefore aimed at the transistor swing at tt.
+
+CI
+--
+
+``.ci/run`` installs the system and Python packages, checks that the tools,
+the kit and the stock flow are present, calls ``make test``, and prints its
+wall time and the CPU time of everything that it ran. signoff runs the
+benches, corners and mismatch samples side by side on every core. The
+README records both times from the last run on a clean clone.
