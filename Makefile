@@ -77,9 +77,13 @@ model-params: netlist layout extracted model
 	signoff sim $(CONFIG) model --corner tt --out build/model/run
 	$(PYTHON) model/write_params.py build/model/run/spec/model/tt model/receiver_tt.spice
 
-# Transistor OOK at +2 MHz and at -45 dBm beside the model, outside CI
+# Transistor OOK of one chip at the sensitivity beside the model, outside CI
+# SENSITIVITY_DBM sets the power; without it the record of make model-params
+# gives it.
+SENSITIVITY_DBM ?=
 model-check: netlist layout extracted model
-	signoff sim runs/model_check.toml model_check --corner tt --out build/model/check
+	signoff sim runs/model_check.toml model_check --corner tt --out build/model/check \
+		$(if $(SENSITIVITY_DBM),--at sensitivity_dbm=$(SENSITIVITY_DBM))
 
 # Compile the logic for its benches
 # The logic bench and the start-up bench load these into d_cosim, and the

@@ -14,14 +14,16 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from measure import MeasureError  # noqa: E402
-from measure.envelope import (bandpass_fit, detector_fit, limit_fit,  # noqa: E402
-                              locked_pull, ratio_db, recovery_time, resonance, source_emf)
+from measure.envelope import (bandpass_fit, detector_fit, keyed_step, limit_fit,  # noqa: E402
+                              locked_pull, ratio_db, recovery_time, resonance, source_emf,
+                              threshold_power)
 from measure.oscillation import cycle_amplitudes, frequency  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.waveform import window_mean  # noqa: E402
 
 ROOT = os.getcwd()
+BENCHES = os.path.join(ROOT, "benches")
 OSDI = os.path.join(ROOT, "build", "model", "mood.osdi")
 SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
                          "libs.tech", "ngspice", ".spiceinit")
@@ -29,6 +31,9 @@ JOBS = 3
 
 # OOK stimulus of the ook bench
 EMF_30DBM = 20e-3
+KEY = 1e-6
+MARK_START = 1.005e-6
+OOK_STOP = 1.5e-6
 SPACE = (0.8e-6, 1.0e-6)
 MARK = (1.3e-6, 1.5e-6)
 
@@ -50,6 +55,21 @@ MANCHESTER_BITS = "1011001011100101"
 BIT_TIME = 10e-6
 PATTERN_LEAD = 20e-6
 
+# Sensitivity: a mark of one chip on the settled free-running frequency
+# The swing is read at the end of the mark, because the pull-in at low
+# power takes about a microsecond.
+CHIP = 5e-6
+CHIP_STOP = MARK_START + CHIP
+NOISE_FACTOR = 4
+SEARCH_DBM = (-100.0, -20.0)
+RESOLUTION_DB = 0.01
+
+# Record that make model-check reads, from the run of make model-params
+SENSITIVITY_RECORD = os.path.join(ROOT, "build", "model", "run", "spec", "model", "tt",
+                                  "model_sensitivity.txt")
+
+OUTP, OUTN, DET = "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"
+
 
 def spice_environment():
     """Environment in which the kit's .spiceinit finds its models."""
@@ -59,8 +79,30 @@ def spice_environment():
     return environment
 
 
+def number(value, digits=9):
+    """A number as a deck parameter."""
+    return f"{value:.{digits}g}"
+
+
+def receiver_top():
+    """The rustle subcircuit of spice/rustle.spice, without its includes."""
+    with open(os.path.join(ROOT, "spice", "rustle.spice")) as handle:
+        lines = handle.read().splitlines()
+    starts = [i for i, line in enumerate(lines) if line.startswith(".subckt rustle ")]
+    if len(starts) != 1 or ".ends rustle" not in lines[starts[0]:]:
+        raise MeasureError("spice/rustle.spice: no single subcircuit rustle")
+    stop = lines.index(".ends rustle", starts[0])
+    return lines[starts[0]:stop + 1]
+
+
 class Runner:
-    """Decks in one folder, run with at most JOBS ngspice processes at once."""
+    """Decks of benches/ run in folders of their own, at most JOBS at once.
+
+    Each run folder holds the kit's .spiceinit, corner.inc with the corner
+    and cells of this run, and the deck's parameters in DECK.param.
+    ngspice looks for an include in the folder that it runs in before the
+    deck's own folder, so these files serve the deck in benches/ unchanged.
+    """
 
     def __init__(self, folder):
         self.folder = folder
@@ -71,54 +113,72 @@ class Runner:
         if not os.path.isfile(SPICEINIT):
             raise MeasureError(f"{SPICEINIT}: the kit's .spiceinit is missing")
         self.running = {}
+        self.corner = "\n".join([
+            ".include " + self.header,
+            ".include " + self.netlist,
+            ".include " + os.path.join(ROOT, "spice", "lumped.spice")])
 
-    def place(self, name, text, subfolder=None):
-        """Write a deck and the kit's .spiceinit beside it."""
-        folder = os.path.join(self.folder, subfolder) if subfolder else self.folder
+        # Give a run's '.include ../spice/rustle.spice' this corner's cells
+        # under the receiver's top level, in place of the project's.
+        os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
+        self.top = os.path.join(folder, "spice", "rustle.spice")
+        with open(self.top, "w") as handle:
+            handle.write("* rustle top level on the corner of this run, written by benches/model.py\n\n"
+                         + self.corner + "\n\n" + "\n".join(receiver_top()) + "\n")
+
+    def prepare(self, name, deck, parameters=None, files=None):
+        """A run folder for a deck, with its parameters and any other files."""
+        folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
+        shutil.copy(SPICEINIT, os.path.join(folder, ".spiceinit"))
+        written = {"corner.inc": "* Corner and cells of this run, written by benches/model.py\n"
+                                 + self.corner + "\n"}
+        if parameters is not None:
+            lines = [f".param {key}={value}" for key, value in parameters.items()]
+            written[deck.replace(".sp", ".param")] = (
+                f"* Parameters of benches/{deck} for this run, written by benches/model.py\n"
+                + "\n".join(lines) + "\n")
+        written.update(files or {})
+        for file, text in written.items():
+            with open(os.path.join(folder, file), "w") as handle:
+                handle.write(text)
+        return folder
 
-        # Copy the .spiceinit once, because a run may be reading it
-        spiceinit = os.path.join(folder, ".spiceinit")
-        if not os.path.isfile(spiceinit):
-            shutil.copy(SPICEINIT, spiceinit)
-        path = os.path.join(folder, name)
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
-
-    def start(self, path):
-        """Start ngspice on a deck, waiting for a free slot."""
+    def start(self, name, deck, parameters=None, files=None):
+        """Prepare a run and start ngspice on it, waiting for a free slot."""
+        folder = self.prepare(name, deck, parameters, files)
         while len(self.running) >= JOBS:
             self.poll()
             time.sleep(1)
-        folder, name = os.path.split(path)
-        log = open(os.path.join(folder, name.replace(".sp", ".log")), "w")
-        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=spice_environment())
-        self.running[path] = (process, log, time.time())
-        progress(f"started {os.path.relpath(path, self.folder)}")
+        log_path = os.path.join(folder, deck.replace(".sp", ".log"))
+        log = open(log_path, "w")
+        process = subprocess.Popen(["ngspice", "-b", os.path.join(BENCHES, deck)], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT, env=spice_environment())
+        self.running[name] = (process, log, log_path, time.time())
+        progress(f"started {name} (benches/{deck})")
+        return folder
 
     def poll(self):
         """Collect finished runs, failing on any error."""
-        for path, (process, log, started) in list(self.running.items()):
+        for name, (process, log, log_path, started) in list(self.running.items()):
             if process.poll() is None:
                 continue
             log.close()
-            del self.running[path]
-            check_log(path.replace(".sp", ".log"), process.returncode)
-            progress(f"finished {os.path.relpath(path, self.folder)} "
-                     f"in {time.time() - started:.0f} s")
+            del self.running[name]
+            check_log(log_path, process.returncode)
+            progress(f"finished {name} in {time.time() - started:.0f} s")
 
-    def wait(self, path=None):
-        """Wait for one deck, or for every deck."""
-        while (path in self.running) if path else self.running:
+    def wait(self, name=None):
+        """Wait for one run, or for every run."""
+        while (name in self.running) if name else self.running:
             self.poll()
             time.sleep(1)
 
-    def run(self, path):
+    def run(self, name, deck, parameters=None, files=None):
         """Run one deck to its end."""
-        self.start(path)
-        self.wait(path)
+        folder = self.start(name, deck, parameters, files)
+        self.wait(name)
+        return folder
 
 
 def check_log(path, returncode):
@@ -140,61 +200,29 @@ def echoed(path, name):
     return float(found[0])
 
 
-def receiver_top(extra=(), replace=None):
-    """The rustle subcircuit without its cell netlists, with added lines."""
-    with open(os.path.join(ROOT, "spice", "rustle.spice")) as handle:
-        lines = handle.read().splitlines()
-    start = lines.index(next(line for line in lines if line.startswith(".subckt rustle ")))
-    stop = lines.index(".ends rustle")
-    body = lines[start:stop]
-    for old, new in (replace or {}).items():
-        matches = [i for i, line in enumerate(body) if line.startswith(old)]
-        if len(matches) != 1:
-            raise MeasureError(f"spice/rustle.spice: {len(matches)} lines start with {old!r}")
-        body[matches[0]] = new
-    lumped = os.path.join(ROOT, "spice", "lumped.spice")
-    return "\n".join([f".include {lumped}", ""] + body + list(extra) + [".ends rustle", ""])
-
-
-def cells(runner, top):
-    """Include lines of the corner, the cells and a receiver top."""
-    return (f".include {runner.header}\n.include {runner.netlist}\n"
-            f".include {top}\n")
-
-
 # Transistor OOK
 
-def ook_deck(runner, offset_hz=0.0, emf=EMF_30DBM, subfolder="ook"):
-    """benches/ook.sp with signoff's cells, at a carrier offset and EMF."""
-    with open(os.path.join(ROOT, "benches", "ook.sp")) as handle:
-        text = handle.read()
-    folder = os.path.join(runner.folder, subfolder)
-    top = runner.place("top.spice", receiver_top(), subfolder)
-    edits = [
-        (".include ../spice/rustle.spice\n", cells(runner, top)),
-        (".include harness.inc\n", f".include {ROOT}/benches/harness.inc\n"),
-        (".include enable.inc\n", f".include {ROOT}/benches/enable.inc\n"),
-        (".include baseband_chain.inc\n", f".include {ROOT}/benches/baseband_chain.inc\n"),
-        ("alterparam f_carrier=$&f0\n",
-         f"let f_shifted = f0 + {offset_hz:.6g}\nalterparam f_carrier=$&f_shifted\n"),
-        ("alterparam emf=20m\n", f"alterparam emf={emf:.6g}\n"),
-    ]
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise MeasureError(f"benches/ook.sp: {text.count(old)} copies of {old.strip()!r}")
-        text = text.replace(old, new)
-    return runner.place("ook.sp", text, subfolder), folder
+def ook_parameters(offset_hz, emf, stop):
+    """Parameters of benches/ook.sp that its ook.param holds."""
+    return {"emf": number(emf), "carrier_offset": number(offset_hz), "t_stop": number(stop)}
 
 
-def ook_carrier(log, runner):
-    """Carrier frequency that a running transistor OOK deck echoed."""
+def start_ook(runner, name, offset_hz, emf, stop):
+    """benches/ook.sp on this run's cells, at a carrier offset, EMF and end."""
+    return runner.start(name, "ook.sp", ook_parameters(offset_hz, emf, stop))
+
+
+def ook_carrier(folder, runner):
+    """Carrier frequency of a running transistor OOK deck, without its offset."""
+    log = os.path.join(folder, "ook.log")
+    name = os.path.relpath(folder, runner.folder)
     while True:
         if os.path.isfile(log):
             with open(log) as handle:
                 found = re.findall(r"^f0_ghz = (\S+)$", handle.read(), re.M)
             if found:
                 return float(found[0]) * 1e9
-        if not any(path.startswith(os.path.dirname(log)) for path in runner.running):
+        if name not in runner.running:
             raise MeasureError(f"{log}: the OOK run gave no f0_ghz")
         runner.poll()
         time.sleep(2)
@@ -215,157 +243,17 @@ def ook_figures(folder):
 
 # Block runs
 
-def core_deck(runner):
+def start_core(runner):
     """Core with its bias, free-running and then pulled by a test current."""
-    points = ["0", "0"]
-    level = 0.0
-    for at, current in TEST_STEPS:
-        points += [f"{at:.6g}", f"{level:.6g}", f"{at + 1e-9:.6g}", f"{current:.6g}"]
-        level = current
-    top = runner.place("core_top.spice", receiver_top(extra=[
-        "* Test current across the tank, into outp and out of outn",
-        "b_test outn outp i = v(test_level) * sin(2 * pi * f_test * time)"]))
-    text = f"""rustle core pulled by a test current
-
-.global test_level
-{cells(runner, top)}.include {ROOT}/benches/harness.inc
-.include {ROOT}/benches/enable.inc
-
-* Test current amplitude in amperes, as a voltage
-v_test_level test_level 0 pwl({' '.join(points)})
-
-.param code=7 vtune={{vdd/2}} t_enable=0 t_settle_end=0.2u
-.param f_test=2.44g
-
-* No carrier, only the kick that starts the oscillator near its amplitude
-v_rf rf_source 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* Free-running frequency and tank level
-save v(x_dut.outp) v(x_dut.outn)
-tran 5p 50n
-meas tran t_early when v(x_dut.outp)=v(x_dut.outn) rise=80
-meas tran t_late when v(x_dut.outp)=v(x_dut.outn) rise=100
-let f0 = 20 / (t_late - t_early)
-echo "f0 = $&f0"
-
-* Test currents at f0
-alterparam f_test=$&f0
-reset
-save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out)
-tran 5p {CORE_STOP:.6g} 0 5p
-wrdata core_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out)
-.endc
-
-.end
-"""
-    return runner.place("core.sp", text)
-
-
-def tank_deck(runner):
-    """Differential impedance of the tank with the oscillator's tail off."""
-    top = runner.place("tank_top.spice", receiver_top(
-        extra=["* Tail held off, test current across the tank",
-               "v_tail_off tail_off vss 0", "i_test outn outp dc 0 ac 1"],
-        replace={"x_core ": "x_core outp outn vtune bank3 bank2 bank1 bank0 tail_off idet "
-                            "det_out vdd vss core"}))
-    text = f"""rustle tank impedance, oscillator off
-
-{cells(runner, top)}.include {ROOT}/benches/harness.inc
-.include {ROOT}/benches/enable.inc
-
-.param code=7 vtune={{vdd/2}} t_enable=0 t_settle_end=0
-v_rf rf_source 0 dc 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac lin 901 2.0g 2.9g
-let impedance = mag(v(x_dut.outp) - v(x_dut.outn))
-wrdata tank_ac.txt impedance
-.endc
-
-.end
-"""
-    return runner.place("tank.sp", text)
-
-
-def inj_deck(runner, f0, tank_level):
-    """Injected current at f0 with both outputs held at the tank's level."""
-    lumped = os.path.join(ROOT, "spice", "lumped.spice")
-    text = f"""rustle injection stage at f0, outputs held
-
-.include {runner.header}
-.include {runner.netlist}
-.include {lumped}
-
-* Supply, reference and enable
-v_supply vdd 0 {{vdd}}
-i_reference vdd iref 10u
-v_en en 0 {{vdd}}
-x_bias iref en itail idet iinj ib1 ib2 det_out vdd 0 bias
-
-* Branches of the other blocks at their diode voltages
-v_itail itail 0 0.45
-v_idet idet 0 0.4
-v_ib1 ib1 0 0.35
-v_ib2 ib2 0 0.35
-v_det_out det_out 0 0.6
-
-* Source EMF of 1 V through the match
-v_rf rf_source 0 dc 0 ac 1
-r_source rf_source rf_in 50
-x_match rf_in gate match_coil
-x_inj gate outp outn iinj vdd 0 inj
-
-* Outputs held at the tank's level
-v_outp outp 0 {tank_level:.6g}
-v_outn outn 0 {tank_level:.6g}
-x_wires outp outn gate det_out 0 itail idet iinj ib1 ib2 0 wire_loads
-
-.control
-set num_threads=1
-ac lin 1 {f0:.9g} {f0:.9g}
-let g_inj = mag(i(v_outp) - i(v_outn)) / 2
-let outp_share = mag(i(v_outp)) / mag(i(v_outp) - i(v_outn))
-echo "g_inj = $&g_inj"
-echo "outp_share = $&outp_share"
-.endc
-
-.end
-"""
-    return runner.place("inj.sp", text)
-
-
-def bb_ac_deck(runner):
-    """Baseband gain through the drawn detector, as the ook bench takes it."""
-    text = f"""rustle baseband response through the detector
-
-.include {runner.header}
-.include {runner.netlist}
-.include {ROOT}/spice/lumped.spice
-.include {ROOT}/benches/baseband_chain.inc
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let quiescent = v(chain_out)
-echo "bb_quiescent = $&quiescent"
-ac dec 40 10 100meg
-let gain = mag(v(chain_out) / v(chain_det_out))
-wrdata bb_gain.txt gain
-.endc
-
-.end
-"""
-    return runner.place("bb_ac.sp", text)
+    (pull, i_pull), (strong, i_strong), (release, _) = TEST_STEPS
+    parameters = {
+        "t_pull": number(pull, 6), "t_pull_end": number(pull + 1e-9, 6),
+        "i_pull": number(i_pull, 6),
+        "t_strong": number(strong, 6), "t_strong_end": number(strong + 1e-9, 6),
+        "i_strong": number(i_strong, 6),
+        "t_release": number(release, 6), "t_release_end": number(release + 1e-9, 6),
+        "t_stop": number(CORE_STOP, 6)}
+    return runner.start("core", "model_core.sp", parameters)
 
 
 # Steps of the detector's supply side for the large-signal baseband run
@@ -373,53 +261,18 @@ BB_STEPS_MV = [5, -5, 10, -10, 20, -20, 40, -40, 80, -80]
 BB_STEP = 0.3e-6
 
 
-def bb_tran_deck(runner):
+def start_bb_tran(runner):
     """Baseband driven by the detector through steps of the tank level."""
-    points = ["0", "{vdd}"]
+    parameters = {}
     for i, step in enumerate(BB_STEPS_MV):
         on = (2 * i + 1) * BB_STEP
         off = on + BB_STEP
-        level = f"{{vdd + {step * 1e-3:.6g}}}"
-        points += [f"{on:.6g}", "{vdd}", f"{on + 1e-9:.6g}", level,
-                   f"{off:.6g}", level, f"{off + 1e-9:.6g}", "{vdd}"]
-    stop = (2 * len(BB_STEPS_MV) + 1) * BB_STEP
-    text = f"""rustle baseband output range
-
-.include {runner.header}
-.include {runner.netlist}
-.include {ROOT}/spice/lumped.spice
-
-* Supply, reference and enable
-v_supply vdd 0 {{vdd}}
-i_reference vdd iref 10u
-v_en en 0 {{vdd}}
-x_bias iref en itail idet iinj ib1 ib2 det_out vdd 0 bias
-v_itail itail 0 0.45
-v_iinj iinj 0 0.45
-
-* Detector with its oscillator off, its gates stepped through the coil
-v_centre centre 0 pwl({' '.join(points)})
-x_coil outp outn centre coil
-x_core outp outn 0 0 0 0 0 0 idet det_out vdd 0 core
-
-* Baseband with settle low and the slicer load
-r_settle settle 0 1k
-x_bb det_out bb_out ib1 ib2 settle vdd 0 bb
-c_slicer bb_out 0 1p
-x_wires outp outn 0 det_out bb_out itail idet iinj ib1 ib2 0 wire_loads
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(det_out) v(bb_out)
-tran 1n {stop:.6g} 0 1n
-wrdata bb_tran.txt v(det_out) v(bb_out)
-.endc
-
-.end
-"""
-    return runner.place("bb_tran.sp", text)
+        n = i + 1
+        parameters.update({f"on_{n}": number(on, 6), f"up_{n}": number(on + 1e-9, 6),
+                           f"off_{n}": number(off, 6), f"down_{n}": number(off + 1e-9, 6),
+                           f"level_{n}": number(step * 1e-3, 6)})
+    parameters["t_stop"] = number((2 * len(BB_STEPS_MV) + 1) * BB_STEP, 6)
+    return runner.start("bb_tran", "model_bb_tran.sp", parameters)
 
 
 # Fits
@@ -482,14 +335,15 @@ def fit_tank(folder):
     return resonance(table["frequency"], table["impedance"])
 
 
-def fit_bb(folder):
+def fit_bb(ac_folder, tran_folder):
     """Baseband poles, gain and output range."""
-    table = read_table(os.path.join(folder, "bb_gain.txt"), ["frequency", "gain"])
+    table = read_table(os.path.join(ac_folder, "bb_gain.txt"), ["frequency", "gain"])
     gain, f_low1, f_low2, f_high = bandpass_fit(table["frequency"], table["gain"])
-    quiescent = echoed(os.path.join(folder, "bb_ac.log"), "bb_quiescent")
+    quiescent = echoed(os.path.join(ac_folder, "model_bb_ac.log"), "bb_quiescent")
 
     # Compare the levels reached with the linear steps
-    tran = read_table(os.path.join(folder, "bb_tran.txt"), ["time", "v(det_out)", "v(bb_out)"])
+    tran = read_table(os.path.join(tran_folder, "bb_tran.txt"),
+                      ["time", "v(det_out)", "v(bb_out)"])
     linear, reached = [], []
     for i in range(len(BB_STEPS_MV)):
         on = (2 * i + 1) * BB_STEP
@@ -523,47 +377,27 @@ n_mood emf offset amplitude phase det bb receiver_mood
 """
 
 
-def model_deck(runner, name, receiver, emf, offset, stop, step=1e-9):
-    """One model run with pwl EMF and offset sources."""
-    def pwl(points):
-        return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
-
-    text = f"""rustle model {name}
-
-.include {runner.header}
-.include {receiver}
-
-v_emf emf 0 {pwl(emf)}
-v_offset offset 0 {pwl(offset)}
-x_model emf offset det bb receiver_model
-
-.control
-pre_osdi {OSDI}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(emf) v(offset) v(x_model.amplitude) v(x_model.phase) v(det) v(bb)
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-wrdata {name}.txt v(emf) v(offset) v(x_model.amplitude) v(x_model.phase) v(det) v(bb)
-.endc
-
-.end
-"""
-    return runner.place(f"{name}.sp", text, "model")
-
-
 MODEL_COLUMNS = ["time", "v(emf)", "v(offset)", "v(x_model.amplitude)",
                  "v(x_model.phase)", "v(det)", "v(bb)"]
 
 
-def keyed(emf):
-    """EMF of the ook bench: space until 1 us, mark from 1.005 us."""
-    return [(0, 0), (1e-6, 0), (1.005e-6, emf), (1.5e-6, emf)]
+def start_model(runner, name, receiver, emf, offset, stop=OOK_STOP):
+    """One model run whose EMF and offset step once, from space to mark.
+
+    `emf` and `offset` are (space, mark) pairs; each input ramps from one to
+    the other between KEY and MARK_START.
+    """
+    parameters = {"emf_space": number(emf[0]), "emf_mark": number(emf[1]),
+                  "offset_space": number(offset[0]), "offset_mark": number(offset[1]),
+                  "t_key": number(KEY), "t_mark": number(MARK_START),
+                  "t_stop": number(stop), "t_step": number(1e-9, 6)}
+    files = {"receiver.inc": f".include {receiver}\n"}
+    return runner.start(f"model/{name}", "model_ook.sp", parameters, files)
 
 
-def steady(value):
-    """A constant input over the OOK run."""
-    return [(0, value), (1.5e-6, value)]
+def model_run(runner, name):
+    """Table of a finished model run."""
+    return read_table(os.path.join(runner.folder, "model", name, "model.txt"), MODEL_COLUMNS)
 
 
 def ook_steps(table):
@@ -590,6 +424,15 @@ def manchester(bits, emf):
     return points, at + PATTERN_LEAD
 
 
+def start_pattern(runner, name, receiver, points, stop):
+    """One model run of a pattern, its EMF a PWL source in pattern.inc."""
+    source = "v_emf emf 0 pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+    files = {"receiver.inc": f".include {receiver}\n",
+             "pattern.inc": "* EMF of the pattern, written by benches/model.py\n" + source + "\n"}
+    parameters = {"t_stop": number(stop), "t_step": number(5e-9, 6)}
+    return runner.start(f"model/{name}", "model_pattern.sp", parameters, files)
+
+
 def run_commit():
     """Commit of the clone, marked when tracked files have changes."""
     try:
@@ -611,46 +454,80 @@ def write_record(path, header, rows):
             handle.write(" ".join(f"{value:.6g}" for value in row) + "\n")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--check", action="store_true",
-                        help="transistor OOK at +2 MHz and at -45 dBm beside the model")
-    options = parser.parse_args()
-    folder = os.environ["SIGNOFF_DIR"]
-    commit = run_commit()
-    if not os.path.isfile(OSDI):
-        raise MeasureError(f"{OSDI}: no compiled model; run make model")
-    runner = Runner(folder)
-    progress(f"model bench at corner {os.environ['SIGNOFF_CORNER']} in {folder}, "
-             f"commit {commit}")
+def read_sensitivity(path):
+    """The one row of a sensitivity record, by column name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such record; run make model-params, or give the power "
+                           "with make model-check SENSITIVITY_DBM=...")
+    with open(path) as handle:
+        lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path}: not a header and one row")
+    try:
+        return {name: float(value) for name, value in zip(*lines)}
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(lines[1])}")
 
-    # Start the transistor OOK runs first, as the longest
-    if options.check:
-        cases = {"offset_2mhz": (2e6, EMF_30DBM), "power_45dbm": (0.0, source_emf(-45))}
-    else:
-        cases = {"ook": (0.0, EMF_30DBM)}
-    ook_runs = {}
-    for case, (offset_hz, emf) in cases.items():
-        deck, ook_folder = ook_deck(runner, offset_hz, emf, subfolder=case)
-        ook_runs[case] = ook_folder
-        runner.start(deck)
 
-    # Run the block runs beside them
-    core = core_deck(runner)
-    runner.start(core)
-    for deck in (tank_deck(runner), bb_ac_deck(runner), bb_tran_deck(runner)):
-        runner.start(deck)
-    runner.wait(core)
-    f_test = echoed(core.replace(".sp", ".log"), "f0")
-    core_fit = fit_core(folder, f_test)
+def check_power():
+    """Input power of the check and where it came from."""
+    given = os.environ.get("SIGNOFF_SENSITIVITY_DBM")
+    if given:
+        try:
+            return float(given), "given as sensitivity_dbm"
+        except ValueError:
+            raise MeasureError(f"sensitivity_dbm {given!r} is not a number")
+    record = read_sensitivity(SENSITIVITY_RECORD)
+    if "sensitivity_dbm" not in record:
+        raise MeasureError(f"{SENSITIVITY_RECORD}: no column sensitivity_dbm")
+    return record["sensitivity_dbm"], f"from {os.path.relpath(SENSITIVITY_RECORD, ROOT)}"
+
+
+def find_sensitivity(runner, receiver, gain, noise):
+    """Power at which the model's swing after one chip is NOISE_FACTOR times the noise."""
+    target = NOISE_FACTOR * noise
+    count = [0]
+
+    # Run the model at one power and read its swing
+    def swing_at(power):
+        count[0] += 1
+        name = f"sensitivity_{count[0]:02d}"
+        start_model(runner, name, receiver, (0, source_emf(power)), (0, 0), stop=CHIP_STOP)
+        runner.wait(f"model/{name}")
+        table = model_run(runner, name)
+        swing = abs(keyed_step(table["time"], table["v(det)"], KEY, CHIP_STOP)) * gain
+        progress(f"sensitivity search: {power:.3f} dBm gives {swing * 1e3:.4f} mV "
+                 f"against {target * 1e3:.4f} mV")
+        return swing
+
+    return threshold_power(swing_at, target, *SEARCH_DBM, RESOLUTION_DB) + (target,)
+
+
+def start_blocks(runner):
+    """Start the block runs, the core's first, as the longest."""
+    return {"core": start_core(runner), "tank": runner.start("tank", "model_tank.sp"),
+            "bb_ac": runner.start("bb_ac", "model_bb_ac.sp"), "bb_tran": start_bb_tran(runner)}
+
+
+def fit_core_run(runner, blocks):
+    """Frequency of the core run's test current and the fit of that run."""
+    runner.wait("core")
+    f_test = echoed(os.path.join(blocks["core"], "model_core.log"), "f0")
+    return f_test, fit_core(blocks["core"], f_test)
+
+
+def fit_model(runner, blocks, core):
+    """Fit the model on the block runs; its parameters and the figures of the fit."""
+    f_test, core_fit = core
     f0 = core_fit["f0"]
-    runner.run(inj_deck(runner, f0, core_fit["tank_level"]))
-    g_inj = echoed(os.path.join(folder, "inj.log"), "g_inj")
-    outp_share = echoed(os.path.join(folder, "inj.log"), "outp_share")
-    for name in ("tank.sp", "bb_ac.sp", "bb_tran.sp"):
-        runner.wait(os.path.join(folder, name))
-    r_off, q_off, f_off = fit_tank(folder)
-    bb = fit_bb(folder)
+    inj = runner.run("inj", "model_inj.sp", {"f_inj": number(f0),
+                                             "tank_level": number(core_fit["tank_level"], 6)})
+    g_inj = echoed(os.path.join(inj, "model_inj.log"), "g_inj")
+    outp_share = echoed(os.path.join(inj, "model_inj.log"), "outp_share")
+    for name in ("tank", "bb_ac", "bb_tran"):
+        runner.wait(name)
+    r_off, q_off, f_off = fit_tank(blocks["tank"])
+    bb = fit_bb(blocks["bb_ac"], blocks["bb_tran"])
 
     # Derive the oscillator parameters
     # The pulled level gives R/k and the recovery gives (w0/2Q) k, so the
@@ -688,108 +565,187 @@ def main():
     figure("bb_quiescent_v", bb["bb_q"])
     figure("bb_high_v", bb["bb_high"])
     figure("bb_low_v", bb["bb_low"])
+    return parameters, half_bandwidth, f_test
+
+
+def check(runner, receiver, parameters, power, ook_folder, offset_hz):
+    """Transistor OOK of one chip at the check's power beside the model."""
+    f0 = parameters["f0"]
+    carrier = ook_carrier(ook_folder, runner) + offset_hz
+    progress(f"check: carrier at {carrier / 1e9:.6f} GHz, {(carrier - f0) / 1e3:+.1f} kHz "
+             "from the model's f0")
+    start_model(runner, "check", receiver, (0, source_emf(power)),
+                ((carrier - f0) / 1e6,) * 2, stop=CHIP_STOP)
+    runner.wait()
+
+    # Read the transistors' detector and free-running frequency in space
+    progress("check: reading the transistor OOK run")
+    tran = read_table(os.path.join(ook_folder, "ook_tran.txt"), ["time", OUTP, OUTN, DET])
+    times = tran["time"]
+    det_transistor = keyed_step(times, tran[DET], KEY, CHIP_STOP)
+    space = (times >= SPACE[0]) & (times <= SPACE[1])
+    f_space = frequency(times[space], (tran[OUTP] - tran[OUTN])[space], cycles=400)
+    model = model_run(runner, "check")
+    det_model = keyed_step(model["time"], model["v(det)"], KEY, CHIP_STOP)
+    progress(f"check: {CHIP * 1e6:.0f} us mark from {MARK_START * 1e6:.3f} us, detector read "
+             "over its last 0.2 us against the 0.2 us before it")
+
+    figure("check_power_dbm", power)
+    figure("carrier_offset_khz", (carrier - f0) / 1e3)
+    figure("space_offset_khz", (carrier - f_space) / 1e3)
+    figure("det_step_transistor_mv", det_transistor * 1e3)
+    figure("det_step_model_mv", det_model * 1e3)
+    figure("det_step_error_db", ratio_db(abs(det_model), abs(det_transistor)))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--check", action="store_true",
+                        help="transistor OOK of one chip at the sensitivity beside the model")
+    options = parser.parse_args()
+    folder = os.environ["SIGNOFF_DIR"]
+    commit = run_commit()
+    if not os.path.isfile(OSDI):
+        raise MeasureError(f"{OSDI}: no compiled model; run make model")
+    runner = Runner(folder)
+    progress(f"model bench at corner {os.environ['SIGNOFF_CORNER']} in {folder}, "
+             f"commit {commit}")
+
+    # Start the transistor OOK first, as the longest
+    # The check's run waits for the settled f0 of the core run instead.
+    if options.check:
+        power, source = check_power()
+        progress(f"check at {power:.2f} dBm, {source}")
+    else:
+        ook_folder = start_ook(runner, "ook", 0.0, EMF_30DBM, OOK_STOP)
+
+    # Fit the model on block runs
+    blocks = start_blocks(runner)
+    core = fit_core_run(runner, blocks)
+
+    # Put the check's carrier on the settled f0
+    # The ook bench sets its carrier from the same 50 ns run as the core run,
+    # to six digits, and adds the offset to it.
+    if options.check:
+        f_test, core_fit = core
+        offset_hz = core_fit["f0"] - f_test
+        progress(f"check: carrier offset {offset_hz / 1e6:+.3f} MHz from the 50 ns frequency "
+                 "puts it on the settled f0")
+        ook_folder = start_ook(runner, "check", offset_hz, source_emf(power), CHIP_STOP)
+    parameters, half_bandwidth, f_test = fit_model(runner, blocks, core)
+    f0 = parameters["f0"]
 
     # Write the receiver subcircuit
-    receiver = runner.place("receiver.spice", receiver_model(parameters))
+    receiver = os.path.join(folder, "receiver.spice")
+    with open(receiver, "w") as handle:
+        handle.write(receiver_model(parameters))
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump(dict(parameters, commit=commit), handle, indent=1)
 
     # Print the lock range at -30 dBm
-    injected = g_inj * EMF_30DBM
-    lock = half_bandwidth * r_off * injected / parameters["a0"] / (2 * np.pi)
+    injected = parameters["g_inj"] * EMF_30DBM
+    lock = half_bandwidth * parameters["r"] * injected / parameters["a0"] / (2 * np.pi)
     progress(f"lock range is the full width, both sides of f0, at -30 dBm; "
              f"half of it is {lock / 1e6:.2f} MHz")
     figure("lock_range_mhz", 2 * lock / 1e6)
 
-    # Place each transistor OOK carrier against the model's f0
+    if options.check:
+        check(runner, receiver, parameters, power, ook_folder, offset_hz)
+        return
+
+    # Place the transistor OOK's carrier against the model's f0
     # The ook bench sets its carrier from the first 50 ns, before the
     # free-running frequency settles, so the model gets that same carrier.
-    carriers = {case: ook_carrier(os.path.join(path, "ook.log"), runner) + cases[case][0]
-                for case, path in ook_runs.items()}
-    for case, carrier in carriers.items():
-        progress(f"{case}: carrier at {carrier / 1e9:.6f} GHz, "
-                 f"{(carrier - f0) / 1e6:+.2f} MHz from the model's f0")
+    carrier = ook_carrier(ook_folder, runner)
+    progress(f"ook: carrier at {carrier / 1e9:.6f} GHz, "
+             f"{(carrier - f0) / 1e6:+.2f} MHz from the model's f0")
 
-    # Run the model's OOK, FSK, check cases and sweeps
-    model_folder = os.path.join(folder, "model")
-    runs = {"model_ook": (keyed(EMF_30DBM), steady(0))}
+    # Run the model's OOK, FSK and sweeps
+    runs = {"model_ook": ((0, EMF_30DBM), ((carrier - f0) / 1e6,) * 2)}
     centre = lock
     progress(f"FSK centre {centre / 1e6:.2f} MHz above f0, half the lock range at -30 dBm; "
              f"the outer tone in space, the inner one in mark")
     for name, middle in (("model_fsk", centre), ("model_fsk_on_tone", FSK_DEVIATION)):
         outer = (middle + FSK_DEVIATION) / 1e6
         inner = (middle - FSK_DEVIATION) / 1e6
-        runs[name] = (steady(EMF_30DBM), [(0, outer), (1e-6, outer), (1.005e-6, inner),
-                                          (1.5e-6, inner)])
-    for case, (_, emf) in cases.items():
-        runs[f"model_{case}"] = (keyed(emf), steady((carriers[case] - f0) / 1e6))
+        runs[name] = ((EMF_30DBM,) * 2, (outer, inner))
     for offset in OFFSETS_MHZ:
-        runs[f"offset_{offset:+.1f}"] = (keyed(EMF_30DBM), steady(offset))
+        runs[f"offset_{offset:+.1f}"] = ((0, EMF_30DBM), (offset,) * 2)
     for power in POWERS_DBM:
-        runs[f"power_{power:.1f}"] = (keyed(source_emf(power)), steady(0))
+        runs[f"power_{power:.1f}"] = ((0, source_emf(power)), (0, 0))
     for name, (emf, offset) in runs.items():
-        runner.start(model_deck(runner, name, receiver, emf, offset, 1.5e-6))
+        start_model(runner, name, receiver, emf, offset)
     pattern, stop = manchester(MANCHESTER_BITS, EMF_30DBM)
-    runner.start(model_deck(runner, "manchester", receiver, pattern, [(0, 0), (stop, 0)],
-                            stop, step=5e-9))
+    start_pattern(runner, "manchester", receiver, pattern, stop)
     runner.wait()
 
-    def model_run(name):
-        return read_table(os.path.join(model_folder, f"{name}.txt"), MODEL_COLUMNS)
+    def table(name):
+        return model_run(runner, name)
 
     # Compare with the transistor OOK
-    runner.wait()
-    transistor = {case: ook_figures(path) for case, path in ook_runs.items()}
-    for case, figures in transistor.items():
-        det_model, amp_model = ook_steps(model_run(f"model_{case}"))
-        gain = 10 ** (figures["gain_db"] / 20)
-        swing_model = abs(det_model) * gain
-        suffix = "" if case == "ook" else f"_{case}"
-        amp_transistor = figures["mark_amp_mv"] - figures["space_amp_mv"]
-        progress(f"{case}: amplitude steps are single-ended; the model's differential "
-                 "amplitude is halved")
-        figure(f"swing_transistor_mv{suffix}", figures["swing_mv"])
-        figure(f"swing_model_mv{suffix}", swing_model * 1e3)
-        figure(f"det_step_transistor_mv{suffix}", figures["det_step_mv"])
-        figure(f"det_step_model_mv{suffix}", det_model * 1e3)
-        figure(f"amp_step_transistor_mv{suffix}", amp_transistor)
-        figure(f"amp_step_model_mv{suffix}", amp_model * 1e3)
-        figure(f"space_amp_transistor_mv{suffix}", figures["space_amp_mv"])
-        figure(f"space_amp_model_mv{suffix}", parameters["a0"] / 2 * 1e3)
-        figure(f"ook_error_db{suffix}", ratio_db(swing_model, figures["swing_mv"] * 1e-3))
+    figures = ook_figures(ook_folder)
+    det_model, amp_model = ook_steps(table("model_ook"))
+    gain = 10 ** (figures["gain_db"] / 20)
+    swing_model = abs(det_model) * gain
+    amp_transistor = figures["mark_amp_mv"] - figures["space_amp_mv"]
+    progress("ook: amplitude steps are single-ended; the model's differential "
+             "amplitude is halved")
+    figure("swing_transistor_mv", figures["swing_mv"])
+    figure("swing_model_mv", swing_model * 1e3)
+    figure("det_step_transistor_mv", figures["det_step_mv"])
+    figure("det_step_model_mv", det_model * 1e3)
+    figure("amp_step_transistor_mv", amp_transistor)
+    figure("amp_step_model_mv", amp_model * 1e3)
+    figure("space_amp_transistor_mv", figures["space_amp_mv"])
+    figure("space_amp_model_mv", parameters["a0"] / 2 * 1e3)
+    figure("ook_error_db", ratio_db(swing_model, figures["swing_mv"] * 1e-3))
 
     # Measure FSK on the model
     for name, label in (("model_fsk", "fsk_uv"), ("model_fsk_on_tone", "fsk_on_tone_uv")):
-        fsk = model_run(name)
+        fsk = table(name)
         fsk_step = (window_mean(fsk["time"], fsk["v(det)"], *MARK)
                     - window_mean(fsk["time"], fsk["v(det)"], *SPACE))
         figure(label, abs(fsk_step) * 1e6)
     progress("fsk_on_tone_uv places f0 on the inner tone instead")
 
+    # Find the sensitivity against the transistors' noise
+    noise = figures["noise_mv"] * 1e-3
+    progress(f"sensitivity: model swing after a {CHIP * 1e6:.0f} us mark on f0, times the "
+             f"model's gain of {20 * np.log10(parameters['gain']):.2f} dB, against "
+             f"{NOISE_FACTOR} times the transistors' noise")
+    power, swing, width, _, target = find_sensitivity(runner, receiver, parameters["gain"], noise)
+    figure("sensitivity_dbm", power)
+    figure("sensitivity_noise_mv", noise * 1e3)
+    figure("sensitivity_resolution_db", width)
+
     # Write the records for the datasheet
-    gain = bb["gain"]
+    gain = parameters["gain"]
     rows = []
     for offset in OFFSETS_MHZ:
-        det, amp = ook_steps(model_run(f"offset_{offset:+.1f}"))
+        det, amp = ook_steps(table(f"offset_{offset:+.1f}"))
         rows.append((offset, abs(det) * gain * 1e3, det * 1e3, amp * 1e3))
     write_record(os.path.join(folder, "model_offset.txt"),
                  ["offset_mhz", "swing_mv", "det_step_mv", "amp_step_mv"], rows)
     rows = []
-    for power in POWERS_DBM:
-        power_run = model_run(f"power_{power:.1f}")
+    for power_dbm in POWERS_DBM:
+        power_run = table(f"power_{power_dbm:.1f}")
         det, amp = ook_steps(power_run)
         bb_space = window_mean(power_run["time"], power_run["v(bb)"], *SPACE)
         bb_mark = window_mean(power_run["time"], power_run["v(bb)"], *MARK)
-        rows.append((power, abs(det) * gain * 1e3, det * 1e3, amp * 1e3, bb_space, bb_mark))
+        rows.append((power_dbm, abs(det) * gain * 1e3, det * 1e3, amp * 1e3, bb_space, bb_mark))
     write_record(os.path.join(folder, "model_power.txt"),
                  ["power_dbm", "swing_mv", "det_step_mv", "amp_step_mv", "bb_space_v", "bb_mark_v"],
                  rows)
-    pattern_run = model_run("manchester")
+    pattern_run = table("manchester")
     write_record(os.path.join(folder, "model_manchester.txt"), ["time_us", "emf_mv", "det_v", "bb_v"],
                  zip(pattern_run["time"] * 1e6, pattern_run["v(emf)"] * 1e3,
                      pattern_run["v(det)"], pattern_run["v(bb)"]))
-    progress("wrote model_offset.txt, model_power.txt and model_manchester.txt "
-             f"(bits {MANCHESTER_BITS}, 100 kbit/s)")
+    write_record(os.path.join(folder, "model_sensitivity.txt"),
+                 ["sensitivity_dbm", "noise_mv", "target_mv", "swing_mv", "resolution_db",
+                  "mark_us"],
+                 [(power, noise * 1e3, target * 1e3, swing * 1e3, width, CHIP * 1e6)])
+    progress("wrote model_offset.txt, model_power.txt, model_manchester.txt "
+             f"(bits {MANCHESTER_BITS}, 100 kbit/s) and model_sensitivity.txt")
 
 
 if __name__ == "__main__":

@@ -15,9 +15,15 @@ rustle OOK demodulation at -30 dBm
 .param code=7 vtune={vdd/2} t_enable=0 t_settle_end=0.4u
 
 * Carrier from the 50 ohm antenna, -30 dBm available is 20 mV peak EMF
-.param f_carrier=2.44g emf=20m
+* ook.param gives the EMF, the carrier's offset from the free-running
+* frequency that the control section measures, and the end of the run. A run
+* may hold its own ook.param in the folder it runs in, which ngspice reads
+* first; the model bench gives its runs their own.
+.include ook.param
+.param f_free=2.44g f_carrier={f_free + carrier_offset} carrier_on=1
+.csparam t_stop={t_stop}
 v_keying keying 0 pwl(0 0 1u 0 1.005u 1)
-b_carrier carrier 0 v = emf * v(keying) * sin(2 * pi * f_carrier * time) + v(kick)
+b_carrier carrier 0 v = carrier_on * emf * v(keying) * sin(2 * pi * f_carrier * time) + v(kick)
 v_rf rf_source carrier dc 0 ac 0
 
 * Kick the tank through the antenna, so the oscillator starts near its
@@ -49,7 +55,7 @@ setplot noise1
 wrdata ook_noise.txt onoise_spectrum
 
 * Free-running frequency
-alterparam emf=0
+alterparam carrier_on=0
 reset
 save v(x_dut.outp) v(x_dut.outn)
 tran 5p 50n
@@ -59,13 +65,13 @@ let f0 = 20 / (t_late - t_early)
 let f0_ghz = f0 / 1e9
 echo "f0_ghz = $&f0_ghz"
 
-* Space and mark with the carrier at f0
-alterparam f_carrier=$&f0
-alterparam emf=20m
+* Space and mark with the carrier at f0 and the given offset
+alterparam f_free=$&f0
+alterparam carrier_on=1
 alterparam t_settle_end=0.4u
 reset
 save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
-tran 5p 1.5u 0 5p
+tran 5p $&t_stop 0 5p
 wrdata ook_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
 .endc
 

@@ -4,6 +4,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import MeasureError
+from .waveform import window_mean
 
 
 def _check_series(time, *values, least=3):
@@ -227,3 +228,59 @@ def locked_pull(step, current, offset, amplitude, recovery):
 def source_emf(dbm):
     """Peak EMF of a 50 ohm source with this available power in dBm."""
     return float(np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10)))
+
+
+def keyed_step(time, value, key, stop, window=0.2e-6):
+    """Step of a waveform at the end of a mark against the space before it.
+
+    The space is the `window` before `key`, where the mark starts, and the
+    mark the `window` before `stop`, where it ends.
+    """
+    if window <= 0 or stop - window < key:
+        raise MeasureError(f"a mark from {key:.4g} to {stop:.4g} s is shorter than its window")
+    return (window_mean(time, value, stop - window, stop)
+            - window_mean(time, value, key - window, key))
+
+
+def threshold_power(swing_at, target, low, high, resolution):
+    """Lowest input power, to within `resolution` dB, whose swing reaches `target`.
+
+    `swing_at(power)` returns the swing at a power in dBm and must rise with
+    it. Bisects between `low` and `high`, which must bracket the target, until
+    the bracket is no wider than `resolution`. Returns (power, swing, width,
+    steps): the bracket's upper end, the swing there, the bracket's width and
+    every (power, swing) tried, in order.
+    """
+    if not low < high or resolution <= 0:
+        raise MeasureError(f"no bracket from {low} to {high} dBm at {resolution} dB")
+    steps = []
+
+    # Try a power and keep its swing
+    def swing(power):
+        value = swing_at(power)
+        if not np.isfinite(value):
+            raise MeasureError(f"swing at {power:.3f} dBm is not finite")
+        steps.append((power, value))
+        return value
+
+    # Check the bracket
+    swing_low, swing_high = swing(low), swing(high)
+    if swing_low >= target:
+        raise MeasureError(f"swing {swing_low:.4g} at {low} dBm already reaches {target:.4g}")
+    if swing_high < target:
+        raise MeasureError(f"swing {swing_high:.4g} at {high} dBm stays under {target:.4g}")
+
+    # Halve the bracket
+    while high - low > resolution:
+        middle = (low + high) / 2
+        value = swing(middle)
+        if value >= target:
+            high, swing_high = middle, value
+        else:
+            low = middle
+
+    # Refuse a swing that falls anywhere with rising power
+    ordered = [value for _, value in sorted(steps)]
+    if any(later < earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasureError("the swing does not rise with power over the powers tried")
+    return high, swing_high, high - low, steps

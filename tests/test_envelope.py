@@ -5,8 +5,8 @@ import pytest
 
 from measure import MeasureError
 from measure.envelope import (bandpass_fit, bandpass_response, detector_fit, first_order,
-                              limit_fit, locked_pull, ratio_db, recovery_time, resonance,
-                              soft_limit, source_emf)
+                              keyed_step, limit_fit, locked_pull, ratio_db, recovery_time,
+                              resonance, soft_limit, source_emf, threshold_power)
 
 
 def test_recovery_time_of_known_decay():
@@ -164,3 +164,54 @@ def test_locked_pull_out_of_lock_fails():
 def test_source_emf_at_minus_30_dbm():
     assert source_emf(-30) == pytest.approx(20e-3, rel=1e-9)
     assert source_emf(-45) == pytest.approx(20e-3 / 10 ** 0.75, rel=1e-9)
+
+
+def test_keyed_step_reads_end_of_mark_against_space():
+    time = np.linspace(0, 6e-6, 6001)
+    value = 0.8 + np.where(time > 1e-6, 0.01 * (1 - np.exp(-(time - 1e-6) / 1e-6)), 0.0)
+    step = keyed_step(time, value, 1e-6, 6e-6)
+    assert step == pytest.approx(0.01 * (1 - np.exp(-4.9)), rel=1e-2)
+
+
+def test_keyed_step_needs_a_mark_longer_than_its_window():
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(MeasureError):
+        keyed_step(time, np.ones_like(time), 1e-6, 1.1e-6)
+    with pytest.raises(MeasureError):
+        keyed_step(time, np.ones_like(time), 1e-6, 1.5e-6, window=0)
+
+
+def test_threshold_power_of_linear_swing():
+    # Swing of 1 mV at -60 dBm, rising 20 dB a decade of EMF
+    def swing(power):
+        return 1e-3 * 10 ** ((power + 60) / 20)
+
+    power, value, width, steps = threshold_power(swing, 4e-3, -100, -20, 0.01)
+    exact = -60 + 20 * np.log10(4)
+    assert width <= 0.01
+    assert exact <= power <= exact + 0.01
+    assert value >= 4e-3
+    assert steps[0][0] == -100 and steps[1][0] == -20
+    assert len(steps) == 2 + int(np.ceil(np.log2(80 / 0.01)))
+
+
+def test_threshold_power_needs_a_bracket():
+    def swing(power):
+        return 1e-3 * 10 ** ((power + 60) / 20)
+
+    with pytest.raises(MeasureError):
+        threshold_power(swing, 4e-3, -40, -20, 0.01)
+    with pytest.raises(MeasureError):
+        threshold_power(swing, 4e-3, -100, -80, 0.01)
+    with pytest.raises(MeasureError):
+        threshold_power(swing, 4e-3, -20, -100, 0.01)
+
+
+def test_threshold_power_refuses_a_falling_swing():
+    # A dip between the ends that the bisection lands on
+    def swing(power):
+        base = 1e-3 * 10 ** ((power + 60) / 20)
+        return base / 100 if -45 < power < -35 else base
+
+    with pytest.raises(MeasureError):
+        threshold_power(swing, 30e-3, -100, -20, 0.01)
