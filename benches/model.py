@@ -72,10 +72,17 @@ OUTP, OUTN, DET = "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"
 
 
 def spice_environment():
-    """Environment in which the kit's .spiceinit finds its models."""
+    """Environment in which the kit's .spiceinit finds its models.
+
+    ngspice reads the .spiceinit beside the deck, then the one in
+    SPICE_USERINIT_DIR, and only then the one in the folder it runs in. The
+    decks sit in benches/, so the variable is dropped and each run reads the
+    kit's .spiceinit of its run folder, as the bench's fits were made with.
+    """
     environment = dict(os.environ)
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     environment["PDK"] = "ihp-sg13g2"
+    environment.pop("SPICE_USERINIT_DIR", None)
     return environment
 
 
