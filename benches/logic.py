@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import string
 import subprocess
 import sys
 import tomllib
@@ -17,6 +16,7 @@ from measure import MeasureError, logic, report, table
 ROOT = os.getcwd()
 CASES = os.path.join(ROOT, "tests", "cases", "logic.toml")
 DECK = os.path.join(ROOT, "benches", "logic.sp")
+OSDI = os.path.join(ROOT, "build", "model", "mood.osdi")
 BENCH_LOGIC = os.path.join(ROOT, "build", "logic", "wake_bench.vvp")
 RESET_TEST = os.path.join(ROOT, "build", "logic", "wake_reset.vvp")
 VDD = 1.0
@@ -33,8 +33,6 @@ def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", default=os.path.join(ROOT, "model", "receiver_tt.spice"),
                         help="receiver parameter file")
-    parser.add_argument("--osdi", default=os.path.join(ROOT, "build", "model", "mood.osdi"),
-                        help="compiled envelope model")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
     return parser.parse_args()
@@ -60,38 +58,48 @@ def chips_of(case, settings, signature):
     raise MeasureError(f"case {case['name']}: unknown pattern {pattern!r}")
 
 
-def write_deck(folder, case, settings, chips, options):
-    """Write the deck of one case into its folder."""
+def write_case(folder, case, settings, chips, options):
+    """Write the include of one case into its folder.
+
+    benches/logic.sp reads it as case.inc from the folder that it runs in.
+    """
     chip_time = 1 / settings["chip_rate"]
     level = settings["emf_v"] if chips else 0.0
     start = case.get("start_us", 10.0) * 1e-6
     points = logic.envelope(chips or [0], start, chip_time, level, settings["edge_ns"] * 1e-9)
     plusargs = [f"+period={settings['period']}", f"+on_time={settings['on_time']}",
                 f"+signature={settings['signature']}", f"+allowance={settings['allowance']}"]
+    parameters = {
+        "offset": case.get("offset_mhz", 0.0),
+        "threshold": settings["slicer_offset_mv"] * 1e-3,
+        "clock_hz": settings["clock_hz"],
+        "reset_release": settings["reset_release_us"] * 1e-6,
+        "t_stop": case["stop_us"] * 1e-6}
+    sim_args = " ".join(f'"{argument}"' for argument in [BENCH_LOGIC] + plusargs)
+    envelope = "\n+ ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
-    with open(DECK) as handle:
-        template = string.Template(handle.read())
-    deck = template.substitute(
-        model=options.model,
-        osdi=options.osdi,
-        envelope="\n+ ".join(f"{time:.6e} {value:.6e}" for time, value in points),
-        offset=case.get("offset_mhz", 0.0),
-        threshold=settings["slicer_offset_mv"] * 1e-3,
-        clock_hz=settings["clock_hz"],
-        reset_release=settings["reset_release_us"] * 1e-6,
-        sim_args=" ".join(f'"{argument}"' for argument in [BENCH_LOGIC] + plusargs),
-        stop=case["stop_us"] * 1e-6)
-    path = os.path.join(folder, "logic.sp")
+    lines = [f"* Case {case['name']} of the logic bench, written by benches/logic.py", "",
+             "* Receiver model",
+             "* The parameter file is written from the model bench's run at tt, which it",
+             "* names.",
+             f".include {options.model}", "",
+             "* Carrier offset in megahertz, slicer threshold, clock, reset and run length"]
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    lines += ["", "* Carrier envelope at the source, in volts of EMF amplitude",
+              f"v_emf emf 0 pwl({envelope})", "",
+              "* Logic and its settings",
+              f".model wake_logic d_cosim simulation=\"ivlng\" sim_args=[{sim_args}]", ""]
+    path = os.path.join(folder, "case.inc")
     with open(path, "w") as handle:
-        handle.write(deck)
+        handle.write("\n".join(lines))
     return path
 
 
-def simulate(folder, deck, settings):
+def simulate(folder, settings):
     """Run ngspice on a case and return its table."""
     log = os.path.join(folder, "ngspice.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
@@ -165,12 +173,11 @@ def main():
         raise MeasureError("no run folder: give --out or set SIGNOFF_DIR")
     options.out = os.path.abspath(options.out)
     options.model = os.path.abspath(options.model)
-    options.osdi = os.path.abspath(options.osdi)
     os.makedirs(options.out, exist_ok=True)
 
     # Check the inputs
     require(options.model, "the model bench's make target writes it")
-    require(options.osdi, "run make model")
+    require(OSDI, "run make model")
     require(BENCH_LOGIC, "run make logic")
     require(RESET_TEST, "run make logic")
     with open(CASES, "rb") as handle:
@@ -185,9 +192,9 @@ def main():
         folder = os.path.join(options.out, name)
         os.makedirs(folder, exist_ok=True)
         chips = chips_of(case, settings, signature)
-        deck = write_deck(folder, case, settings, chips, options)
+        write_case(folder, case, settings, chips, options)
         report.progress(f"case {name}: {len(chips)} chips, running to {case['stop_us']} us")
-        problems = judge(case, settings, chips, simulate(folder, deck, settings))
+        problems = judge(case, settings, chips, simulate(folder, settings))
         for problem in problems:
             report.progress(f"case {name}: {problem}")
         if problems:
