@@ -205,3 +205,20 @@ Model's FSK step under the stretch row with f0 on a tone
    between them was 433 uV, under 600 uV. The bench places the free-running
    frequency half a lock range under the centre of the tones, so that one
    tone locks and the other does not, and prints both figures.
+
+Model bench's runs on another start-up file
+   Once the model bench's decks moved into ``benches/``, ngspice read the
+   start-up file that signoff names in ``SPICE_USERINIT_DIR`` instead of the
+   kit's ``.spiceinit`` in each run folder, because it looks beside the deck
+   first, then there, and only then in the folder that it runs in. signoff's
+   file sets ``numdgt`` to 10, so the tables carried two more digits and the
+   detector fit moved in its sixth digit. The bench now drops the variable
+   for its own runs.
+
+Values rounded by ``$&``
+   ngspice writes a vector into a control command with six significant
+   digits. A frequency given as ``ac lin 1 $&f0 $&f0`` would have moved the
+   injection stage's run up to 5 kHz away from f0, so the model bench's
+   injection deck takes f0 as a parameter on an ``.ac`` card. The ook bench's
+   carrier is f0 rounded in the same way, to 10 kHz, and the model check adds
+   its offset to that same rounded value.
