@@ -16,6 +16,7 @@ CELLS := osc det core inj bb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/rustle.toml
 SETTLE_CORNERS := tt ss_cold ff_hot
+SLOW_SETTLE_CORNERS := ss_cold ff_hot
 LOGIC_RTL := rtl/wake_ctrl.sv rtl/wake_corr.sv rtl/wake_top.sv
 LOGIC_BENCHES := wake_bench wake_enable wake_reset
 
@@ -130,10 +131,13 @@ flow:
 	$(PYTHON) flow/run.py --out build/flow
 	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png --size 600 600
 
-# Settling from enable at three corners, outside CI
+# Settling from enable at three corners, and with a 100 ns en edge at two
 # Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.
-settle: $(SETTLE_CORNERS:%=settle-%)
+settle: $(SETTLE_CORNERS:%=settle-%) $(SLOW_SETTLE_CORNERS:%=settle-slow-%)
 	$(PYTHON) benches/settle_plot.py build/runs/settle-tt/spec/settle/tt doc/settle_tt.png
+
+settle-slow-%: netlist layout extracted
+	signoff sim runs/outside.toml settle --corner $*_slow_en --out build/runs/settle-slow-$*
 
 settle-%: netlist layout extracted
 	signoff sim runs/outside.toml settle --corner $* --out build/runs/settle-$*

@@ -3,12 +3,15 @@
 * Own supply, so the receiver's supply current stays its own
 v_chain_supply chain_vdd 0 {vdd}
 v_chain_bias_supply chain_bias_vdd 0 {vdd}
+v_chain_reference_input chain_reference_vdd 0 {vdd}
 
 * Bias with its own reference, en high
-i_chain_reference chain_bias_vdd chain_iref 10u
-r_chain_reference chain_bias_vdd chain_iref 10meg
+* The bias supply carries the bias and the current into iref, and the
+* reference's input branch runs from its own source.
+.include reference.inc
 v_chain_en chain_en_drive 0 {vdd}
 r_chain_en chain_en_drive chain_en 1k
+x_chain_reference chain_iref chain_en chain_bias_vdd chain_reference_vdd 0 reference
 x_chain_bias chain_iref chain_en chain_itail chain_idet chain_iinj chain_ib1 chain_ib2
 + chain_det_out chain_bias_vdd 0 bias
 

@@ -5,10 +5,9 @@ rustle baseband bandwidth through the detector
 
 * Second bias for start-up from en, branches held at diode voltages
 v_start_supply start_vdd 0 {vdd}
-i_start_reference start_vdd start_iref 10u
-r_start_reference start_vdd start_iref 10meg
 v_start_en start_en_drive 0 pwl(0 0 100n 0 100.2n {vdd})
 r_start_en start_en_drive start_en 1k
+x_start_reference start_iref start_en start_vdd start_vdd 0 reference
 x_start_bias start_iref start_en start_itail start_idet start_iinj start_ib1 start_ib2
 + start_det_out start_vdd 0 bias
 v_start_itail start_itail 0 0.45

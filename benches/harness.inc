@@ -3,10 +3,13 @@
 * Supply
 v_supply vdd 0 {vdd}
 
-* Reference current from its own source at vdd
+* Reference current, gated by en
+* v_reference carries the current into iref alone, and the mirror's input
+* branch runs from v_reference_input.
+.include reference.inc
 v_reference vdd_reference 0 {vdd}
-i_reference vdd_reference iref 10u
-r_reference vdd_reference iref 10meg
+v_reference_input vdd_reference_input 0 {vdd}
+x_reference iref en vdd_reference vdd_reference_input 0 reference
 
 * Enable and settle through their source resistance
 * Each bench drives en_drive and settle_drive, from enable.inc or from the
