@@ -18,6 +18,7 @@ T_ENABLE = 100e-9
 TOLERANCE = 0.02
 BRANCHES = ["i(v_start_itail)", "i(v_start_idet)", "i(v_start_iinj)",
             "i(v_start_ib1)", "i(v_start_ib2)"]
+SUPPLY = "i(v_start_supply)"
 
 
 def main():
@@ -38,10 +39,10 @@ def main():
 
     # Bias start-up and leakage with en low
     progress("reading bb_start.txt")
-    start = read_table(os.path.join(folder, "bb_start.txt"), ["time"] + BRANCHES)
+    start = read_table(os.path.join(folder, "bb_start.txt"), ["time"] + BRANCHES + [SUPPLY])
     time = start["time"]
     off = time < T_ENABLE
-    figure("bias_off_na", max(np.abs(start[name][off]).max() for name in BRANCHES) * 1e9)
+    figure("bias_off_na", np.abs(start[SUPPLY][off]).max() * 1e9)
     for name in BRANCHES:
         if start[name][-1] <= 0:
             raise MeasureError(f"{name} ends at {start[name][-1]:.3g} A, not sourcing")

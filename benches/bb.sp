@@ -4,10 +4,14 @@ rustle baseband bandwidth through the detector
 .include baseband_chain.inc
 
 * Second bias for start-up from en, branches held at diode voltages
+* With en low the bias ties its outputs to vss, so the held branches then
+* read the sources' current into those switches, and the off current is
+* taken from the bias supply, which also carries the current into iref.
 v_start_supply start_vdd 0 {vdd}
+v_start_reference_input start_reference_vdd 0 {vdd}
 v_start_en start_en_drive 0 pwl(0 0 100n 0 100.2n {vdd})
 r_start_en start_en_drive start_en 1k
-x_start_reference start_iref start_en start_vdd start_vdd 0 reference
+x_start_reference start_iref start_en start_vdd start_reference_vdd 0 reference
 x_start_bias start_iref start_en start_itail start_idet start_iinj start_ib1 start_ib2
 + start_det_out start_vdd 0 bias
 v_start_itail start_itail 0 0.45
@@ -48,9 +52,9 @@ setplot noise1
 wrdata bb_noise.txt onoise_spectrum
 
 * Bias start-up, en rising at 100 ns
-save i(v_start_itail) i(v_start_idet) i(v_start_iinj) i(v_start_ib1) i(v_start_ib2)
+save i(v_start_itail) i(v_start_idet) i(v_start_iinj) i(v_start_ib1) i(v_start_ib2) i(v_start_supply)
 tran 1n 1u
-wrdata bb_start.txt i(v_start_itail) i(v_start_idet) i(v_start_iinj) i(v_start_ib1) i(v_start_ib2)
+wrdata bb_start.txt i(v_start_itail) i(v_start_idet) i(v_start_iinj) i(v_start_ib1) i(v_start_ib2) i(v_start_supply)
 .endc
 
 .end

@@ -32,6 +32,39 @@ Slow power-up of the second coupling network
    A ``save`` list placed before ``.noise`` stops ngspice with "no data saved
    for Noise analysis". The ``save`` now comes only before the transient.
 
+One-shot that drove its node below ground
+   The one-shot coupled ``en`` through a 0.3 pF MIM onto the switch gate,
+   held at 0 V by an rhigh. At each falling edge the MIM drove the gate to
+   about -vdd, so the switch held -1.88 V from gate to drain at ff_hot, and
+   with a 100 ns ``en`` edge the pulse peaked at 0.23 V and never turned the
+   switch on. The pulse now comes from LV gates: a NOR of inverted ``en``
+   and ``en`` delayed through 100 kohm and 0.3 pF. It lasts 15 to 50 ns over
+   the corners for any ``en`` edge from 0.2 to 100 ns, and no node of
+   ``bias`` leaves the rails.
+
+Logic one-shot with the old 2 um switch
+   The logic pulse holds the switch gate at vdd for its whole length, where
+   the MIM's pulse decayed. With the 2 um switch kept, ``det_out`` fell to
+   0.30 V at tt, and the first coupling MIM carried the drop onto ``ib1``,
+   whose diode is still off at that moment. ``ib1`` reached -0.57 V, and
+   ``Mbb1`` held 1.57 V from drain to source. The switch is now 0.5 um wide
+   and 0.5 um long.
+
+Switch too weak at ff_hot
+   A switch 0.5 um wide and 1 um long kept ``ib1`` above -0.13 V, but the
+   15 ns pulse at ff_hot left ``det_out`` at 0.843 V against a level of
+   0.832 V, so the detector still approached from above. The 0.5 um long
+   switch takes ``det_out`` to 0.774 V there and ``ib1`` to -0.21 V, which
+   keeps ``Mbb1`` at 1.31 V.
+
+Receiver current slow to stop after en falls
+   With ``en`` low the branch outputs of ``bias`` were left to the blocks'
+   diodes, which discharge their nodes ever more slowly, so the injection
+   device and the tail kept drawing 18 uA 1 us after ``en`` fell at tt and
+   1.4 uA after 50 us. ``bias`` now ties each output to vss with ``en`` low:
+   4.3 uA after 1 us and 0.6 uA after 50 us at tt, which the baseband's
+   coupling networks then set.
+
 Injection stage and match
 -------------------------
 

@@ -284,3 +284,70 @@ C {lab_pin.sym} 1740 -130 0 1 {name=p93 lab=vdd}
 C {lab_pin.sym} 1700 -100 0 0 {name=p94 lab=mirror}
 C {lab_pin.sym} 1740 -70 0 1 {name=p95 lab=ib2}
 C {lab_pin.sym} 1740 -100 0 1 {name=p96 lab=vdd}
+T {ties each branch output to vss with en low,
+so the blocks' mirrors stop at once instead
+of following their diodes down; minimum size} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=Moff_tail
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 70 0 1 {name=p97 lab=itail}
+C {lab_pin.sym} 260 100 0 0 {name=p98 lab=en_bar}
+C {lab_pin.sym} 300 130 0 1 {name=p99 lab=vss}
+C {lab_pin.sym} 300 100 0 1 {name=p100 lab=vss}
+T {as Moff_tail} 720 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=Moff_det
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 70 0 1 {name=p101 lab=idet}
+C {lab_pin.sym} 620 100 0 0 {name=p102 lab=en_bar}
+C {lab_pin.sym} 660 130 0 1 {name=p103 lab=vss}
+C {lab_pin.sym} 660 100 0 1 {name=p104 lab=vss}
+T {as Moff_tail} 1080 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=Moff_inj
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 70 0 1 {name=p105 lab=iinj}
+C {lab_pin.sym} 980 100 0 0 {name=p106 lab=en_bar}
+C {lab_pin.sym} 1020 130 0 1 {name=p107 lab=vss}
+C {lab_pin.sym} 1020 100 0 1 {name=p108 lab=vss}
+T {as Moff_tail} 1440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=Moff_bb1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 70 0 1 {name=p109 lab=ib1}
+C {lab_pin.sym} 1340 100 0 0 {name=p110 lab=en_bar}
+C {lab_pin.sym} 1380 130 0 1 {name=p111 lab=vss}
+C {lab_pin.sym} 1380 100 0 1 {name=p112 lab=vss}
+T {as Moff_tail} 1800 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 100 0 0 {name=Moff_bb2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 70 0 1 {name=p113 lab=ib2}
+C {lab_pin.sym} 1700 100 0 0 {name=p114 lab=en_bar}
+C {lab_pin.sym} 1740 130 0 1 {name=p115 lab=vss}
+C {lab_pin.sym} 1740 100 0 1 {name=p116 lab=vss}
