@@ -62,8 +62,8 @@ Receiver current slow to stop after en falls
    diodes, which discharge their nodes ever more slowly, so the injection
    device and the tail kept drawing 18 uA 1 us after ``en`` fell at tt and
    1.4 uA after 50 us. ``bias`` now ties each output to vss with ``en`` low:
-   4.3 uA after 1 us and 0.6 uA after 50 us at tt, which the baseband's
-   coupling networks then set.
+   the receiver then draws 4.3 uA after 1 us and 0.6 uA after 50 us at tt.
+   What remains has not been traced to a device.
 
 Injection stage and match
 -------------------------
