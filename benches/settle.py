@@ -50,10 +50,10 @@ def main():
     # Detector left over when settle falls
     figure("det_left_mv", (np.interp(released, time, detector) - detector_final) * 1e3)
     figure("det_ready_us", settling_time(time, detector, enabled, DETECTOR_TOLERANCE,
-                                         detector_final))
+                                         detector_final) * 1e6)
 
     # Baseband ready after settle falls
-    figure("ready_us", settling_time(time, out, released, TOLERANCE, final))
+    figure("ready_us", settling_time(time, out, released, TOLERANCE, final) * 1e6)
 
 
 if __name__ == "__main__":
