@@ -28,6 +28,21 @@ Slow power-up of the second coupling network
    MIM took long to reach its bias. The second MIM was cut to 5 pF, with
    rhigh raised to keep its corner at 3 kHz.
 
+Second stage gate left high at ss_cold after the power cut
+   When the stages were cut to 17 uA on 2 uA diodes, the settle switches were
+   first narrowed to 2 um, and then to 1 um, to shrink their kick on opening.
+   At ss_cold the second gate then stood 50 mV or more above its bias when
+   ``settle`` fell 3.1 us after ``en``, and ``bb_out`` sat under 0.08 V. As
+   the first stage turns on, its drain rises by about 0.5 V and lifts the
+   second gate through the 5 pF MIM, and the switch must carry that charge
+   with its gate at 0.9 V and its source at 0.34 V, barely on. The 4 um
+   switches of the old stages settled the gate but, with the higher gain,
+   moved ``bb_out`` by about 10 mV on opening. The first switch is now 5 um
+   and the second 15 um. The second switch's kick on its gate offsets the
+   first switch's kick after the first stage's gain, and both gates settle to
+   1 mV within 1.5 us of ``en`` at ss_cold in a transient of the baseband
+   test chain.
+
 .noise aborted by a save list
    A ``save`` list placed before ``.noise`` stops ngspice with "no data saved
    for Noise analysis". The ``save`` now comes only before the transient.

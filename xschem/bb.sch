@@ -5,37 +5,38 @@ V {}
 S {}
 E {}
 T {Baseband amplifier} 0 -760 0 0 0.5 0.5 {}
-T {5 uA in. Wider than a finger of
-Mstage1 (6.4 um), because the stage
+T {2 uA in. Wider than a finger of
+Mstage1 (3 um), because the stage
 drain sits 0.3 V higher, so the
-stage still draws 100 uA} 280 -420 0 0 0.2 0.2 {}
+stage draws 17 uA} 280 -420 0 0 0.2 0.2 {}
 T {7.3 Mohm, 2.2 kHz with Ccouple1,
 3.7 kHz at ff_hot} 640 -420 0 0 0.2 0.2 {}
 T {shorts Rbias1 while settle is high.
-4 um is enough at ss_cold with
-little charge kick on opening} 1000 -420 0 0 0.2 0.2 {}
+5 um settles gate1 to 1 mV within
+1.4 us of en at ss_cold} 1000 -420 0 0 0.2 0.2 {}
 T {10 pF in one instance, kT/C noise
 at the first gate. Bottom plate
 on in} 1380 -420 0 0 0.2 0.2 {}
-T {100 uA at gm/Id 19, gm 1.9 mS.
+T {17 uA at gm/Id 20, gm 0.34 mS.
 L of 1 um for flicker noise} 1740 -420 0 0 0.2 0.2 {}
-T {4 kohm, gain about 5.6,
-drain near 0.6 V} 2100 -420 0 0 0.2 0.2 {}
-T {5 uA in. Wider than a finger of
-Mstage2 (6.4 um), because the stage
+T {24 kohm, gain about 6.4,
+drain near 0.57 V} 2100 -420 0 0 0.2 0.2 {}
+T {2 uA in. Wider than a finger of
+Mstage2 (3 um), because the stage
 drain sits 0.3 V higher, so the
-stage still draws 100 uA} 280 -160 0 0 0.2 0.2 {}
+stage draws 17 uA} 280 -160 0 0 0.2 0.2 {}
 T {10.8 Mohm, 3.0 kHz with Ccouple2,
 5.0 kHz at ff_hot} 640 -160 0 0 0.2 0.2 {}
 T {shorts Rbias2 while settle is high.
-4 um is enough at ss_cold with
-little charge kick on opening} 1000 -160 0 0 0.2 0.2 {}
+Three times Msettle1: its kick on
+opening offsets Msettle1's kick
+after one stage of gain} 1000 -160 0 0 0.2 0.2 {}
 T {5 pF, its noise sees one stage
 of gain. Bottom plate on drain1} 1380 -160 0 0 0.2 0.2 {}
-T {100 uA at gm/Id 19, gm 1.9 mS.
+T {17 uA at gm/Id 20, gm 0.34 mS.
 L of 1 um for flicker noise} 1740 -160 0 0 0.2 0.2 {}
-T {4 kohm, gain about 5.6,
-drain near 0.6 V} 2100 -160 0 0 0.2 0.2 {}
+T {24 kohm, gain about 6.4,
+drain near 0.57 V} 2100 -160 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -700 0 0 {name=p1 lab=in}
 C {opin.sym} 0 -670 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 -640 0 0 {name=p3 lab=ib1}
@@ -45,7 +46,7 @@ C {iopin.sym} 0 -550 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -520 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 0 {name=Mdiode1
 l=1u
-w=7.4u
+w=3.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -68,7 +69,7 @@ C {lab_pin.sym} 560 -410 0 1 {name=p12 lab=ib1}
 C {lab_pin.sym} 560 -350 0 1 {name=p13 lab=gate1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -380 0 0 {name=Msettle1
 l=0.13u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -89,8 +90,8 @@ C {lab_pin.sym} 1300 -410 0 1 {name=p18 lab=gate1}
 C {lab_pin.sym} 1300 -350 0 1 {name=p19 lab=in}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -380 0 0 {name=Mstage1
 l=1u
-w=128u
-ng=20
+w=24u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -100,8 +101,8 @@ C {lab_pin.sym} 1640 -380 0 0 {name=p21 lab=gate1}
 C {lab_pin.sym} 1680 -350 0 1 {name=p22 lab=vss}
 C {lab_pin.sym} 1680 -380 0 1 {name=p23 lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=Rload1
-w=2e-6
-l=30.6e-6
+w=1e-6
+l=96e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -112,7 +113,7 @@ C {lab_pin.sym} 2020 -410 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} 2020 -350 0 1 {name=p25 lab=drain1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=Mdiode2
 l=1u
-w=7.4u
+w=3.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -135,7 +136,7 @@ C {lab_pin.sym} 560 -150 0 1 {name=p30 lab=ib2}
 C {lab_pin.sym} 560 -90 0 1 {name=p31 lab=gate2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -120 0 0 {name=Msettle2
 l=0.13u
-w=4u
+w=15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -156,8 +157,8 @@ C {lab_pin.sym} 1300 -150 0 1 {name=p36 lab=gate2}
 C {lab_pin.sym} 1300 -90 0 1 {name=p37 lab=drain1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -120 0 0 {name=Mstage2
 l=1u
-w=128u
-ng=20
+w=24u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -167,8 +168,8 @@ C {lab_pin.sym} 1640 -120 0 0 {name=p39 lab=gate2}
 C {lab_pin.sym} 1680 -90 0 1 {name=p40 lab=vss}
 C {lab_pin.sym} 1680 -120 0 1 {name=p41 lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 -120 0 0 {name=Rload2
-w=2e-6
-l=30.6e-6
+w=1e-6
+l=96e-6
 model=rppd
 body=vss
 spiceprefix=X

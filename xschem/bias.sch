@@ -20,8 +20,8 @@ gm/Id near 6.5 for low noise in idet} 1000 -340 0 0 0.2 0.2 {}
 T {20 fingers, 20 uA} 280 -140 0 0 0.2 0.2 {}
 T {2 fingers, 2 uA} 640 -140 0 0 0.2 0.2 {}
 T {5 fingers, 5 uA} 1000 -140 0 0 0.2 0.2 {}
-T {5 fingers, 5 uA} 1360 -140 0 0 0.2 0.2 {}
-T {5 fingers, 5 uA} 1720 -140 0 0 0.2 0.2 {}
+T {2 fingers, 2 uA} 1360 -140 0 0 0.2 0.2 {}
+T {2 fingers, 2 uA} 1720 -140 0 0 0.2 0.2 {}
 T {couples the en edge onto kick, about 0.3 pF;
 bottom plate on the driven en} 1430 -700 0 0 0.2 0.2 {}
 T {about 100 kohm, 30 ns pulse with Ckick,
@@ -161,8 +161,8 @@ C {lab_pin.sym} 940 -70 0 1 {name=p48 lab=iinj}
 C {lab_pin.sym} 940 -100 0 1 {name=p49 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -100 0 0 {name=Mbb1
 l=4u
-w=5u
-ng=5
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -173,8 +173,8 @@ C {lab_pin.sym} 1300 -70 0 1 {name=p52 lab=ib1}
 C {lab_pin.sym} 1300 -100 0 1 {name=p53 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -100 0 0 {name=Mbb2
 l=4u
-w=5u
-ng=5
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
