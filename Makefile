@@ -85,6 +85,8 @@ SENSITIVITY_DBM ?=
 model-check: netlist layout extracted model
 	signoff sim runs/model_check.toml model_check --corner tt --out build/model/check \
 		$(if $(SENSITIVITY_DBM),--at sensitivity_dbm=$(SENSITIVITY_DBM))
+	$(PYTHON) datasheet/record.py build/model/check --out doc/datasheet/model_check.txt \
+		--about "make model-check, the transistor OOK at the sensitivity beside the model"
 
 # Compile the logic for its benches
 # The logic bench and the start-up bench load these into d_cosim, and the
@@ -135,9 +137,12 @@ flow:
 	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png --size 600 600
 
 # Settling from enable at three corners, and with a 100 ns en edge at two
-# Each run takes 30 to 40 CPU-minutes, so run them side by side with -j3.
+# Each run takes 30 to 40 CPU-minutes, so run them side by side with -j5.
 settle: $(SETTLE_CORNERS:%=settle-%) $(SLOW_SETTLE_CORNERS:%=settle-slow-%)
 	$(PYTHON) benches/settle_plot.py build/runs/settle-tt/spec/settle/tt doc/settle_tt.png
+	$(PYTHON) datasheet/record.py $(SETTLE_CORNERS:%=build/runs/settle-%) \
+		$(SLOW_SETTLE_CORNERS:%=build/runs/settle-slow-%) --out doc/datasheet/settle.txt \
+		--about "make settle, the settling from enable outside CI"
 
 settle-slow-%: netlist layout extracted
 	signoff sim runs/outside.toml settle --corner $*_slow_en --out build/runs/settle-slow-$*

@@ -4,9 +4,11 @@
 .include ../build/netlist/core.spice
 .include ../build/netlist/inj.spice
 .include ../build/netlist/bb.spice
+.include tuning.inc
 
 * Bench settings
-.param code=0 vtune=0
+.param code=0 vtune={vtune_low}
+.csparam vtune_low={vtune_low}
 
 * Supply
 v_supply vdd 0 {vdd}
@@ -17,10 +19,10 @@ x_coil outp outn vdd coil
 
 * Reference currents in place of the bias block
 * Each comes from its own source at vdd, as iref does in the receiver, at the
-* value of the bias block's branch: 20 uA tail, 2 uA detector, 5 uA each for
-* the injection stage and the two baseband stages.
+* value of the bias block's branch: 18 uA tail, 2 uA detector, 5 uA for the
+* injection stage and 2 uA each for the two baseband stages.
 v_tail_reference vdd_tail_reference 0 {vdd}
-i_tail_reference vdd_tail_reference itail 20u
+i_tail_reference vdd_tail_reference itail 18u
 r_tail_reference vdd_tail_reference itail 10meg
 v_detector_reference vdd_detector_reference 0 {vdd}
 i_detector_reference vdd_detector_reference idet 2u
@@ -29,10 +31,10 @@ v_injection_reference vdd_injection_reference 0 {vdd}
 i_injection_reference vdd_injection_reference iinj 5u
 r_injection_reference vdd_injection_reference iinj 10meg
 v_stage1_reference vdd_stage1_reference 0 {vdd}
-i_stage1_reference vdd_stage1_reference ib1 5u
+i_stage1_reference vdd_stage1_reference ib1 2u
 r_stage1_reference vdd_stage1_reference ib1 10meg
 v_stage2_reference vdd_stage2_reference 0 {vdd}
-i_stage2_reference vdd_stage2_reference ib2 5u
+i_stage2_reference vdd_stage2_reference ib2 2u
 r_stage2_reference vdd_stage2_reference ib2 10meg
 
 * Bank code, 15 is the lowest frequency
@@ -55,10 +57,11 @@ r_source rf_source rf_in 50
 x_match rf_in gate match_coil
 x_inj gate outp outn iinj vdd 0 inj
 
-* Baseband with settle low and the slicer load
+* Baseband enabled, with settle low and the slicer load
+v_en en 0 {vdd}
 v_settle settle_drive 0 0
 r_settle settle_drive settle 1k
-x_bb det_out bb_out ib1 ib2 settle vdd 0 bb
+x_bb det_out bb_out ib1 ib2 settle en vdd 0 bb
 c_slicer bb_out 0 1p
 
 * Route estimates as in the receiver
@@ -82,7 +85,7 @@ let supply = @v_supply[dc]
 * Run each code at both ends of vtune
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach level 0 1
-    let tuning = $level * supply
+    let tuning = vtune_low + $level * (supply - vtune_low)
     alterparam code = $code
     alterparam vtune = $&tuning
     reset

@@ -3,8 +3,13 @@
 * Supply
 v_supply vdd 0 {vdd}
 
-* Reference current and enable
-i_reference vdd iref 10u
+* Reference current gated by en
+.include reference.inc
+v_reference vdd_reference 0 {vdd}
+v_reference_input vdd_reference_input 0 {vdd}
+x_reference iref en vdd_reference vdd_reference_input 0 reference
+
+* Enable
 v_en en 0 {vdd}
 
 * Bias of every branch

@@ -68,7 +68,8 @@ save v(en) v(vdd)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
 + v(x_dut.det_out) v(vtune) v(bank0) v(bank1) v(bank2) v(bank3) v(iref)
 + v(x_dut.itail) v(x_dut.idet) v(x_dut.iinj) v(x_dut.ib1) v(x_dut.ib2)
-+ v(x_dut.x_bias.disable) v(x_dut.x_bias.mirror) v(x_dut.x_bias.kick)
++ v(x_dut.x_bias.en_bar) v(x_dut.x_bias.en_fast) v(x_dut.x_bias.nor_mid)
++ v(x_dut.x_bias.delayed) v(x_dut.x_bias.kick) v(x_dut.x_bias.mirror)
 
 * Keep the truncation tolerance with the logic in the run
 * ngspice cuts trtol to 1 once a deck has XSPICE devices, unless xtrtol
@@ -89,7 +90,8 @@ wrdata startup.txt v(en) v(vdd)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
 + v(x_dut.det_out) v(vtune) v(bank0) v(bank1) v(bank2) v(bank3) v(iref)
 + v(x_dut.itail) v(x_dut.idet) v(x_dut.iinj) v(x_dut.ib1) v(x_dut.ib2)
-+ v(x_dut.x_bias.disable) v(x_dut.x_bias.mirror) v(x_dut.x_bias.kick)
++ v(x_dut.x_bias.en_bar) v(x_dut.x_bias.en_fast) v(x_dut.x_bias.nor_mid)
++ v(x_dut.x_bias.delayed) v(x_dut.x_bias.kick) v(x_dut.x_bias.mirror)
 .endc
 
 .end

@@ -39,24 +39,21 @@ def main():
 
     # Read every bench run
     entries = []
-    revisions = set()
+    origins = []
     for folder in arguments.runs:
         root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(folder))))
         revision, changed = rows.run_revision(root)
         if changed:
             raise DatasheetError(f"{root} has changes that are not committed; record a committed revision")
-        revisions.add(revision)
+        origins.append(f"{os.path.relpath(os.path.abspath(folder), root)} on revision {revision}")
         for bench, corner, path in runs_in(folder):
             printed = figures.read_figures(path)
             print(f"{bench} at {corner}: {len(printed)} figures from {path}", flush=True)
             entries += [(bench, corner, name, value) for name, value in sorted(printed.items())]
-    if len(revisions) != 1:
-        raise DatasheetError(f"the runs come from more than one revision: {sorted(revisions)}")
 
     # Write the record
     header = [f"Written by {SCRIPT} from the printed figures of {arguments.about},",
-              f"run on revision {revisions.pop()} in "
-              + ", ".join(os.path.relpath(os.path.abspath(folder), root) for folder in arguments.runs) + ".",
+              "run in " + ", ".join(origins) + ".",
               "Do not edit by hand."]
     figures.write_record(arguments.out, header, entries)
     print(f"wrote {arguments.out} with {len(entries)} figures", flush=True)

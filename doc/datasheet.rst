@@ -129,10 +129,12 @@ Operating conditions
    * - temperature
      - -20 to 85 C
    * - reference current into ``iref``
-     - 10 uA from a source with at least 0.5 V of compliance below vdd,
-       stopped while ``en`` is low
+     - 10 uA from a source at vdd that holds its current with the pin at
+       0.39 to 0.48 V over the corners, that stops while ``en`` is low, and
+       that is on within 0.25 us of ``en`` rising
    * - edges of ``en``
-     - 100 ns or faster, rising and falling
+     - 100 ns or faster, rising and falling, with ``en`` low for at least
+       0.2 us between windows so that the one-shot's delay resets
    * - ``vtune``
      - 0.2 V to vdd
    * - carrier

@@ -5,6 +5,15 @@ V {}
 S {}
 E {}
 T {Baseband amplifier} 0 -760 0 0 0.5 0.5 {}
+T {inverts en for the gate switches,
+minimum size} 640 -700 0 0 0.2 0.2 {}
+T {holds gate1 at vss while en is low.
+det_out rises when the detector turns
+off and would lift gate1 through
+Ccouple1 for about 100 us. L of 0.5 um
+keeps its leakage off the bias} 1000 -700 0 0 0.2 0.2 {}
+T {holds gate2 at vss while en is low,
+as Moff1} 1380 -700 0 0 0.2 0.2 {}
 T {2 uA in. Wider than a finger of
 Mstage1 (3 um), because the stage
 drain sits 0.3 V higher, so the
@@ -42,8 +51,9 @@ C {opin.sym} 0 -670 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 -640 0 0 {name=p3 lab=ib1}
 C {ipin.sym} 0 -610 0 0 {name=p4 lab=ib2}
 C {ipin.sym} 0 -580 0 0 {name=p5 lab=settle}
-C {iopin.sym} 0 -550 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 0 -520 0 0 {name=p7 lab=vss}
+C {ipin.sym} 0 -550 0 0 {name=p60 lab=en}
+C {iopin.sym} 0 -520 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 -490 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 0 {name=Mdiode1
 l=1u
 w=3.3u
@@ -178,3 +188,51 @@ m=1
 }
 C {lab_pin.sym} 2020 -150 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 2020 -90 0 1 {name=p43 lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -650 0 0 {name=Minvert_p
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -680 0 1 {name=p61 lab=vdd}
+C {lab_pin.sym} 540 -650 0 0 {name=p62 lab=en}
+C {lab_pin.sym} 580 -620 0 1 {name=p63 lab=en_bar}
+C {lab_pin.sym} 580 -650 0 1 {name=p64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -560 0 0 {name=Minvert_n
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -590 0 1 {name=p65 lab=en_bar}
+C {lab_pin.sym} 540 -560 0 0 {name=p66 lab=en}
+C {lab_pin.sym} 580 -530 0 1 {name=p67 lab=vss}
+C {lab_pin.sym} 580 -560 0 1 {name=p68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -600 0 0 {name=Moff1
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -630 0 1 {name=p69 lab=gate1}
+C {lab_pin.sym} 900 -600 0 0 {name=p70 lab=en_bar}
+C {lab_pin.sym} 940 -570 0 1 {name=p71 lab=vss}
+C {lab_pin.sym} 940 -600 0 1 {name=p72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=Moff2
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -630 0 1 {name=p73 lab=gate2}
+C {lab_pin.sym} 1280 -600 0 0 {name=p74 lab=en_bar}
+C {lab_pin.sym} 1320 -570 0 1 {name=p75 lab=vss}
+C {lab_pin.sym} 1320 -600 0 1 {name=p76 lab=vss}

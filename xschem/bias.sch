@@ -351,3 +351,34 @@ C {lab_pin.sym} 1740 70 0 1 {name=p113 lab=ib2}
 C {lab_pin.sym} 1700 100 0 0 {name=p114 lab=en_bar}
 C {lab_pin.sym} 1740 130 0 1 {name=p115 lab=vss}
 C {lab_pin.sym} 1740 100 0 1 {name=p116 lab=vss}
+T {holds ib1 at vss through the kick as well.
+det_out falls by about 0.2 V then, and the
+first coupling MIM and the settle switch
+would drag ib1 below ground, which put
+1.32 V across Mbb1 at ff_hot. 4 um takes
+the MIM's 0.13 mA within about 30 mV} 1440 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=Mkick_bb1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 230 0 1 {name=p117 lab=ib1}
+C {lab_pin.sym} 1340 260 0 0 {name=p118 lab=kick}
+C {lab_pin.sym} 1380 290 0 1 {name=p119 lab=vss}
+C {lab_pin.sym} 1380 260 0 1 {name=p120 lab=vss}
+T {as Mkick_bb1, for ib2} 1800 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 260 0 0 {name=Mkick_bb2
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 230 0 1 {name=p121 lab=ib2}
+C {lab_pin.sym} 1700 260 0 0 {name=p122 lab=kick}
+C {lab_pin.sym} 1740 290 0 1 {name=p123 lab=vss}
+C {lab_pin.sym} 1740 260 0 1 {name=p124 lab=vss}

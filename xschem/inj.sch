@@ -18,10 +18,12 @@ at the gate injects 40 uA. 20 fingers
 of the diode's unit} 120 -290 0 0 0.2 0.2 {}
 T {cascode takes the tank swing, gate at
 vdd, adds 14 fF and 75 kohm to outp} 120 -460 0 0 0.2 0.2 {}
-T {balance dummy, same current and
-drain capacitance on outn} 420 -460 0 0 0.2 0.2 {}
-T {dummy gate at RF ground
-on the diode node} 420 -290 0 0 0.2 0.2 {}
+T {balance dummy, carries no current.
+23 um because an off cascode shows
+less drain capacitance than a biased
+one: within 0.6 fF of outp at corners} 420 -460 0 0 0.2 0.2 {}
+T {dummy gate on vss, so the pair is off
+and cascode_n floats near vdd - Vth} 420 -290 0 0 0.2 0.2 {}
 T {5 uA, one finger,
 1:20 mirror} 720 -290 0 0 0.2 0.2 {}
 T {cascode replica at 1:20, gives the diode
@@ -91,7 +93,7 @@ C {lab_pin.sym} 220 -210 0 1 {name=p19 lab=vss}
 C {lab_pin.sym} 220 -240 0 1 {name=p20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M_dummy_cascode
 l=0.13u
-w=20u
+w=23u
 ng=20
 m=1
 model=sg13_lv_nmos
@@ -110,7 +112,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -270 0 1 {name=p25 lab=cascode_n}
-C {lab_pin.sym} 480 -240 0 0 {name=p26 lab=ibias}
+C {lab_pin.sym} 480 -240 0 0 {name=p26 lab=vss}
 C {lab_pin.sym} 520 -210 0 1 {name=p27 lab=vss}
 C {lab_pin.sym} 520 -240 0 1 {name=p28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M_replica
