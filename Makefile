@@ -98,7 +98,7 @@ build/logic/%.vvp: benches/%.sv $(LOGIC_RTL)
 	@echo "compile $*"
 	@iverilog -g2012 -Wall -o $@ $^
 
-# Picture of the core layout for the README
+# Picture of the core layout for the layout document
 picture: build/layout/core.gds
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
 

@@ -129,7 +129,7 @@ window reads a phase of the beat as a swing. The model bench therefore takes
 the sensitivity with the carrier on the settled free-running frequency and a
 mark of at least one chip (5 us). ``sensitivity_dbm`` is the input power at
 which the model's swing is four times the transistor baseband noise that the
-bench's own transistor run gives, found by bisection to 0.05 dB. The row
+bench's own transistor run gives, found by bisection to 0.01 dB. The row
 ``sensitivity_kept`` holds it within 1 dB of its figure before the power
 cut.
 
