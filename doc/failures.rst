@@ -31,17 +31,30 @@ Slow power-up of the second coupling network
 Second stage gate left high at ss_cold after the power cut
    When the stages were cut to 17 uA on 2 uA diodes, the settle switches were
    first narrowed to 2 um, and then to 1 um, to shrink their kick on opening.
-   At ss_cold the second gate then stood 50 mV or more above its bias when
-   ``settle`` fell 3.1 us after ``en``, and ``bb_out`` sat under 0.08 V. As
-   the first stage turns on, its drain rises by about 0.5 V and lifts the
-   second gate through the 5 pF MIM, and the switch must carry that charge
-   with its gate at 0.9 V and its source at 0.34 V, barely on. The 4 um
-   switches of the old stages settled the gate but, with the higher gain,
-   moved ``bb_out`` by about 10 mV on opening. The first switch is now 5 um
-   and the second 15 um. The second switch's kick on its gate offsets the
-   first switch's kick after the first stage's gain, and both gates settle to
-   1 mV within 1.5 us of ``en`` at ss_cold in a transient of the baseband
-   test chain.
+   In a transient of the baseband test chain started with every node at
+   0 V, the second gate at ss_cold still stood 50 mV or more above its bias
+   when ``settle`` fell 3.1 us after ``en``, and ``bb_out`` sat under 0.08 V.
+   As the first stage turns on, its drain rises by about 0.5 V and lifts the
+   second gate through its MIM, and the switch must carry that charge with
+   its gate at 0.9 V and its source at 0.34 V, barely on. The 4 um switches
+   of the old stages settled the gate but, with the higher gain, moved
+   ``bb_out`` by about 10 mV on opening. The first switch is now 5 um and the
+   second 15 um. The second switch's kick on its gate offsets the first
+   switch's kick after the first stage's gain.
+
+Coupling MIMs too large for the 2 uA diode branches
+   With the 10 pF and 5 pF coupling MIMs kept, the settling bench of the
+   whole receiver at tt left ``bb_out`` at 0.67 V instead of its quiescent
+   0.57 V after ``settle`` fell, and at ss_cold ``det_out`` was still 16 mV
+   from its final level at that edge. With ``en`` low, ``det_out`` floats up
+   and the first stage's drain sits at vdd, so after ``en`` each MIM must
+   change its voltage by 0.4 to 0.75 V, and only its diode branch can carry
+   that charge: 10 pF at 2 uA takes 2 to 3.5 us, against 1.4 us at the old
+   5 uA. The earlier chain transient had hidden this because it started with
+   every node at 0 V. The MIMs were cut to 4 pF and 2 pF, keeping the ratio
+   of capacitance to branch current of the old design, and the rhigh
+   resistors were lengthened 2.5 times to keep the lower corners. The loads
+   were raised to 28 kohm to win back the gain lost to the gate capacitance.
 
 .noise aborted by a save list
    A ``save`` list placed before ``.noise`` stops ngspice with "no data saved

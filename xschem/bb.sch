@@ -7,36 +7,38 @@ E {}
 T {Baseband amplifier} 0 -760 0 0 0.5 0.5 {}
 T {2 uA in. Wider than a finger of
 Mstage1 (3 um), because the stage
-drain sits 0.3 V higher, so the
+drain sits 0.25 V higher, so the
 stage draws 17 uA} 280 -420 0 0 0.2 0.2 {}
-T {7.3 Mohm, 2.2 kHz with Ccouple1,
+T {18 Mohm, 2.2 kHz with Ccouple1,
 3.7 kHz at ff_hot} 640 -420 0 0 0.2 0.2 {}
 T {shorts Rbias1 while settle is high.
-5 um settles gate1 to 1 mV within
-1.4 us of en at ss_cold} 1000 -420 0 0 0.2 0.2 {}
-T {10 pF in one instance, kT/C noise
-at the first gate. Bottom plate
-on in} 1380 -420 0 0 0.2 0.2 {}
+5 um holds gate1 within 1 mV of
+its diode from 1.9 us after en
+at ss_cold} 1000 -420 0 0 0.2 0.2 {}
+T {4 pF, so that the 2 uA diode branch
+recharges it well within the settle
+time. Bottom plate on in} 1380 -420 0 0 0.2 0.2 {}
 T {17 uA at gm/Id 20, gm 0.34 mS.
 L of 1 um for flicker noise} 1740 -420 0 0 0.2 0.2 {}
-T {24 kohm, gain about 6.4,
-drain near 0.57 V} 2100 -420 0 0 0.2 0.2 {}
+T {28 kohm, drain near 0.52 V,
+31 dB over both stages} 2100 -420 0 0 0.2 0.2 {}
 T {2 uA in. Wider than a finger of
 Mstage2 (3 um), because the stage
-drain sits 0.3 V higher, so the
+drain sits 0.25 V higher, so the
 stage draws 17 uA} 280 -160 0 0 0.2 0.2 {}
-T {10.8 Mohm, 3.0 kHz with Ccouple2,
+T {27 Mohm, 3.0 kHz with Ccouple2,
 5.0 kHz at ff_hot} 640 -160 0 0 0.2 0.2 {}
 T {shorts Rbias2 while settle is high.
 Three times Msettle1: its kick on
 opening offsets Msettle1's kick
 after one stage of gain} 1000 -160 0 0 0.2 0.2 {}
-T {5 pF, its noise sees one stage
-of gain. Bottom plate on drain1} 1380 -160 0 0 0.2 0.2 {}
+T {2 pF, recharged by the 2 uA diode
+branch within the settle time.
+Bottom plate on drain1} 1380 -160 0 0 0.2 0.2 {}
 T {17 uA at gm/Id 20, gm 0.34 mS.
 L of 1 um for flicker noise} 1740 -160 0 0 0.2 0.2 {}
-T {24 kohm, gain about 6.4,
-drain near 0.57 V} 2100 -160 0 0 0.2 0.2 {}
+T {28 kohm, drain near 0.52 V,
+31 dB over both stages} 2100 -160 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -700 0 0 {name=p1 lab=in}
 C {opin.sym} 0 -670 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 -640 0 0 {name=p3 lab=ib1}
@@ -58,7 +60,7 @@ C {lab_pin.sym} 220 -350 0 1 {name=p10 lab=vss}
 C {lab_pin.sym} 220 -380 0 1 {name=p11 lab=vss}
 C {sg13g2_pr/rhigh.sym} 560 -380 0 0 {name=Rbias1
 w=0.5e-6
-l=50e-6
+l=125e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -81,8 +83,8 @@ C {lab_pin.sym} 940 -350 0 1 {name=p16 lab=gate1}
 C {lab_pin.sym} 940 -380 0 1 {name=p17 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 -380 0 0 {name=Ccouple1
 model=cap_cmim
-w=81.5e-6
-l=81.5e-6
+w=51.5e-6
+l=51.5e-6
 m=1
 spiceprefix=X
 }
@@ -102,7 +104,7 @@ C {lab_pin.sym} 1680 -350 0 1 {name=p22 lab=vss}
 C {lab_pin.sym} 1680 -380 0 1 {name=p23 lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=Rload1
 w=1e-6
-l=96e-6
+l=110e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -125,7 +127,7 @@ C {lab_pin.sym} 220 -90 0 1 {name=p28 lab=vss}
 C {lab_pin.sym} 220 -120 0 1 {name=p29 lab=vss}
 C {sg13g2_pr/rhigh.sym} 560 -120 0 0 {name=Rbias2
 w=0.5e-6
-l=50e-6
+l=125e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -148,8 +150,8 @@ C {lab_pin.sym} 940 -90 0 1 {name=p34 lab=gate2}
 C {lab_pin.sym} 940 -120 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=Ccouple2
 model=cap_cmim
-w=57.6e-6
-l=57.6e-6
+w=36.4e-6
+l=36.4e-6
 m=1
 spiceprefix=X
 }
@@ -169,7 +171,7 @@ C {lab_pin.sym} 1680 -90 0 1 {name=p40 lab=vss}
 C {lab_pin.sym} 1680 -120 0 1 {name=p41 lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 -120 0 0 {name=Rload2
 w=1e-6
-l=96e-6
+l=110e-6
 model=rppd
 body=vss
 spiceprefix=X
