@@ -356,7 +356,7 @@ det_out falls by about 0.2 V then, and the
 first coupling MIM and the settle switch
 would drag ib1 below ground, which put
 1.32 V across Mbb1 at ff_hot. 4 um takes
-the MIM's 0.13 mA within about 30 mV} 1440 200 0 0 0.2 0.2 {}
+the MIM's 50 uA within about 10 mV} 1440 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=Mkick_bb1
 l=0.13u
 w=4u
