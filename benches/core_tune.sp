@@ -19,10 +19,10 @@ x_coil outp outn vdd coil
 
 * Reference currents in place of the bias block
 * Each comes from its own source at vdd, as iref does in the receiver, at the
-* value of the bias block's branch: 18 uA tail, 2 uA detector, 5 uA for the
-* injection stage and 2 uA each for the two baseband stages.
+* value of the bias block's branch: 17 uA tail, 2 uA detector, 5 uA for the
+* injection stage, 4 uA for the first baseband stage and 2 uA for the second.
 v_tail_reference vdd_tail_reference 0 {vdd}
-i_tail_reference vdd_tail_reference itail 18u
+i_tail_reference vdd_tail_reference itail 17u
 r_tail_reference vdd_tail_reference itail 10meg
 v_detector_reference vdd_detector_reference 0 {vdd}
 i_detector_reference vdd_detector_reference idet 2u
@@ -31,7 +31,7 @@ v_injection_reference vdd_injection_reference 0 {vdd}
 i_injection_reference vdd_injection_reference iinj 5u
 r_injection_reference vdd_injection_reference iinj 10meg
 v_stage1_reference vdd_stage1_reference 0 {vdd}
-i_stage1_reference vdd_stage1_reference ib1 2u
+i_stage1_reference vdd_stage1_reference ib1 4u
 r_stage1_reference vdd_stage1_reference ib1 10meg
 v_stage2_reference vdd_stage2_reference 0 {vdd}
 i_stage2_reference vdd_stage2_reference ib2 2u

@@ -178,7 +178,8 @@ def main():
     core_verdict, _ = rows.read_statuses(os.path.join(core_root, "build", "signoff", core_name, "report.json"))
     verdicts = f"{name} SIGNOFF {verdict}, {core_name} SIGNOFF {core_verdict}"
     block = fragments.readme(figures_of_run, values, configuration, verdicts,
-                             where.replace("``", "`"), pending)
+                             where.replace("``", "`"), pending, fragments.Record(arguments.before),
+                             fragments.Record(arguments.model_check))
     fragments.replace_block(arguments.readme, block)
     print(f"wrote the results of {arguments.readme}", flush=True)
 

@@ -282,8 +282,10 @@ R20 concern the slicer and the sniff mode, which are not built yet.
      - medium
      - About 45 uA of reference, fold and branches, each branch that slews a
        MIM at least 1 uA, and the bias settled within 0.5 us of ``en``.
-     - The rows ``supply_power_cut`` and ``startup_time``, the OOK bench's
-       current of each branch, and ``make settle``.
+     - The row ``supply_power_cut``, the OOK bench's current of each
+       branch, the ``bb`` bench's ``bias_settle_us`` (the bias within 2% of
+       its currents after ``en``, the reference's turn-on included) at every
+       corner, and ``make settle``.
    * - R22
      - With ``en`` low a clamp sank the 10 uA reference, and removing it
        let the benches' ideal source drive the pin above vdd.

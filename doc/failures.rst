@@ -91,7 +91,31 @@ Receiver current slow to stop after en falls
    device and the tail kept drawing 18 uA 1 us after ``en`` fell at tt and
    1.4 uA after 50 us. ``bias`` now ties each output to vss with ``en`` low:
    the receiver then draws 4.3 uA after 1 us and 0.6 uA after 50 us at tt.
-   What remains has not been traced to a device.
+
+First baseband stage kept on after en falls
+   The current that remained was traced, device by device, in a transient
+   with ``en`` falling. When the detector turns off, ``det_out`` rises by
+   about 0.15 V and lifts the first stage gate through its coupling MIM, and
+   the gate then decays through its rhigh resistor for about 100 us. Before
+   the cut the first stage drew 225 uA 20 us after ``en`` fell at tt. The
+   baseband now has an ``en`` input and holds both stage gates at ``vss``
+   while it is low. What remains at ff_hot is the leakage of the core's tail
+   mirror, 1.5 uA with its gate at ``vss``, and of the two stages.
+
+Baseband bias dragged below ground at ff_hot
+   The row ``device_voltage_enable`` found ``Mbb1`` at 1.320 V from drain to
+   source at ff_hot, just over its limit. While the one-shot pulls
+   ``det_out`` down at the rising edge of ``en``, the first coupling MIM
+   drags the first gate and, through the settle switch, ``ib1`` below
+   ground. ``bias`` now also holds ``ib1`` and ``ib2`` at ``vss`` for as
+   long as the one-shot's pulse lasts, with a 4 um switch on each.
+
+Balance dummy lighter without its current
+   With its gate on ``vss`` the dummy's cascode is unbiased, and an
+   unbiased cascode shows less drain capacitance: ``outn`` saw 11.8 fF
+   against 13.7 fF on ``outp`` at tt and 2.3 fF less at ff_hot, over the
+   2 fF allowed. The dummy's cascode was widened from 20 to 23 um, which
+   holds the two within 0.6 fF at every corner.
 
 Injection stage and match
 -------------------------

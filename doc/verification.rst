@@ -153,14 +153,18 @@ falling.
 Power
 -----
 
-The power cut follows the plan's budget. The balance dummy of ``inj`` keeps
-the drain capacitance on ``outn`` equal to that on ``outp`` and carries no
-current (``injection_balance``, ``balance_dummy_current``). The baseband's
-stages run on about 20 uA each, the oscillator's tail branch in ``bias``
-drops from 20 to 18 uA, and the reference, the fold and the other branches
-take about 45 uA in all. The row ``supply_power_cut`` holds the supply power
-at tt to 0.60 mW, and every locked row stays met at every corner and in the
-mismatch samples.
+The power cut follows the plan's budget. The balance dummy of ``inj`` has
+its gate on ``vss``, so it carries no current, and its cascode is widened
+from 20 to 23 um, because an unbiased cascode shows less drain capacitance
+than a biased one. The two stay within 0.6 fF at every corner
+(``injection_balance``, ``balance_dummy_current``). The baseband's stages
+run on about 17 uA each from 2 uA diodes, with loads of 28 kohm, and their
+coupling MIMs are cut to 4 pF and 2 pF, with rhigh resistors 2.5 times
+longer, so that the 2 uA branches recharge them while ``settle`` is high.
+The oscillator's tail branch in ``bias`` drops from 20 to 18 uA, and the
+reference, a 4 uA fold and the other branches take about 43 uA in all. The
+row ``supply_power_cut`` holds the supply power at tt to 0.60 mW, and every
+locked row stays met at every corner and in the mismatch samples.
 
 The OOK bench splits the supply current over its listening window into
 branches. The coil's centre tap carries the oscillator's tail and the
@@ -172,8 +176,16 @@ apart.
 With ``en`` low, everything that the receiver draws from ``vdd`` and from
 the reference is counted by the ``off`` bench, from a transient, because a
 failed operating point with ``en`` low would silently become one. The
-benches feed ``iref`` from a PMOS mirror whose output stops with ``en``
-low, and the receiver no longer sinks the reference then.
+benches feed ``iref`` from a PMOS mirror whose output stops with ``en`` low,
+and the receiver no longer sinks the reference then. ``bias`` ties every
+branch output to ``vss`` while ``en`` is low, and the baseband holds both
+stage gates at ``vss``. Without that, ``det_out`` rises when the detector
+turns off, lifts the first stage gate through its coupling MIM, and the
+stage then draws far more than its bias current for tens of microseconds
+after every window, as the figures before the cut show. What is left is
+leakage. At ff_hot most of it flows through the core's tail mirror, whose
+gate is at ``vss``, and the baseband stages. The drawn core keeps its
+devices until the macro is redrawn.
 
 .. include:: datasheet/power.rst
 
@@ -186,7 +198,9 @@ slow and cold at 1.1 V, slow and hot at 0.9 V, fast and hot at 0.9 V, fast
 and cold at 1.1 V, and each process corner with the other passives. It uses
 ``runs/outside.toml``, which includes the locked rows, so signoff judges
 every figure, and ``runs/crossings.py`` writes the figures and verdicts into
-``doc/crossings.rst``, which names its run.
+``doc/crossings.rst``, which names its run. That run was made on the
+receiver before the power cut and has not been repeated since, so the
+crossings of the receiver as it now stands have not been run.
 
 Faults
 ------

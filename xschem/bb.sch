@@ -14,19 +14,21 @@ Ccouple1 for about 100 us. L of 0.5 um
 keeps its leakage off the bias} 1000 -700 0 0 0.2 0.2 {}
 T {holds gate2 at vss while en is low,
 as Moff1} 1380 -700 0 0 0.2 0.2 {}
-T {2 uA in. Wider than a finger of
-Mstage1 (3 um), because the stage
+T {4 uA in, twice the second stage's,
+to slew Ccouple1. Two fingers of
+Mstage1 wide, because the stage
 drain sits 0.25 V higher, so the
 stage draws 17 uA} 280 -420 0 0 0.2 0.2 {}
-T {18 Mohm, 2.2 kHz with Ccouple1,
+T {7.3 Mohm, 2.2 kHz with Ccouple1,
 3.7 kHz at ff_hot} 640 -420 0 0 0.2 0.2 {}
 T {shorts Rbias1 while settle is high.
 5 um holds gate1 within 1 mV of
 its diode from 1.9 us after en
 at ss_cold} 1000 -420 0 0 0.2 0.2 {}
-T {4 pF, so that the 2 uA diode branch
-recharges it well within the settle
-time. Bottom plate on in} 1380 -420 0 0 0.2 0.2 {}
+T {10 pF in one instance. Its kT/C noise
+at the first gate is most of the input
+noise: 4 pF cost 1.6 dB of sensitivity.
+Bottom plate on in} 1380 -420 0 0 0.2 0.2 {}
 T {17 uA at gm/Id 20, gm 0.34 mS.
 L of 1 um for flicker noise} 1740 -420 0 0 0.2 0.2 {}
 T {28 kohm, drain near 0.52 V,
@@ -58,7 +60,7 @@ C {iopin.sym} 0 -520 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -490 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 0 {name=Mdiode1
 l=1u
-w=3.3u
+w=6.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -70,7 +72,7 @@ C {lab_pin.sym} 220 -350 0 1 {name=p10 lab=vss}
 C {lab_pin.sym} 220 -380 0 1 {name=p11 lab=vss}
 C {sg13g2_pr/rhigh.sym} 560 -380 0 0 {name=Rbias1
 w=0.5e-6
-l=125e-6
+l=50e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -93,8 +95,8 @@ C {lab_pin.sym} 940 -350 0 1 {name=p16 lab=gate1}
 C {lab_pin.sym} 940 -380 0 1 {name=p17 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 -380 0 0 {name=Ccouple1
 model=cap_cmim
-w=51.5e-6
-l=51.5e-6
+w=81.5e-6
+l=81.5e-6
 m=1
 spiceprefix=X
 }

@@ -219,11 +219,12 @@ C {lab_pin.sym} 1020 -330 0 1 {name=p73 lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=p74 lab=mirror}
 C {lab_pin.sym} 1020 -270 0 1 {name=p75 lab=mirror}
 C {lab_pin.sym} 1020 -300 0 1 {name=p76 lab=vdd}
-T {18 fingers, 18 uA} 360 -140 0 0 0.2 0.2 {}
+T {17 fingers, 17 uA, which holds the
+supply power under 0.60 mW at tt} 360 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -100 0 0 {name=Mtail
 l=4u
-w=18u
-ng=18
+w=17u
+ng=17
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -258,11 +259,12 @@ C {lab_pin.sym} 1020 -130 0 1 {name=p85 lab=vdd}
 C {lab_pin.sym} 980 -100 0 0 {name=p86 lab=mirror}
 C {lab_pin.sym} 1020 -70 0 1 {name=p87 lab=iinj}
 C {lab_pin.sym} 1020 -100 0 1 {name=p88 lab=vdd}
-T {2 fingers, 2 uA} 1440 -140 0 0 0.2 0.2 {}
+T {4 fingers, 4 uA, to slew the 10 pF
+first coupling MIM while settle is high} 1440 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -100 0 0 {name=Mbb1
 l=4u
-w=2u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -356,7 +358,7 @@ det_out falls by about 0.2 V then, and the
 first coupling MIM and the settle switch
 would drag ib1 below ground, which put
 1.32 V across Mbb1 at ff_hot. 4 um takes
-the MIM's 50 uA within about 10 mV} 1440 200 0 0 0.2 0.2 {}
+the MIM's 0.13 mA within about 30 mV} 1440 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=Mkick_bb1
 l=0.13u
 w=4u

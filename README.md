@@ -61,30 +61,11 @@ failed is listed in `signoff/pending`, which `make test` prints first.
 
 ## Folders
 
-| folder | what it holds |
+| folder | contents |
 |---|---|
-| `xschem/` | one schematic for each block, with the reason for each size beside the device |
-| `spice/` | the hand-written top level and the lumped coil, match and route loads |
-| `layout/` | the Magic script that draws the core, and the scripts that merge its fingers and draw pictures |
-| `model/` | the Verilog-A envelope model and its parameters at tt |
-| `rtl/` | the wake-up logic in SystemVerilog |
-| `flow/` | the logic's OpenROAD flow settings and script |
-| `benches/` | ngspice decks, post scripts and command benches |
-| `measure/` | the measurement package that the benches share, with its tests in `tests/` |
-| `signoff/` | the configurations, the locked limits and the pending list |
-| `runs/` | runs kept outside CI: crossings, settling and the model check |
-| `datasheet/` | the scripts that write the datasheet's tables and plots from a run |
-| `doc/` | the datasheet and the other documents |
-
-## Documents
-
-| document | contents |
-|---|---|
-| [doc/datasheet.rst](doc/datasheet.rst) | ports, operating conditions, every row at every corner, plots |
-| [doc/layout.rst](doc/layout.rst) | the drawn core, its extraction and its configuration |
-| [doc/model.rst](doc/model.rst) | the envelope model, its fit and how to use it in a deck |
-| [doc/logic.rst](doc/logic.rst) | the wake-up logic, its bench and its flow |
-| [doc/verification.rst](doc/verification.rst) | benches, device voltages, settling, power, crossings, faults and CI |
-| [doc/design_review.rst](doc/design_review.rst) | each finding of the design reviews with the test or run that covers it |
-| [doc/failures.rst](doc/failures.rst) | design failures met on the way, each with its cause and fix |
-| [doc/crossings.rst](doc/crossings.rst) | every bench at the crossings of the corners |
+| `xschem/`, `spice/` | block schematics, the top level and the lumped parts |
+| `layout/` | the core's Magic script and layout helpers |
+| `model/`, `rtl/`, `flow/` | envelope model, wake-up logic, its OpenROAD flow |
+| `benches/`, `measure/`, `tests/` | benches, their measurement package and its tests |
+| `signoff/`, `runs/` | configurations and pending list; runs outside CI |
+| `datasheet/`, `doc/` | document generators; [datasheet](doc/datasheet.rst), [layout](doc/layout.rst), [model](doc/model.rst), [logic](doc/logic.rst), [verification](doc/verification.rst), [review](doc/design_review.rst), [failures](doc/failures.rst) |
