@@ -102,6 +102,14 @@ First baseband stage kept on after en falls
    while it is low. What remains at ff_hot is the leakage of the core's tail
    mirror, 1.5 uA with its gate at ``vss``, and of the two stages.
 
+Gate switches that leaked the baseband's bias away at ff_hot
+   The switches that hold the stage gates while ``en`` is low were first
+   returned to ``vss``. At ff_hot each leaked a few nanoamperes with its gate
+   off, which through the 7.3 and 27 Mohm bias resistors pulled the gates
+   30 and 80 mV under their diodes and cut the gain from 29 to 19 dB. They
+   now return to ``ib1`` and ``ib2``, which ``bias`` ties to ``vss`` while
+   ``en`` is low, so they hold no voltage while ``en`` is high.
+
 Baseband bias dragged below ground at ff_hot
    The row ``device_voltage_enable`` found ``Mbb1`` at 1.320 V from drain to
    source at ff_hot, just over its limit. While the one-shot pulls

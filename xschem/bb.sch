@@ -7,12 +7,15 @@ E {}
 T {Baseband amplifier} 0 -760 0 0 0.5 0.5 {}
 T {inverts en for the gate switches,
 minimum size} 640 -700 0 0 0.2 0.2 {}
-T {holds gate1 at vss while en is low.
-det_out rises when the detector turns
-off and would lift gate1 through
-Ccouple1 for about 100 us. L of 0.5 um
-keeps its leakage off the bias} 1000 -700 0 0 0.2 0.2 {}
-T {holds gate2 at vss while en is low,
+T {holds gate1 at ib1, which bias ties to
+vss, while en is low. det_out rises when
+the detector turns off and would lift
+gate1 through Ccouple1 for about 100 us.
+Returned to ib1 and not to vss, so that
+it holds no voltage while en is high and
+its leakage does not pull gate1 down
+through Rbias1 at ff_hot} 1000 -700 0 0 0.2 0.2 {}
+T {holds gate2 at ib2 while en is low,
 as Moff1} 1380 -700 0 0 0.2 0.2 {}
 T {4 uA in, twice the second stage's,
 to slew Ccouple1. Two fingers of
@@ -226,7 +229,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 940 -630 0 1 {name=p69 lab=gate1}
 C {lab_pin.sym} 900 -600 0 0 {name=p70 lab=en_bar}
-C {lab_pin.sym} 940 -570 0 1 {name=p71 lab=vss}
+C {lab_pin.sym} 940 -570 0 1 {name=p71 lab=ib1}
 C {lab_pin.sym} 940 -600 0 1 {name=p72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=Moff2
 l=0.5u
@@ -238,5 +241,5 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 -630 0 1 {name=p73 lab=gate2}
 C {lab_pin.sym} 1280 -600 0 0 {name=p74 lab=en_bar}
-C {lab_pin.sym} 1320 -570 0 1 {name=p75 lab=vss}
+C {lab_pin.sym} 1320 -570 0 1 {name=p75 lab=ib2}
 C {lab_pin.sym} 1320 -600 0 1 {name=p76 lab=vss}
