@@ -56,6 +56,15 @@ Coupling MIMs too large for the 2 uA diode branches
    resistors were lengthened 2.5 times to keep the lower corners. The loads
    were raised to 28 kohm to win back the gain lost to the gate capacitance.
 
+First coupling MIM too small for the sensitivity
+   With the 4 pF first coupling MIM the model bench's sensitivity came out
+   at -68.1 dBm, 1.6 dB worse than before the cut. The rhigh resistor's
+   noise on that MIM, kT/C at the first gate, is most of the baseband's
+   input noise from 1 kHz to 1 MHz. The first MIM is back at 10 pF with its
+   7.3 Mohm resistor, and its diode branch takes 4 uA instead of 2 uA, so it
+   still slews the MIM while ``settle`` is high. The tail branch went from
+   18 to 17 uA to keep the supply power under 0.60 mW.
+
 .noise aborted by a save list
    A ``save`` list placed before ``.noise`` stops ngspice with "no data saved
    for Noise analysis". The ``save`` now comes only before the transient.

@@ -158,13 +158,16 @@ its gate on ``vss``, so it carries no current, and its cascode is widened
 from 20 to 23 um, because an unbiased cascode shows less drain capacitance
 than a biased one. The two stay within 0.6 fF at every corner
 (``injection_balance``, ``balance_dummy_current``). The baseband's stages
-run on about 17 uA each from 2 uA diodes, with loads of 28 kohm, and their
-coupling MIMs are cut to 4 pF and 2 pF, with rhigh resistors 2.5 times
-longer, so that the 2 uA branches recharge them while ``settle`` is high.
-The oscillator's tail branch in ``bias`` drops from 20 to 18 uA, and the
-reference, a 4 uA fold and the other branches take about 43 uA in all. The
-row ``supply_power_cut`` holds the supply power at tt to 0.60 mW, and every
-locked row stays met at every corner and in the mismatch samples.
+run on about 17 uA each, with loads of 28 kohm. The first stage's diode
+takes 4 uA, so that it slews the 10 pF first coupling MIM while ``settle``
+is high. That MIM keeps its size because its kT/C noise at the first gate
+is most of the input noise, and 4 pF cost 1.6 dB of sensitivity. The
+second stage's diode takes 2 uA, and its coupling MIM is cut to 2 pF with
+an rhigh resistor 2.5 times longer. The oscillator's tail branch in
+``bias`` drops from 20 to 17 uA, and the reference, a 4 uA fold and the
+other branches take about 44 uA in all. The row ``supply_power_cut`` holds
+the supply power at tt to 0.60 mW, and every locked row stays met at every
+corner and in the mismatch samples.
 
 The OOK bench splits the supply current over its listening window into
 branches. The coil's centre tap carries the oscillator's tail and the
