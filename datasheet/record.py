@@ -32,7 +32,8 @@ def runs_in(folder):
 
 def main():
     parser = argparse.ArgumentParser(description="Record the printed figures of signoff runs")
-    parser.add_argument("runs", nargs="+", help="output folders of signoff sim or signoff run")
+    parser.add_argument("runs", nargs="+",
+                        help="output folders of signoff sim or signoff run, each as FOLDER or FOLDER@REVISION")
     parser.add_argument("--out", required=True, help="record to write")
     parser.add_argument("--about", required=True, help="what the runs were, for the record's header")
     arguments = parser.parse_args()
@@ -40,11 +41,16 @@ def main():
     # Read every bench run
     entries = []
     origins = []
-    for folder in arguments.runs:
+    for given in arguments.runs:
+        # Take the revision from the clone, or from FOLDER@REVISION for a run
+        # made before the clone moved on
+        folder, _, revision = given.partition("@")
         root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(folder))))
-        revision, changed = rows.run_revision(root)
-        if changed:
-            raise DatasheetError(f"{root} has changes that are not committed; record a committed revision")
+        if not revision:
+            revision, changed = rows.run_revision(root)
+            if changed:
+                raise DatasheetError(f"{root} has changes that are not committed; "
+                                     "record a committed revision, or name it as FOLDER@REVISION")
         origins.append(f"{os.path.relpath(os.path.abspath(folder), root)} on revision {revision}")
         for bench, corner, path in runs_in(folder):
             printed = figures.read_figures(path)
