@@ -50,6 +50,8 @@ def main():
     parser.add_argument("--model-check", default="doc/datasheet/model_check.txt", help="record of make model-check")
     parser.add_argument("--settle", default="doc/datasheet/settle.txt", help="record of make settle")
     parser.add_argument("--readme", default="README.md", help="front page whose results block is generated")
+    parser.add_argument("--apart", action="append", default=[],
+                        help="BENCH=RECORD for a bench that the run did not run, taken from a record")
     arguments = parser.parse_args()
 
     # Find the run's clone and configuration
@@ -155,15 +157,22 @@ def main():
     print(f"wrote {model}", flush=True)
 
     # Write the tables of the other documents
-    figures_of_run = fragments.Run(run)
+    apart = {bench: fragments.Record(path) for bench, path in
+             (item.split("=", 1) for item in arguments.apart)}
+    figures_of_run = fragments.Run(run, apart)
     where = f"``{where}`` of {clone}"
     core_root, core_name, _ = locate(arguments.core)
     core_where = f"``build/signoff/{core_name}`` of {clone}"
+    # Take the model check's record, which a run outside CI writes
+    check = fragments.Record(arguments.model_check) if os.path.isfile(arguments.model_check) else None
+    if check is None:
+        print(f"warning: no {arguments.model_check}; the documents say that make model-check has no record",
+              flush=True)
     written = {
         "supporting.rst": fragments.supporting(figures_of_run, where),
         "power.rst": fragments.power(figures_of_run, fragments.Record(arguments.before), where),
         "model_fit.rst": fragments.model_fit(figures_of_run, where),
-        "model_check.rst": fragments.model_check(fragments.Record(arguments.model_check)),
+        "model_check.rst": fragments.model_check(check),
         "settle.rst": fragments.settle(fragments.Record(arguments.settle)),
         "logic.rst": fragments.logic(figures_of_run, where),
         "core.rst": fragments.core(os.path.join(core_root, "build", "signoff", core_name), core_where),
@@ -178,8 +187,7 @@ def main():
     core_verdict, _ = rows.read_statuses(os.path.join(core_root, "build", "signoff", core_name, "report.json"))
     verdicts = f"{name} SIGNOFF {verdict}, {core_name} SIGNOFF {core_verdict}"
     block = fragments.readme(figures_of_run, values, configuration, verdicts,
-                             where.replace("``", "`"), pending, fragments.Record(arguments.before),
-                             fragments.Record(arguments.model_check))
+                             where.replace("``", "`"), pending, fragments.Record(arguments.before), check)
     fragments.replace_block(arguments.readme, block)
     print(f"wrote the results of {arguments.readme}", flush=True)
 

@@ -3,7 +3,7 @@ rustle datasheet
 
 rustle is a 2.4 GHz wake-up receiver front end, delivered as an open hard
 macro for IHP SG13G2. It demodulates 100 kbit/s Manchester-coded OOK at
--30 dBm from a 1.0 V supply and draws about 0.6 mW at the typical corner
+-30 dBm from a 1.0 V supply and draws under 0.6 mW at the typical corner
 while it listens.
 
 The carrier injection-pulls an LC oscillator biased in moderate inversion, so
@@ -176,16 +176,18 @@ Operation
 ---------
 
 Raise ``en`` with ``settle`` high, and hold ``settle`` high for 3 us. The
-oscillator starts from its own noise within about 0.1 us. While ``settle`` is
+oscillator starts from its own noise within about 0.2 us. While ``settle`` is
 high, the baseband's coupling networks settle through their bias diodes
 instead of through their time constant of about 50 us. Open the listen
 window only after ``settle`` falls. The wake-up logic keeps this sequence
 for you in every on-time.
 
 Choose the bank code so that the free-running frequency lies near the
-channel, and trim it with ``vtune``. Adjacent codes overlap by the varactor
-range, so every frequency from 2.40 to 2.48 GHz is reached by some code at
-every corner.
+channel, and trim it with ``vtune`` between 0.2 V and vdd. Adjacent codes
+overlap by the varactor range, so every frequency from 2.40 to 2.48 GHz is
+reached by some code at every corner. Below 0.2 V the varactors' gate oxide
+would hold more than 1.32 V at the fast corner, where the tank swings
+highest.
 
 With ``en`` low every bias branch is off, and the receiver draws leakage
 only, as long as your reference source stops with ``en``. The verification

@@ -66,6 +66,15 @@ Benches
      - the core alone, in ``signoff/core.toml``
      - ``covered_pct``, ``added_ff``
 
+The plan asks that the oscillator keep at least twice A_min, 160 mV
+single-ended, at ss_cold with code 15 and the largest varactor capacitance,
+where its loop gain is lowest. It does not: the start-up bench's final
+amplitude there was 136 mV before the power cut and 110 mV after it, in
+``signoff sim`` runs of that bench on revisions 0a5f28a and 16c07da. The
+figure is printed as a progress line of the bench and no row judges it,
+so it is written here as a budget of the plan that is not met. The start-up
+row itself, which needs A_min, holds.
+
 A bench fails a dead oscillator. The least amplitude that counts is 80 mV
 single-ended. The OOK bench exits with an error when the space amplitude is
 below it, and the start-up bench prints the whole run length as t90 when the
@@ -148,7 +157,9 @@ falling.
 
 .. figure:: settle_tt.png
 
-   ``det_out`` and ``bb_out`` from enable at tt.
+   ``det_out`` and ``bb_out`` from enable at tt, drawn by
+   ``benches/settle_plot.py`` from the tt run of ``make settle`` named in the
+   table above.
 
 Power
 -----

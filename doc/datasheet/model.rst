@@ -14,9 +14,9 @@ product.
    * - figure
      - value at tt
    * - lowest and highest bb_out over the sweep
-     - 0.596 to 1.003 V
+     - 0.521 to 1.007 V
    * - input power at 1 dB compression of the bb_out step
-     - -33.5 dBm
+     - -60.0 dBm
 
 .. figure:: datasheet/swing_power.png
 
