@@ -194,8 +194,10 @@ def model_check(record):
     bench, corner = "model_check", "tt"
     table = [
         ["input power (``check_power_dbm``)", f"{number(record.get(bench, corner, 'check_power_dbm'), 2)} dBm"],
-        ["carrier against the settled f0 (``carrier_offset_khz``)",
+        ["carrier against the model's f0 (``carrier_offset_khz``)",
          f"{number(record.get(bench, corner, 'carrier_offset_khz'), 0)} kHz"],
+        ["carrier against the transistors' frequency in space (``space_offset_khz``)",
+         f"{number(record.get(bench, corner, 'space_offset_khz'), 0)} kHz"],
         ["detector step, transistors (``det_step_transistor_mv``)",
          f"{number(record.get(bench, corner, 'det_step_transistor_mv'), 3)} mV"],
         ["detector step, model (``det_step_model_mv``)",
@@ -342,11 +344,14 @@ def readme(run, values, configuration, verdicts, where, pending, before, check):
         lines.append("`make model-check`, the transistor OOK at the sensitivity beside the model, "
                      "has no recorded run yet.")
     else:
-        lines.append(f"At {check.get('model_check', 'tt', 'check_power_dbm'):.2f} dBm, on the settled "
-                     f"free-running frequency after a 5 us mark, the transistors' detector step was "
+        lines.append(f"`make model-check` ran the transistors at "
+                     f"{check.get('model_check', 'tt', 'check_power_dbm'):.2f} dBm with a 5 us mark "
+                     f"beside the model (recorded in `doc/datasheet/model_check.txt`). Its carrier sat "
+                     f"{check.get('model_check', 'tt', 'space_offset_khz'):.0f} kHz from the "
+                     f"transistors' own frequency in space, and the transistors' detector step was "
                      f"{check.get('model_check', 'tt', 'det_step_transistor_mv'):.3f} mV against "
-                     f"{check.get('model_check', 'tt', 'det_step_model_mv'):.3f} mV on the model "
-                     f"(`make model-check`, recorded in `doc/datasheet/model_check.txt`).")
+                     f"{check.get('model_check', 'tt', 'det_step_model_mv'):.3f} mV on the model. "
+                     "The model document says what that check shows.")
     lines.append("")
     if pending:
         lines.append("Open items in `signoff/pending`: " + ", ".join(f"`{item}`" for item in pending) + ".")

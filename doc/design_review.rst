@@ -242,8 +242,10 @@ its redraw in the drawn macro, which is not built yet.
      - Sensitivity is taken with the carrier on the settled frequency and a
        mark of at least one chip. Frequency calibration follows in the plan.
      - The model bench's ``sensitivity_dbm`` with the row
-       ``sensitivity_kept``, and ``make model-check``. The calibration is
-       not built yet.
+       ``sensitivity_kept``, and ``make model-check``, whose run after the
+       power cut put its carrier off the transistors' frequency, so the
+       transistors have not yet confirmed the figure (model document). The
+       calibration is not built yet.
 
 Review of the plan beyond the specification
 -------------------------------------------

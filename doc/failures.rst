@@ -317,6 +317,16 @@ Model bench's runs on another start-up file
    detector fit moved in its sixth digit. The bench now drops the variable
    for its own runs.
 
+Model check's carrier off the receiver's frequency
+   After the power cut, ``make model-check`` put its carrier 403 kHz from
+   the transistors' free-running frequency in space, far outside the lock
+   half-width of about 0.1 MHz at -69 dBm, and the transistors' detector
+   step came out at 0.025 mV against the model's 0.088 mV. The check adds
+   the drift of the model's core run from its first 50 ns to its settled f0
+   to the ``ook`` bench's own 50 ns frequency, and the two runs no longer
+   start alike. The fix is to take the carrier from the whole receiver's
+   settled frequency in its own run; it is not made yet.
+
 Values rounded by ``$&``
    ngspice writes a vector into a control command with six significant
    digits. A frequency given as ``ac lin 1 $&f0 $&f0`` would have moved the

@@ -134,10 +134,22 @@ bench's own transistor run gives, found by bisection to 0.01 dB. The row
 cut.
 
 ``make model-check`` runs the transistor OOK once at that power, outside CI,
-on the settled free-running frequency with a mark long enough to settle,
-beside the model with the same stimulus.
+with a mark long enough to settle, beside the model with the same stimulus.
+It is meant to put the carrier on the transistors' settled free-running
+frequency.
 
 .. include:: datasheet/model_check.rst
+
+The run after the power cut missed that aim. The check takes its carrier
+from the ``ook`` bench's frequency over its first 50 ns plus the drift from
+that to the settled f0 that the model's core run shows. After the cut, the
+whole receiver's first 50 ns no longer match the core run's, so the carrier
+landed about 0.4 MHz from the transistors' frequency, several times the lock
+half-width at that power. The transistors then beat instead of locking, and
+their step of a few tens of microvolts says nothing about the sensitivity.
+The model's figure therefore stands unconfirmed by transistors until the
+check takes its carrier from the receiver's own settled frequency, which is
+not built yet.
 
 Records
 -------
