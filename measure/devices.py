@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, vds
 
 # Models counted as MOS devices
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -158,21 +158,21 @@ def worst_voltage(data, devices):
     missing = [name for name in required(devices) if name not in data]
     if missing:
         raise MeasureError(f"the run saved no {', '.join(missing)}")
+    broken = [name for name in required(devices) if not np.all(np.isfinite(data[name]))]
+    if broken:
+        raise MeasureError(f"the run saved values that are not finite in {', '.join(broken)}")
 
-    def column(name):
-        return 0.0 if name is None else np.asarray(data[name], dtype=float)
-
-    worst = (-np.inf, None, None)
+    # Take every terminal pair as a pair for the peak of measure.vds
+    # A terminal on ground is a fixed level of 0 V there.
+    labelled = {}
     for device, drain, gate, source in devices:
-        pairs = {"gs": (gate, source), "gd": (gate, drain), "ds": (drain, source)}
-        for pair, (one, other) in pairs.items():
-            difference = np.abs(column(one) - column(other))
-            peak = float(np.max(difference))
-            if not np.isfinite(peak):
-                raise MeasureError(f"{device}: V{pair} is not finite")
-            if peak > worst[0]:
-                worst = (peak, device, pair)
-    return worst
+        for pair, (one, other) in (("gs", (gate, source)), ("gd", (gate, drain)), ("ds", (drain, source))):
+            labelled[f"{device} V{pair}"] = (device, pair, 0.0 if one is None else one,
+                                              0.0 if other is None else other)
+    volts, name = vds.peak_vds(data, [(label, one, other)
+                                      for label, (_, _, one, other) in labelled.items()])
+    device, pair, _, _ = labelled[name]
+    return volts, device, pair
 
 
 def from_run(folder, blocks, bench_instance="x_dut"):
