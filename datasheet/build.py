@@ -45,7 +45,7 @@ def main():
     parser.add_argument("--revision", help="revision of the run, where the clone's own is not it")
     parser.add_argument("--skip-model", action="store_true", help="leave out the model's plots")
     parser.add_argument("--document", default="doc/datasheet.rst", help="document that includes the fragments")
-    parser.add_argument("--core", default="build/signoff/core", help="signoff run of the core's configuration")
+    parser.add_argument("--core", help="signoff run of the core's configuration (default: the one beside the run)")
     parser.add_argument("--before", default="doc/datasheet/before_cut.txt", help="record of the runs before the power cut")
     parser.add_argument("--model-check", default="doc/datasheet/model_check.txt", help="record of make model-check")
     parser.add_argument("--settle", default="doc/datasheet/settle.txt", help="record of make settle")
@@ -161,8 +161,15 @@ def main():
              (item.split("=", 1) for item in arguments.apart)}
     figures_of_run = fragments.Run(run, apart)
     where = f"``{where}`` of {clone}"
-    core_root, core_name, _ = locate(arguments.core)
-    core_where = f"``build/signoff/{core_name}`` of {clone}"
+    core_root, core_name, _ = locate(arguments.core or os.path.join(root, "build", "signoff", "core"))
+    core_folder = os.path.join(core_root, "build", "signoff", core_name)
+    before = fragments.Record(arguments.before)
+    if arguments.core:
+        core_revision, core_changed = rows.run_revision(core_root)
+        core_clone = f"a clone at revision {core_revision}" + (" with changes not committed" if core_changed else "")
+    else:
+        core_clone = clone
+    core_where = f"``build/signoff/{core_name}`` of {core_clone}"
     # Take the model check's record, which a run outside CI writes
     check = fragments.Record(arguments.model_check) if os.path.isfile(arguments.model_check) else None
     if check is None:
@@ -170,12 +177,12 @@ def main():
               flush=True)
     written = {
         "supporting.rst": fragments.supporting(figures_of_run, where),
-        "power.rst": fragments.power(figures_of_run, fragments.Record(arguments.before), where),
+        "power.rst": fragments.power(figures_of_run, before, where),
         "model_fit.rst": fragments.model_fit(figures_of_run, where),
         "model_check.rst": fragments.model_check(check),
         "settle.rst": fragments.settle(fragments.Record(arguments.settle)),
         "logic.rst": fragments.logic(figures_of_run, where),
-        "core.rst": fragments.core(os.path.join(core_root, "build", "signoff", core_name), core_where),
+        "core.rst": fragments.core(core_folder, core_where),
     }
     for fragment_name, text in written.items():
         path = os.path.join(arguments.out, fragment_name)
@@ -184,10 +191,10 @@ def main():
         print(f"wrote {path}", flush=True)
 
     # Write the README's results
-    core_verdict, _ = rows.read_statuses(os.path.join(core_root, "build", "signoff", core_name, "report.json"))
+    core_verdict, _ = rows.read_statuses(os.path.join(core_folder, "report.json"))
     verdicts = f"{name} SIGNOFF {verdict}, {core_name} SIGNOFF {core_verdict}"
     block = fragments.readme(figures_of_run, values, configuration, verdicts,
-                             where.replace("``", "`"), pending, fragments.Record(arguments.before), check)
+                             where.replace("``", "`"), pending, before, check)
     fragments.replace_block(arguments.readme, block)
     print(f"wrote the results of {arguments.readme}", flush=True)
 
