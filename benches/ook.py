@@ -83,6 +83,11 @@ def main():
                 + window_mean(time, tran["i(v_reference)"], *LISTEN))
     figure("power_mw", vdd * current * 1e3)
 
+    # Supply power in space, before the carrier
+    idle = -(window_mean(time, tran["i(v_supply)"], *SPACE)
+             + window_mean(time, tran["i(v_reference)"], *SPACE))
+    figure("idle_power_mw", vdd * idle * 1e3)
+
     # Supply current by branch
     # The coil's centre tap carries the oscillator tail and the injection
     # device's current, which its own drain current takes out again. The
