@@ -4,30 +4,25 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np  # noqa: E402
 
+from fits import fit_core_run, fit_model, start_blocks  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure.envelope import (bandpass_fit, detector_fit, keyed_step, limit_fit,  # noqa: E402
-                              locked_pull, ratio_db, recovery_time, resonance, source_emf,
-                              threshold_power)
-from measure.oscillation import cycle_amplitudes, frequency  # noqa: E402
+from measure.envelope import keyed_step, ratio_db, source_emf, threshold_power  # noqa: E402
+from measure.oscillation import frequency  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.waveform import window_mean  # noqa: E402
+from runner import ROOT, Runner, number, run_commit  # noqa: E402
 
-ROOT = os.getcwd()
-BENCHES = os.path.join(ROOT, "benches")
 OSDI = os.path.join(ROOT, "build", "model", "mood.osdi")
-SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
-                         "libs.tech", "ngspice", ".spiceinit")
-JOBS = 3
 
 # OOK stimulus of the ook bench
 EMF_30DBM = 20e-3
@@ -36,12 +31,6 @@ MARK_START = 1.005e-6
 OOK_STOP = 1.5e-6
 SPACE = (0.8e-6, 1.0e-6)
 MARK = (1.3e-6, 1.5e-6)
-
-# Core run: free-running, the test current of -30 dBm, a larger one, recovery
-FREE = (0.35e-6, 0.45e-6)
-TEST_STEPS = [(0.45e-6, 20e-6), (0.7e-6, 60e-6), (0.82e-6, 0.0)]
-CORE_STOP = 0.9e-6
-LEVEL_WINDOW = 0.04e-6
 
 # FSK of 1 MHz deviation
 # The free-running frequency is placed half a lock range at -30 dBm under the
@@ -69,142 +58,6 @@ SENSITIVITY_RECORD = os.path.join(ROOT, "build", "model", "run", "spec", "model"
                                   "model_sensitivity.txt")
 
 OUTP, OUTN, DET = "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"
-
-
-def spice_environment():
-    """Environment in which the kit's .spiceinit finds its models.
-
-    ngspice reads the .spiceinit beside the deck, then the one in
-    SPICE_USERINIT_DIR, and only then the one in the folder it runs in. The
-    decks sit in benches/, so the variable is dropped and each run reads the
-    kit's .spiceinit of its run folder, as the bench's fits were made with.
-    """
-    environment = dict(os.environ)
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    environment["PDK"] = "ihp-sg13g2"
-    environment.pop("SPICE_USERINIT_DIR", None)
-    return environment
-
-
-def number(value, digits=9):
-    """A number as a deck parameter."""
-    return f"{value:.{digits}g}"
-
-
-def receiver_top():
-    """The rustle subcircuit of spice/rustle.spice, without its includes."""
-    with open(os.path.join(ROOT, "spice", "rustle.spice")) as handle:
-        lines = handle.read().splitlines()
-    starts = [i for i, line in enumerate(lines) if line.startswith(".subckt rustle ")]
-    if len(starts) != 1 or ".ends rustle" not in lines[starts[0]:]:
-        raise MeasureError("spice/rustle.spice: no single subcircuit rustle")
-    stop = lines.index(".ends rustle", starts[0])
-    return lines[starts[0]:stop + 1]
-
-
-class Runner:
-    """Decks of benches/ run in folders of their own, at most JOBS at once.
-
-    Each run folder holds the kit's .spiceinit, corner.inc with the corner
-    and cells of this run, and the deck's parameters in DECK.param.
-    ngspice looks for an include in the folder that it runs in before the
-    deck's own folder, so these files serve the deck in benches/ unchanged.
-    """
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        if not os.path.isfile(self.netlist):
-            raise MeasureError(f"{self.netlist}: no such netlist")
-        if not os.path.isfile(SPICEINIT):
-            raise MeasureError(f"{SPICEINIT}: the kit's .spiceinit is missing")
-        self.running = {}
-        self.corner = "\n".join([
-            ".include " + self.header,
-            ".include " + self.netlist,
-            ".include " + os.path.join(ROOT, "spice", "lumped.spice")])
-
-        # Give a run's '.include ../spice/rustle.spice' this corner's cells
-        # under the receiver's top level, in place of the project's.
-        os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
-        self.top = os.path.join(folder, "spice", "rustle.spice")
-        with open(self.top, "w") as handle:
-            handle.write("* rustle top level on the corner of this run, written by benches/model.py\n\n"
-                         + self.corner + "\n\n" + "\n".join(receiver_top()) + "\n")
-
-    def prepare(self, name, deck, parameters=None, files=None):
-        """A run folder for a deck, with its parameters and any other files."""
-        folder = os.path.join(self.folder, name)
-        os.makedirs(folder, exist_ok=True)
-        shutil.copy(SPICEINIT, os.path.join(folder, ".spiceinit"))
-        written = {"corner.inc": "* Corner and cells of this run, written by benches/model.py\n"
-                                 + self.corner + "\n"}
-        if parameters is not None:
-            lines = [f".param {key}={value}" for key, value in parameters.items()]
-            written[deck.replace(".sp", ".param")] = (
-                f"* Parameters of benches/{deck} for this run, written by benches/model.py\n"
-                + "\n".join(lines) + "\n")
-        written.update(files or {})
-        for file, text in written.items():
-            with open(os.path.join(folder, file), "w") as handle:
-                handle.write(text)
-        return folder
-
-    def start(self, name, deck, parameters=None, files=None):
-        """Prepare a run and start ngspice on it, waiting for a free slot."""
-        folder = self.prepare(name, deck, parameters, files)
-        while len(self.running) >= JOBS:
-            self.poll()
-            time.sleep(1)
-        log_path = os.path.join(folder, deck.replace(".sp", ".log"))
-        log = open(log_path, "w")
-        process = subprocess.Popen(["ngspice", "-b", os.path.join(BENCHES, deck)], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT, env=spice_environment())
-        self.running[name] = (process, log, log_path, time.time())
-        progress(f"started {name} (benches/{deck})")
-        return folder
-
-    def poll(self):
-        """Collect finished runs, failing on any error."""
-        for name, (process, log, log_path, started) in list(self.running.items()):
-            if process.poll() is None:
-                continue
-            log.close()
-            del self.running[name]
-            check_log(log_path, process.returncode)
-            progress(f"finished {name} in {time.time() - started:.0f} s")
-
-    def wait(self, name=None):
-        """Wait for one run, or for every run."""
-        while (name in self.running) if name else self.running:
-            self.poll()
-            time.sleep(1)
-
-    def run(self, name, deck, parameters=None, files=None):
-        """Run one deck to its end."""
-        folder = self.start(name, deck, parameters, files)
-        self.wait(name)
-        return folder
-
-
-def check_log(path, returncode):
-    """Fail on a non-zero exit or an error line in an ngspice log."""
-    with open(path) as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|failed|singular matrix|timestep too small", line, re.I)]
-    if returncode != 0 or bad:
-        raise MeasureError(f"{path}: ngspice exit {returncode}; " + "; ".join(bad[:5]))
-
-
-def echoed(path, name):
-    """A value that a deck echoed as 'name = number' into its log."""
-    with open(path) as handle:
-        found = re.findall(rf"^{name} = (\S+)$", handle.read(), re.M)
-    if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} lines give {name}")
-    return float(found[0])
 
 
 # Transistor OOK
@@ -246,126 +99,6 @@ def ook_figures(folder):
         raise MeasureError(f"benches/ook.py failed on {folder}: {result.stderr.strip()}")
     return {name: float(value)
             for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-
-
-# Block runs
-
-def start_core(runner):
-    """Core with its bias, free-running and then pulled by a test current."""
-    (pull, i_pull), (strong, i_strong), (release, _) = TEST_STEPS
-    parameters = {
-        "t_pull": number(pull, 6), "t_pull_end": number(pull + 1e-9, 6),
-        "i_pull": number(i_pull, 6),
-        "t_strong": number(strong, 6), "t_strong_end": number(strong + 1e-9, 6),
-        "i_strong": number(i_strong, 6),
-        "t_release": number(release, 6), "t_release_end": number(release + 1e-9, 6),
-        "t_stop": number(CORE_STOP, 6)}
-    return runner.start("core", "model_core.sp", parameters)
-
-
-# Steps of the detector's supply side for the large-signal baseband run
-BB_STEPS_MV = [5, -5, 10, -10, 20, -20, 40, -40, 80, -80]
-BB_STEP = 0.3e-6
-
-
-def start_bb_tran(runner):
-    """Baseband driven by the detector through steps of the tank level."""
-    parameters = {}
-    for i, step in enumerate(BB_STEPS_MV):
-        on = (2 * i + 1) * BB_STEP
-        off = on + BB_STEP
-        n = i + 1
-        parameters.update({f"on_{n}": number(on, 6), f"up_{n}": number(on + 1e-9, 6),
-                           f"off_{n}": number(off, 6), f"down_{n}": number(off + 1e-9, 6),
-                           f"level_{n}": number(step * 1e-3, 6)})
-    parameters["t_stop"] = number((2 * len(BB_STEPS_MV) + 1) * BB_STEP, 6)
-    return runner.start("bb_tran", "model_bb_tran.sp", parameters)
-
-
-# Fits
-
-def fit_core(folder, f_test):
-    """A0, free-running frequency, pull per test current, recovery, detector."""
-    tran = read_table(os.path.join(folder, "core_tran.txt"),
-                      ["time", "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"])
-    diff = tran["v(x_dut.outp)"] - tran["v(x_dut.outn)"]
-    centres, single = cycle_amplitudes(tran["time"], diff)
-    amplitude = 2 * single
-
-    # Average the amplitude at the end of a step
-    def level(stop):
-        inside = (centres >= stop - LEVEL_WINDOW) & (centres <= stop)
-        if not np.any(inside):
-            raise MeasureError(f"no whole cycle before {stop:.4g} s")
-        return amplitude[inside].mean()
-
-    # Measure the free-running amplitude, frequency and tank level
-    a0 = level(FREE[1])
-    inside = (tran["time"] >= FREE[0]) & (tran["time"] <= FREE[1])
-    f0 = frequency(tran["time"][inside], diff[inside], cycles=200)
-    tank_level = window_mean(tran["time"], (tran["v(x_dut.outp)"] + tran["v(x_dut.outn)"]) / 2,
-                             *FREE)
-
-    # Measure the step of the first test current
-    current = TEST_STEPS[0][1]
-    a_pulled = level(TEST_STEPS[1][0])
-    step = a_pulled - a0
-
-    # Fit the recovery after the last step
-    # Only the cycles within 1.5 steps of A0 are fitted, where R I1(A) - A is
-    # still straight.
-    off = TEST_STEPS[-1][0]
-    late = (centres > off) & (np.abs(amplitude - a0) <= 1.5 * abs(step))
-    if np.count_nonzero(late) < 6:
-        raise MeasureError("too few cycles in the recovery")
-    first = centres[late][0]
-    recovery = recovery_time(centres, amplitude, first, first + 30e-9)
-
-    # Take out the phase that the test offset leaves
-    # The test current sits at the 50 ns frequency of the ook bench, off the
-    # settled f0, so the pulled tank locks at sin phi = dw A / (w0/2Q R I).
-    pull = locked_pull(step, current, 2 * np.pi * (f_test - f0), a_pulled, recovery)
-    progress(f"test current {current * 1e6:.0f} uA lifts the differential amplitude by "
-             f"{step * 1e3:.2f} mV at {(f_test - f0) / 1e6:+.2f} MHz from f0")
-
-    # Fit the detector on the tank from the free-running window on
-    chosen = centres >= FREE[0]
-    det = np.interp(centres[chosen], tran["time"], tran["v(x_dut.det_out)"])
-    d0, d1, d2, tau_d = detector_fit(centres[chosen], amplitude[chosen], det, a0)
-    return dict(f0=f0, a0=a0, tank_level=tank_level, pull=pull, recovery=recovery,
-                d0=d0, d1=d1, d2=d2, tau_d=tau_d, test_offset=f_test - f0)
-
-
-def fit_tank(folder):
-    """Resistance, quality and frequency of the tank with the tail off."""
-    table = read_table(os.path.join(folder, "tank_ac.txt"), ["frequency", "impedance"])
-    return resonance(table["frequency"], table["impedance"])
-
-
-def fit_bb(ac_folder, tran_folder):
-    """Baseband poles, gain and output range."""
-    table = read_table(os.path.join(ac_folder, "bb_gain.txt"), ["frequency", "gain"])
-    gain, f_low1, f_low2, f_high = bandpass_fit(table["frequency"], table["gain"])
-    quiescent = echoed(os.path.join(ac_folder, "model_bb_ac.log"), "bb_quiescent")
-
-    # Compare the levels reached with the linear steps
-    tran = read_table(os.path.join(tran_folder, "bb_tran.txt"),
-                      ["time", "v(det_out)", "v(bb_out)"])
-    linear, reached = [], []
-    for i in range(len(BB_STEPS_MV)):
-        on = (2 * i + 1) * BB_STEP
-        before = (on - 0.1e-6, on)
-        late = (on + BB_STEP - 0.1e-6, on + BB_STEP)
-        det_step = (window_mean(tran["time"], tran["v(det_out)"], *late)
-                    - window_mean(tran["time"], tran["v(det_out)"], *before))
-        rest = window_mean(tran["time"], tran["v(bb_out)"], *before)
-        linear.append(gain * det_step)
-        reached.append(window_mean(tran["time"], tran["v(bb_out)"], *late) - rest + quiescent)
-    progress("baseband linear step and level reached: " + ", ".join(
-        f"{a * 1e3:+.0f} mV {b:.3f} V" for a, b in zip(linear, reached)))
-    high, low = limit_fit(linear, reached, quiescent)
-    return dict(gain=gain, f_low1=f_low1, f_low2=f_low2, f_high=f_high,
-                bb_q=quiescent, bb_high=high, bb_low=low)
 
 
 # Model runs
@@ -440,19 +173,6 @@ def start_pattern(runner, name, receiver, points, stop):
     return runner.start(f"model/{name}", "model_pattern.sp", parameters, files)
 
 
-def run_commit():
-    """Commit of the clone, marked when tracked files have changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                 cwd=ROOT, capture_output=True, text=True,
-                                 check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (no git)"
-    return head + (" with uncommitted changes" if changed else "")
-
-
 def write_record(path, header, rows):
     """A record of plain columns under a header of names."""
     with open(path, "w") as handle:
@@ -508,71 +228,6 @@ def find_sensitivity(runner, receiver, gain, noise):
         return swing
 
     return threshold_power(swing_at, target, *SEARCH_DBM, RESOLUTION_DB) + (target,)
-
-
-def start_blocks(runner):
-    """Start the block runs, the core's first, as the longest."""
-    return {"core": start_core(runner), "tank": runner.start("tank", "model_tank.sp"),
-            "bb_ac": runner.start("bb_ac", "model_bb_ac.sp"), "bb_tran": start_bb_tran(runner)}
-
-
-def fit_core_run(runner, blocks):
-    """Frequency of the core run's test current and the fit of that run."""
-    runner.wait("core")
-    f_test = echoed(os.path.join(blocks["core"], "model_core.log"), "f0")
-    return f_test, fit_core(blocks["core"], f_test)
-
-
-def fit_model(runner, blocks, core):
-    """Fit the model on the block runs; its parameters and the figures of the fit."""
-    f_test, core_fit = core
-    f0 = core_fit["f0"]
-    inj = runner.run("inj", "model_inj.sp", {"f_inj": number(f0),
-                                             "tank_level": number(core_fit["tank_level"], 6)})
-    g_inj = echoed(os.path.join(inj, "model_inj.log"), "g_inj")
-    outp_share = echoed(os.path.join(inj, "model_inj.log"), "outp_share")
-    for name in ("tank", "bb_ac", "bb_tran"):
-        runner.wait(name)
-    r_off, q_off, f_off = fit_tank(blocks["tank"])
-    bb = fit_bb(blocks["bb_ac"], blocks["bb_tran"])
-
-    # Derive the oscillator parameters
-    # The pulled level gives R/k and the recovery gives (w0/2Q) k, so the
-    # pulled oscillator fixes only their product (w0/2Q) R. R is taken from
-    # the tank with its tail off, which then sets Q and k.
-    rate = 1 / core_fit["recovery"]
-    half_bandwidth = rate * core_fit["pull"] / r_off
-    k = r_off / core_fit["pull"]
-    q = 2 * np.pi * f0 / (2 * half_bandwidth)
-    parameters = dict(f0=f0, q=q, r=r_off, a0=core_fit["a0"], k=k, g_inj=g_inj,
-                      d0=core_fit["d0"], d1=core_fit["d1"], d2=core_fit["d2"],
-                      tau_d=core_fit["tau_d"], **bb)
-    progress(f"tank with its tail off peaks at {f_off / 1e9:.4f} GHz with Q {q_off:.2f}")
-    progress(f"outp carries {outp_share:.2f} of the differential injected current")
-
-    figure("f0_ghz", f0 / 1e9)
-    figure("f0_50ns_ghz", f_test / 1e9)
-    figure("a0_v", parameters["a0"])
-    figure("half_bandwidth_mhz", half_bandwidth / (2 * np.pi) / 1e6)
-    figure("q_tank", q)
-    figure("q_tank_off", q_off)
-    figure("r_tank_ohm", r_off)
-    figure("recovery_slope", k)
-    figure("recovery_time_ns", core_fit["recovery"] * 1e9)
-    figure("pull_ohm", core_fit["pull"])
-    figure("g_inj_us", g_inj * 1e6)
-    figure("det_level_v", parameters["d0"])
-    figure("det_slope", parameters["d1"])
-    figure("det_curvature_per_v", parameters["d2"])
-    figure("tau_det_ns", parameters["tau_d"] * 1e9)
-    figure("f_low1_khz", bb["f_low1"] / 1e3)
-    figure("f_low2_khz", bb["f_low2"] / 1e3)
-    figure("f_high_khz", bb["f_high"] / 1e3)
-    figure("gain_db", 20 * np.log10(bb["gain"]))
-    figure("bb_quiescent_v", bb["bb_q"])
-    figure("bb_high_v", bb["bb_high"])
-    figure("bb_low_v", bb["bb_low"])
-    return parameters, half_bandwidth, f_test
 
 
 def check(runner, receiver, parameters, power, ook_folder, offset_hz):
