@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from fits import fit_core_run, fit_model, start_blocks  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.envelope import keyed_step, ratio_db, source_emf, threshold_power  # noqa: E402
-from measure.oscillation import frequency  # noqa: E402
+from measure.oscillation import frequency, window_frequency  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.waveform import window_mean  # noqa: E402
@@ -52,6 +52,12 @@ CHIP_STOP = MARK_START + CHIP
 NOISE_FACTOR = 4
 SEARCH_DBM = (-100.0, -20.0)
 RESOLUTION_DB = 0.01
+
+# Free run of the check's deck, whose frequency the check's carrier takes
+# The free-running frequency rises by about 1.2 MHz over the first 0.6 us
+# after en as det_out settles, and holds to a few kHz after that. en is high
+# from the start of the OOK deck.
+SETTLED = (0.6e-6, 1.0e-6)
 
 # Record that make model-check reads, from the run of make model-params
 SENSITIVITY_RECORD = os.path.join(ROOT, "build", "model", "run", "spec", "model", "tt",
@@ -230,10 +236,31 @@ def find_sensitivity(runner, receiver, gain, noise):
     return threshold_power(swing_at, target, *SEARCH_DBM, RESOLUTION_DB) + (target,)
 
 
-def check(runner, receiver, parameters, power, ook_folder, offset_hz):
+def settled_offset(runner, free_folder):
+    """Carrier offset of the OOK deck that puts its carrier on the settled frequency.
+
+    The deck sets its carrier from its own first 50 ns, to six digits, and
+    adds the offset to it.
+    """
+    runner.wait(os.path.relpath(free_folder, runner.folder))
+    tran = read_table(os.path.join(free_folder, "ook_tran.txt"), ["time", OUTP, OUTN])
+    settled = window_frequency(tran["time"], tran[OUTP] - tran[OUTN], *SETTLED)
+    early = ook_carrier(free_folder, runner)
+    progress(f"check: free run settles at {settled / 1e9:.6f} GHz over {SETTLED[0] * 1e6:.1f} to "
+             f"{SETTLED[1] * 1e6:.1f} us, {(settled - early) / 1e6:+.3f} MHz from its 50 ns "
+             "frequency")
+    figure("f0_settled_ghz", settled / 1e9)
+    return settled - early
+
+
+def check(runner, receiver, parameters, power, ook_folder, offset_hz, free_folder):
     """Transistor OOK of one chip at the check's power beside the model."""
     f0 = parameters["f0"]
-    carrier = ook_carrier(ook_folder, runner) + offset_hz
+    early = ook_carrier(ook_folder, runner)
+    if early != ook_carrier(free_folder, runner):
+        raise MeasureError(f"the check's deck gave a 50 ns frequency of {early / 1e9:.6f} GHz, "
+                           "not that of its free run, so the carrier is off the settled frequency")
+    carrier = early + offset_hz
     progress(f"check: carrier at {carrier / 1e9:.6f} GHz, {(carrier - f0) / 1e3:+.1f} kHz "
              "from the model's f0")
     start_model(runner, "check", receiver, (0, source_emf(power)),
@@ -274,26 +301,22 @@ def main():
              f"commit {commit}")
 
     # Start the transistor OOK first, as the longest
-    # The check's run waits for the settled f0 of the core run instead.
+    # The check starts a free run of its own deck instead, with the carrier off.
     if options.check:
         power, source = check_power()
         progress(f"check at {power:.2f} dBm, {source}")
+        free_folder = start_ook(runner, "check_free", 0.0, 0.0, SETTLED[1])
     else:
         ook_folder = start_ook(runner, "ook", 0.0, EMF_30DBM, OOK_STOP)
 
     # Fit the model on block runs
     blocks = start_blocks(runner)
-    core = fit_core_run(runner, blocks)
 
-    # Put the check's carrier on the settled f0
-    # The ook bench sets its carrier from the same 50 ns run as the core run,
-    # to six digits, and adds the offset to it.
+    # Put the check's carrier on the free run's settled frequency
     if options.check:
-        f_test, core_fit = core
-        offset_hz = core_fit["f0"] - f_test
-        progress(f"check: carrier offset {offset_hz / 1e6:+.3f} MHz from the 50 ns frequency "
-                 "puts it on the settled f0")
+        offset_hz = settled_offset(runner, free_folder)
         ook_folder = start_ook(runner, "check", offset_hz, source_emf(power), CHIP_STOP)
+    core = fit_core_run(runner, blocks)
     parameters, half_bandwidth, f_test = fit_model(runner, blocks, core)
     f0 = parameters["f0"]
 
@@ -312,7 +335,7 @@ def main():
     figure("lock_range_mhz", 2 * lock / 1e6)
 
     if options.check:
-        check(runner, receiver, parameters, power, ook_folder, offset_hz)
+        check(runner, receiver, parameters, power, ook_folder, offset_hz, free_folder)
         return
 
     # Place the transistor OOK's carrier against the model's f0

@@ -324,8 +324,9 @@ Model check's carrier off the receiver's frequency
    step came out at 0.025 mV against the model's 0.088 mV. The check adds
    the drift of the model's core run from its first 50 ns to its settled f0
    to the ``ook`` bench's own 50 ns frequency, and the two runs no longer
-   start alike. The fix is to take the carrier from the whole receiver's
-   settled frequency in its own run; it is not made yet.
+   start alike. The check now runs its own deck with the carrier off first,
+   and puts the carrier on the receiver's frequency over 0.6 to 1.0 us after
+   ``en`` in that run.
 
 Values rounded by ``$&``
    ngspice writes a vector into a control command with six significant

@@ -99,7 +99,9 @@ block runs of the same netlists that signoff simulates, with the core
 extracted. Each block run is a plain deck in ``benches/`` (``model_core.sp``,
 ``model_tank.sp``, ``model_inj.sp``, ``model_bb_ac.sp``, ``model_bb_tran.sp``)
 whose settings are ``.param`` lines in an include that the script writes
-beside the run, so nothing rewrites a deck's text. It then runs the
+beside the run, so nothing rewrites a deck's text. ``benches/fits.py`` holds
+the block runs and their fits, and ``benches/runner.py`` runs the decks a
+few at a time. The bench then runs the
 transistor OOK of ``benches/ook.sp`` through its own parameters and the
 model with the same stimulus. Its rows are at tt only, so signoff runs it
 once. The model is never adjusted to the transistor OOK that it is compared
@@ -134,22 +136,28 @@ bench's own transistor run gives, found by bisection to 0.01 dB. The row
 cut.
 
 ``make model-check`` runs the transistor OOK once at that power, outside CI,
-with a mark long enough to settle, beside the model with the same stimulus.
-It is meant to put the carrier on the transistors' settled free-running
-frequency.
+beside the model with the same stimulus. It first runs the same deck with
+the carrier off, up to 1 us after ``en``, and takes the receiver's
+free-running frequency over 0.6 to 1.0 us (``f0_settled_ghz``), after the
+rise of about 1.2 MHz with which the frequency follows ``det_out`` as it
+settles. The check's own run then puts its carrier there, with a space up
+to 1 us and a mark of one chip (5 us), long enough for the pull-in at that
+power. The check prints the carrier's offset from the transistors'
+frequency over the last 0.2 us of space (``space_offset_khz``), which lies
+within a few tens of kHz, inside the lock half-width of about 0.1 MHz at
+-69 dBm.
 
 .. include:: datasheet/model_check.rst
 
-The run after the power cut missed that aim. The check takes its carrier
-from the ``ook`` bench's frequency over its first 50 ns plus the drift from
-that to the settled f0 that the model's core run shows. After the cut, the
-whole receiver's first 50 ns no longer match the core run's, so the carrier
-landed about 0.4 MHz from the transistors' frequency, several times the lock
-half-width at that power. The transistors then beat instead of locking, and
-their step of a few tens of microvolts says nothing about the sensitivity.
-The model's figure therefore stands unconfirmed by transistors until the
-check takes its carrier from the receiver's own settled frequency, which is
-not built yet.
+The recorded run above was made before the check took its carrier from its
+own free run. It took its carrier from the ``ook`` bench's frequency over
+its first 50 ns plus the drift from that to the settled f0 that the model's
+core run shows. After the power cut, the whole receiver's first 50 ns no
+longer matched the core run's, so the carrier landed about 0.4 MHz from the
+transistors' frequency, several times the lock half-width at that power.
+The transistors then beat instead of locking, and their step of a few tens
+of microvolts says nothing about the sensitivity. The model's figure stands
+unconfirmed by transistors until the check is recorded again.
 
 Records
 -------

@@ -55,6 +55,21 @@ def frequency(time, diff, cycles=10):
     return cycles / (crossings[-1] - crossings[-1 - cycles])
 
 
+def window_frequency(time, diff, start, stop):
+    """Mean oscillation frequency over every whole period between start and stop."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    if stop <= start:
+        raise MeasureError("window has no length")
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    crossings = rising_crossings(time, diff)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < 2:
+        raise MeasureError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
 def sustains(amplitudes, cycles=10, ratio=0.9, a_min=A_MIN):
     """True where the tank keeps oscillating rather than ringing down.
 

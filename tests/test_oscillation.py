@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.oscillation import (A_MIN, cycle_amplitudes, frequency, rising_crossings,
-                                 sustains, t90)
+                                 sustains, t90, window_frequency)
 
 F0 = 2.44e9
 
@@ -25,6 +25,24 @@ def test_amplitude_is_single_ended_peak():
 def test_frequency_of_sine():
     time, diff = tank(lambda t: 0.15 + 0 * t)
     assert frequency(time, diff) == pytest.approx(F0, rel=1e-4)
+
+
+def test_window_frequency_of_rising_frequency():
+    # The frequency rises by 10 MHz over 20 ns, so 10 to 19 ns averages F0 + 7.25 MHz.
+    slope = 10e6 / 20e-9
+    time = np.arange(0, 20e-9, 1e-12)
+    diff = np.sin(2 * np.pi * (F0 * time + slope * time ** 2 / 2))
+    print("window frequency of a chirp over its second half")
+    assert window_frequency(time, diff, 10e-9, 19e-9) == pytest.approx(F0 + 7.25e6, abs=0.2e6)
+
+
+def test_window_frequency_outside_data_or_short_fails():
+    time, diff = tank(lambda t: 0.15 + 0 * t)
+    print("window frequency beyond the data and over less than a period")
+    with pytest.raises(MeasureError, match="outside the data"):
+        window_frequency(time, diff, 10e-9, 20e-9)
+    with pytest.raises(MeasureError, match="no whole period"):
+        window_frequency(time, diff, 5e-9, 5.3e-9)
 
 
 def test_rising_crossing_is_not_falling():
