@@ -136,19 +136,20 @@ flow:
 	$(PYTHON) flow/run.py --out build/flow
 	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/wake_top/base/6_final.gds doc/logic_layout.png --size 600 600
 
-# Settling from enable at three corners, and with a 100 ns en edge at two
-# Each run takes 30 to 40 CPU-minutes, so run them side by side with -j5.
+# Settling from enable on the real supply, at three corners and with a 100 ns en edge at two
+# Each corner runs the shortest settle, and the longer ones only where it
+# does not hold. A run takes about half an hour, so run the corners side by
+# side with -j5.
 settle: $(SETTLE_CORNERS:%=settle-%) $(SLOW_SETTLE_CORNERS:%=settle-slow-%)
-	$(PYTHON) benches/settle_plot.py build/runs/settle-tt/spec/settle/tt doc/settle_tt.png
-	$(PYTHON) datasheet/record.py $(SETTLE_CORNERS:%=build/runs/settle-%) \
-		$(SLOW_SETTLE_CORNERS:%=build/runs/settle-slow-%) --out doc/datasheet/settle.txt \
-		--about "make settle, the settling from enable outside CI"
+	$(PYTHON) benches/settle_plot.py build/runs/settle-tt-1.25/spec/settle/tt_settle_us_1.25 doc/settle_tt.png
+	$(PYTHON) datasheet/record.py build/runs/settle-*-[0-9]* --out doc/datasheet/settle.txt \
+		--about "make settle, the settling from enable on the real supply outside CI"
 
 settle-slow-%: netlist layout extracted
-	signoff sim runs/outside.toml settle --corner $*_slow_en --out build/runs/settle-slow-$*
+	$(PYTHON) runs/settle.py $*_slow_en --first-only
 
 settle-%: netlist layout extracted
-	signoff sim runs/outside.toml settle --corner $* --out build/runs/settle-$*
+	$(PYTHON) runs/settle.py $*
 
 # Every receiver bench at the crossings of the corners, outside CI
 CROSSINGS_JOBS ?= 4

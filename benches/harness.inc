@@ -1,7 +1,17 @@
 * Receiver harness
 
-* Supply
+* Supply, ideal unless a bench sets supply_ohms
+* A bench that sets supply_ohms above zero, after including this file, feeds
+* vdd through that resistance with supply_farads on the pin, as a real supply
+* does. v_supply meters the supply current either way.
+.param supply_ohms=0 supply_farads=1u
+.if (supply_ohms > 0)
+v_supply vdd_source 0 {vdd}
+r_supply vdd_source vdd {supply_ohms}
+c_supply vdd 0 {supply_farads}
+.else
 v_supply vdd 0 {vdd}
+.endif
 
 * Reference current, gated by en
 * v_reference carries the current into iref alone, and the mirror's input

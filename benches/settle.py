@@ -1,4 +1,4 @@
-"""Baseband settling from enable"""
+"""Settling from enable"""
 
 import os
 import sys
@@ -11,11 +11,29 @@ from measure import MeasureError  # noqa: E402
 from measure.oscillation import rising_crossings  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
-from measure.waveform import settling_time, window_mean  # noqa: E402
+from measure.waveform import movement, settling_time, window_mean  # noqa: E402
 
 TOLERANCE = 5e-3
 DETECTOR_TOLERANCE = 0.2e-3
 FINAL = 0.5e-6
+
+# Movement from 0.5 us after settle falls to the end, and what the slicer takes
+# The slicer tolerates 1 mV at bb_out, which is 0.02% of the tail.
+MOVEMENT_START = 0.5e-6
+BB_LIMIT_MV = 1.0
+TAIL_LIMIT_PCT = 0.02
+
+# Running means that drop the tank's ripple
+# The coil's centre tap carries the tank's ripple at twice its frequency, so
+# the tail is averaged over 0.5 us, far longer than that ripple and far
+# shorter than the tail's settling of several microseconds. bb_out has no
+# such ripple, and 50 ns keeps its 3 MHz band.
+TAIL_WINDOW = 0.5e-6
+BB_WINDOW = 50e-9
+
+# Coil halves and injection device
+COIL = ["i(l.x_dut.x_coil.l_plus)", "i(l.x_dut.x_coil.l_minus)"]
+INJECTION = "@n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]"
 
 
 def first_crossing(time, value, level):
@@ -33,13 +51,16 @@ def main():
     # Read the run
     progress("reading settle_tran.txt")
     tran = read_table(os.path.join(folder, "settle_tran.txt"),
-                      ["time", "v(bb_out)", "v(x_dut.det_out)", "v(en)", "v(settle)"])
+                      ["time", "v(bb_out)", "v(x_dut.det_out)", "v(en)", "v(settle)", "v(vdd)",
+                       "i(v_supply)"] + COIL + [INJECTION])
     time, out, detector = tran["time"], tran["v(bb_out)"], tran["v(x_dut.det_out)"]
 
     # Take both edges from the saved pins
     enabled = first_crossing(time, tran["v(en)"], vdd / 2)
     released = first_crossing(time, -tran["v(settle)"], -vdd / 2)
-    progress(f"en rises at {enabled * 1e6:.3f} us, settle falls at {released * 1e6:.3f} us")
+    progress(f"en rises at {enabled * 1e6:.3f} us, settle falls at {released * 1e6:.3f} us, "
+             f"the run ends at {time[-1] * 1e6:.3f} us")
+    figure("settle_us", (released - enabled) * 1e6)
 
     # Final levels over the end of the run
     final = window_mean(time, out, time[-1] - FINAL, time[-1])
@@ -54,6 +75,35 @@ def main():
 
     # Baseband ready after settle falls
     figure("ready_us", settling_time(time, out, released, TOLERANCE, final) * 1e6)
+
+    # Tail: the centre tap's current less the injection device's
+    tail = -(tran[COIL[0]] + tran[COIL[1]]) - tran[INJECTION]
+    start, stop = released + MOVEMENT_START, time[-1]
+    if stop <= start:
+        raise MeasureError(f"the run ends {(stop - released) * 1e6:.3f} us after settle falls, "
+                           f"before the movement window opens at {MOVEMENT_START * 1e6:.1f} us")
+    tail_mean = window_mean(time, tail, start, stop)
+    figure("tail_ua", tail_mean * 1e6)
+    figure("supply_ua", -window_mean(time, tran["i(v_supply)"], start, stop) * 1e6)
+
+    # Movement from 0.5 us after settle falls to the end
+    progress(f"movement from {start * 1e6:.3f} to {stop * 1e6:.3f} us, of running means over "
+             f"{BB_WINDOW * 1e9:.0f} ns for bb_out and {TAIL_WINDOW * 1e6:.1f} us for the tail")
+    bb_move = movement(time, out, start, stop, BB_WINDOW) * 1e3
+    tail_move = movement(time, tail, start, stop, TAIL_WINDOW)
+    tail_move_pct = tail_move / tail_mean * 100
+    figure("bb_move_mv", bb_move)
+    figure("tail_move_ua", tail_move * 1e6)
+    figure("tail_move_pct", tail_move_pct)
+    figure("vdd_move_mv", movement(time, tran["v(vdd)"], start, stop, BB_WINDOW) * 1e3)
+
+    # Judge against what the slicer takes
+    holds = bb_move <= BB_LIMIT_MV and tail_move_pct <= TAIL_LIMIT_PCT
+    progress(f"settle of {(released - enabled) * 1e6:.3f} us "
+             + ("holds" if holds else "does not hold")
+             + f": bb_out moves {bb_move:.3f} mV against {BB_LIMIT_MV} mV, the tail "
+             f"{tail_move_pct:.4f}% against {TAIL_LIMIT_PCT}%")
+    figure("holds", int(holds))
 
 
 if __name__ == "__main__":

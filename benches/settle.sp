@@ -1,20 +1,39 @@
-rustle settling from enable
+rustle settling from enable on a real supply
 
 .include ../spice/rustle.spice
 .include harness.inc
 .include enable.inc
 
-* Enable at 10 ns, settle high for the first 3 us after it
-.param code=7 vtune={vdd/2} t_enable=10n t_settle_end=3.01u
+* Supply through 2 ohm with 1 uF on the pin
+.param supply_ohms=2 supply_farads=1u
+
+* Enable at 10 ns, settle high for settle_us after it, then after_us more
+* A settle_us of 1.25 is two cycles of the logic's 1.6 MHz clock, the
+* shortest settle that the sniff mode is designed for. A short check of the
+* deck may set a lower after_us.
+.param code=7 vtune={vdd/2} t_enable=10n settle_us=1.25 after_us=9
+* signoff reads a .param's expression only to its first space when it checks
+* that the deck uses a parameter of the run, so these are written without.
+.param t_settle_end={t_enable+settle_us*1u}
+.param t_stop={t_settle_end+after_us*1u}
+.csparam t_stop={t_stop}
 v_rf rf_source 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(bb_out) v(x_dut.det_out) v(en) v(settle)
-tran 50p 6u
-wrdata settle_tran.txt v(bb_out) v(x_dut.det_out) v(en) v(settle)
+
+* Keep the waveforms on the 50 ps grid only
+* The step itself is set by the tank, which needs several points a cycle;
+* the grid is fine enough to average its 2.4 GHz ripple out of the tail.
+option interp
+
+* Baseband, detector, pins, supply and the coil's centre tap
+save v(bb_out) v(x_dut.det_out) v(en) v(settle) v(vdd) i(v_supply)
+save i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]
+tran 50p $&t_stop
+wrdata settle_tran.txt v(bb_out) v(x_dut.det_out) v(en) v(settle) v(vdd) i(v_supply) i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]
 .endc
 
 .end

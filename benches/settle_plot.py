@@ -4,35 +4,50 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import matplotlib
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from measure.table import read_table  # noqa: E402
+from measure.waveform import running_mean  # noqa: E402
+from settle import COIL, INJECTION, MOVEMENT_START, TAIL_WINDOW, first_crossing  # noqa: E402
 
 
 def main(run, picture):
     print(f"plotting {run}/settle_tran.txt into {picture}", flush=True)
     tran = read_table(os.path.join(run, "settle_tran.txt"),
-                      ["time", "v(bb_out)", "v(x_dut.det_out)"])
-    time = tran["time"] * 1e6
+                      ["time", "v(bb_out)", "v(x_dut.det_out)", "v(en)", "v(settle)"] + COIL
+                      + [INJECTION])
+    time = tran["time"]
+    vdd = tran["v(en)"].max()
+    enabled = first_crossing(time, tran["v(en)"], vdd / 2)
+    released = first_crossing(time, -tran["v(settle)"], -vdd / 2)
+    tail_time = time[time >= time[0] + TAIL_WINDOW]
+    tail = running_mean(time, -(tran[COIL[0]] + tran[COIL[1]]) - tran[INJECTION], TAIL_WINDOW,
+                        tail_time)
 
-    # Draw detector and baseband outputs
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    top.plot(time, tran["v(x_dut.det_out)"] * 1e3, color="tab:red", linewidth=0.8)
+    # Draw detector, baseband and tail
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 5.4), dpi=100)
+    top.plot(time * 1e6, tran["v(x_dut.det_out)"] * 1e3, color="tab:red", linewidth=0.8)
     top.set_ylabel("det_out (mV)")
-    bottom.plot(time, tran["v(bb_out)"] * 1e3, color="tab:green", linewidth=0.8)
-    bottom.set_ylabel("bb_out (mV)")
+    middle.plot(time * 1e6, tran["v(bb_out)"] * 1e3, color="tab:green", linewidth=0.8)
+    middle.set_ylabel("bb_out (mV)")
+    bottom.plot(tail_time * 1e6, tail * 1e6, color="tab:blue", linewidth=0.8)
+    bottom.set_ylabel(f"tail, {TAIL_WINDOW * 1e6:.1f} us mean (uA)")
+
     # Centre the baseband axis on its final level
     final = tran["v(bb_out)"][-1] * 1e3
-    bottom.set_ylim(final - 50, final + 50)
-    bottom.set_xlabel("time after start (us); en rises at 0.01 us, settle falls at 3.01 us")
-    for axis in (top, bottom):
-        axis.axvline(3.01, color="0.6", linewidth=0.8)
+    middle.set_ylim(final - 50, final + 50)
+    bottom.set_xlabel(f"time after start (us); en rises at {enabled * 1e6:.2f} us, "
+                      f"settle falls at {released * 1e6:.2f} us")
+    for axis in (top, middle, bottom):
+        axis.axvline(released * 1e6, color="0.6", linewidth=0.8)
+        axis.axvline((released + MOVEMENT_START) * 1e6, color="0.6", linewidth=0.8, linestyle=":")
         axis.grid(alpha=0.3)
-    top.set_title(f"Settling from enable (extracted core, {os.path.basename(run.rstrip('/'))})",
+    top.set_title(f"Settling from enable on the real supply ({os.path.basename(run.rstrip('/'))})",
                   fontsize=10)
     figure.tight_layout()
     figure.savefig(picture)

@@ -145,19 +145,55 @@ is high, switches across the rhigh bias resistors of the baseband let each
 stage gate settle through its bias diode instead of through its coupling
 network of about 50 us.
 
-``make -j5 settle`` runs the whole receiver for 6 us from ``en`` rising at
-0.01 us, with ``settle`` high until 3.01 us, at tt, ss_cold and ff_hot with
-a 0.2 ns ``en`` edge and at ss_cold and ff_hot with a 100 ns edge (the bench
-``settle`` of ``runs/outside.toml``, outside CI). Each run takes its ``en``
-and ``settle`` edges from the saved waveforms. The requirement is that
-``bb_out`` is within 5 mV of its final level within 0.5 us of ``settle``
-falling.
+The sniff mode opens short windows, so ``settle`` is to be as short as the
+circuit allows, and the circuit is designed for two cycles of the logic's
+1.6 MHz clock (1.25 us). After ``settle`` falls, the slicer compares
+``bb_out`` with an average that has just been released, and it tolerates
+1 mV of movement of ``bb_out``. A movement of 0.02% of the oscillator's tail
+current gives about as much through the tank's amplitude.
+
+``make -j5 settle`` runs the whole receiver from ``en`` rising at 0.01 us,
+with ``settle`` high for 1.25 us and then 9 us more, at tt, ss_cold and
+ff_hot with a 0.2 ns ``en`` edge, and at ss_cold and ff_hot with a 100 ns
+edge (the bench ``settle`` of ``runs/outside.toml``, outside CI, driven by
+``runs/settle.py``). The supply comes through 2 ohm with 1 uF on ``vdd``, as
+from a real supply, so the receiver's own current step sags ``vdd`` while it
+settles. Each run takes its ``en`` and ``settle`` edges from the saved
+waveforms and prints the movement of ``bb_out`` and of the tail current from
+0.5 us after ``settle`` falls to the end of the run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - measured as
+   * - ``bb_move_mv``
+     - largest less smallest of the 50 ns running mean of ``bb_out``
+   * - ``tail_move_pct``
+     - the same for the tail current, over a 0.5 us running mean that drops
+       the tank's ripple, as a percentage of the tail's mean
+   * - ``tail_ua``
+     - the coil's centre-tap current less the injection device's drain
+       current, as the ``ook`` bench takes it
+   * - ``holds``
+     - 1 where ``bb_out`` moves by at most 1 mV and the tail by at most 0.02%
+   * - ``ready_us``
+     - time after ``settle`` falls until ``bb_out`` stays within 5 mV of its
+       final level
+
+A corner at which the 1.25 us ``settle`` does not hold runs again with 2.5
+us, and then with 3.125 us (four and five cycles). The runs with the slow
+edge run the 1.25 us ``settle`` alone. The shortest ``settle`` that holds at
+tt, ss_cold and ff_hot is the one that the sniff mode takes. A run of
+10.3 us lasts about half an hour, which is about signoff's default time-out
+for a run, so ``runs/outside.toml`` gives the bench 120 minutes.
 
 .. include:: datasheet/settle.rst
 
 .. figure:: settle_tt.png
 
-   ``det_out`` and ``bb_out`` from enable at tt, drawn by
+   ``det_out``, ``bb_out`` and the tail current from enable at tt, drawn by
    ``benches/settle_plot.py`` from the tt run of ``make settle`` named in the
    table above.
 

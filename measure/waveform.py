@@ -78,3 +78,37 @@ def settling_time(time, value, t_start, tolerance, final=None):
     if outside[-1] >= time.size - 2:
         raise MeasureError("the waveform has not settled by the end of the run")
     return time[outside[-1] + 1] - t_start
+
+
+
+def running_mean(time, value, window, at):
+    """Mean of a waveform over the `window` before each of the times `at`."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("time and waveform differ in length or are too short")
+    if window <= 0:
+        raise MeasureError("window has no length")
+    if time[0] > at.min() - window or time[-1] < at.max():
+        raise MeasureError(
+            f"{at.min() - window:.4g} to {at.max():.4g} s lies outside the data "
+            f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    # Integrate once, then difference the integral over each window
+    area = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)))
+    return (np.interp(at, time, area) - np.interp(at - window, time, area)) / window
+
+
+def movement(time, value, start, stop, window, points=2000):
+    """Largest less smallest of a waveform's running mean over [start, stop].
+
+    The mean at each time is taken over the `window` before it, so a ripple
+    much faster than the window drops out. The data must begin at least one
+    window before `start`. The running mean is read at `points` times spread
+    evenly over [start, stop].
+    """
+    if stop <= start:
+        raise MeasureError("window has no length")
+    means = running_mean(time, value, window, np.linspace(start, stop, points))
+    return float(means.max() - means.min())

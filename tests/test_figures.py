@@ -1,9 +1,13 @@
 """Printed figures and records"""
 
+import os
+
 import pytest
 
 from datasheet import figures, fragments
 from datasheet.rows import DatasheetError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def test_reads_bench_and_measure_lines(tmp_path):
@@ -52,3 +56,39 @@ def test_readme_without_markers_fails(tmp_path):
     path.write_text("# title\n")
     with pytest.raises(DatasheetError, match="no markers"):
         fragments.replace_block(str(path), "block")
+
+
+def test_shortest_settle_is_the_longest_corner_needs():
+    record = fragments.Record(os.path.join(CASES, "settle_record.txt"))
+    print("shortest settle of the case record")
+    shortest, by_corner = fragments.shortest_settle(record)
+    assert by_corner == {"tt": 1.25, "ss_cold": 2.5, "ff_hot": 1.25}
+    assert shortest == 2.5
+
+
+def test_settle_table_gives_every_run_and_the_shortest():
+    record = fragments.Record(os.path.join(CASES, "settle_record.txt"))
+    print("settle table of the case record")
+    text = fragments.settle(record)
+    assert "tt, ss_cold and ff_hot is 2.5 us" in text
+    assert text.count("   * - ss_cold\n") == 2
+    assert "   * - ss_cold, 100 ns en edge\n" in text
+
+
+def test_settle_that_never_holds_is_said(tmp_path):
+    path = tmp_path / "settle.txt"
+    lines = open(os.path.join(CASES, "settle_record.txt")).read().splitlines()
+    path.write_text("\n".join(line.replace("ss_cold_settle_us_2.5 holds 1", "ss_cold_settle_us_2.5 holds 0")
+                              for line in lines) + "\n")
+    print("settle table of a record in which ss_cold never holds")
+    record = fragments.Record(str(path))
+    assert fragments.shortest_settle(record) == (None, {"tt": 1.25, "ss_cold": None, "ff_hot": 1.25})
+    assert "No settle that was run holds at ss_cold" in fragments.settle(record)
+
+
+def test_settle_record_of_the_ideal_supply_fails(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text("settle tt ready_us 0.12\nsettle tt bb_final_v 0.537\n")
+    print("settle table of a record without settle lengths")
+    with pytest.raises(DatasheetError, match="run make settle"):
+        fragments.settle(fragments.Record(str(path)))
