@@ -10,9 +10,10 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 from measure.table import read_table  # noqa: E402
-from measure.waveform import running_mean  # noqa: E402
+from measure.waveform import twice_averaged  # noqa: E402
 from settle import COIL, INJECTION, MOVEMENT_START, TAIL_WINDOW, first_crossing  # noqa: E402
 
 
@@ -25,9 +26,9 @@ def main(run, picture):
     vdd = tran["v(en)"].max()
     enabled = first_crossing(time, tran["v(en)"], vdd / 2)
     released = first_crossing(time, -tran["v(settle)"], -vdd / 2)
-    tail_time = time[time >= time[0] + TAIL_WINDOW]
-    tail = running_mean(time, -(tran[COIL[0]] + tran[COIL[1]]) - tran[INJECTION], TAIL_WINDOW,
-                        tail_time)
+    tail_time = np.linspace(time[0] + 2 * TAIL_WINDOW, time[-1], 2000)
+    tail = twice_averaged(time, -(tran[COIL[0]] + tran[COIL[1]]) - tran[INJECTION], TAIL_WINDOW,
+                          tail_time)
 
     # Draw detector, baseband and tail
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 5.4), dpi=100)
@@ -36,7 +37,7 @@ def main(run, picture):
     middle.plot(time * 1e6, tran["v(bb_out)"] * 1e3, color="tab:green", linewidth=0.8)
     middle.set_ylabel("bb_out (mV)")
     bottom.plot(tail_time * 1e6, tail * 1e6, color="tab:blue", linewidth=0.8)
-    bottom.set_ylabel(f"tail, {TAIL_WINDOW * 1e6:.1f} us mean (uA)")
+    bottom.set_ylabel("tail, averaged (uA)")
 
     # Centre the baseband axis on its final level
     final = tran["v(bb_out)"][-1] * 1e3

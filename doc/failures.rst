@@ -335,3 +335,11 @@ Values rounded by ``$&``
    injection deck takes f0 as a parameter on an ``.ac`` card. The ook bench's
    carrier is f0 rounded in the same way, to 10 kHz, and the model check adds
    its offset to that same rounded value.
+
+Settle bench's tail movement read from the tank's ripple
+   The first short run of the settle bench on the real supply gave a tail
+   movement of 0.036% at tt, over the 0.02% that the slicer takes, whatever
+   the settle length. The coil's centre tap carries about 1 mA of the tank's
+   ripple at twice its frequency, and a single mean over 0.5 us leaves about
+   0.15 uA of it. The bench now averages the tail twice over 0.25 us, and the
+   same run gives 0.003%.

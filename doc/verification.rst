@@ -169,10 +169,10 @@ waveforms and prints the movement of ``bb_out`` and of the tail current from
    * - figure
      - measured as
    * - ``bb_move_mv``
-     - largest less smallest of the 50 ns running mean of ``bb_out``
+     - largest less smallest of ``bb_out`` averaged twice over 25 ns
    * - ``tail_move_pct``
-     - the same for the tail current, over a 0.5 us running mean that drops
-       the tank's ripple, as a percentage of the tail's mean
+     - the same for the tail current averaged twice over 0.25 us, which
+       drops the tank's ripple, as a percentage of the tail's mean
    * - ``tail_ua``
      - the coil's centre-tap current less the injection device's drain
        current, as the ``ook`` bench takes it

@@ -100,15 +100,31 @@ def running_mean(time, value, window, at):
     return (np.interp(at, time, area) - np.interp(at - window, time, area)) / window
 
 
-def movement(time, value, start, stop, window, points=2000):
-    """Largest less smallest of a waveform's running mean over [start, stop].
 
-    The mean at each time is taken over the `window` before it, so a ripple
-    much faster than the window drops out. The data must begin at least one
-    window before `start`. The running mean is read at `points` times spread
+def twice_averaged(time, value, window, at):
+    """Mean over the `window` before each of the times `at`, taken twice.
+
+    The two passes make a triangular window of twice the length, under which
+    a ripple whose period P is much shorter than the window falls by about
+    (P / pi window) squared. The data must begin two windows before `at`.
+    """
+    time = np.asarray(time, dtype=float)
+    at = np.asarray(at, dtype=float)
+    first_at = time[:np.searchsorted(time, at.max()) + 1]
+    first_at = first_at[first_at >= time[0] + window]
+    if first_at.size < 2:
+        raise MeasureError("the data are shorter than one window")
+    return running_mean(first_at, running_mean(time, value, window, first_at), window, at)
+
+
+def movement(time, value, start, stop, window, points=2000):
+    """Largest less smallest of a waveform's average over [start, stop].
+
+    The average at each time is twice_averaged over `window`, so the data must
+    begin two windows before `start`. It is read at `points` times spread
     evenly over [start, stop].
     """
     if stop <= start:
         raise MeasureError("window has no length")
-    means = running_mean(time, value, window, np.linspace(start, stop, points))
+    means = twice_averaged(time, value, window, np.linspace(start, stop, points))
     return float(means.max() - means.min())

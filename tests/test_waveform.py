@@ -5,7 +5,8 @@ import pytest
 
 from measure import MeasureError
 from measure.report import figure
-from measure.waveform import band_rms, movement, running_mean, settling_time, window_mean
+from measure.waveform import (band_rms, movement, running_mean, settling_time, twice_averaged,
+                              window_mean)
 
 
 def test_window_mean_of_step():
@@ -76,14 +77,11 @@ def test_settling_to_a_given_final_level():
 
 
 def test_movement_drops_fast_ripple():
-    # A 1 mV ramp from 1 to 3 us under 100 mV of 4.88 GHz ripple
-    # The means over 0.5 us ending at 1.5 and 2.9 us lie on the ramp at 1.25
-    # and 2.65 us, 0.7 mV apart.
+    # A ramp of 1 mV/us under 100 mV of 4.88 GHz ripple moves 1.4 mV from 1.5 to 2.9 us
     time = np.arange(0, 3e-6, 20e-12)
-    ramp = 1e-3 * np.clip((time - 1e-6) / 2e-6, 0, 1)
-    value = 0.5 + ramp + 0.1 * np.sin(2 * np.pi * 4.88e9 * time)
-    print("movement of a 1 mV ramp under a fast ripple")
-    assert movement(time, value, 1.5e-6, 2.9e-6, 0.5e-6) == pytest.approx(0.7e-3, rel=0.02)
+    value = 0.5 + 1e3 * time + 0.1 * np.sin(2 * np.pi * 4.88e9 * time)
+    print("movement of a ramp under a fast ripple")
+    assert movement(time, value, 1.5e-6, 2.9e-6, 0.25e-6) == pytest.approx(1.4e-3, abs=1e-6)
 
 
 def test_movement_of_steady_value_is_nil():
@@ -94,9 +92,9 @@ def test_movement_of_steady_value_is_nil():
 
 def test_movement_before_data_fails():
     time = np.linspace(0, 2e-6, 2001)
-    print("movement whose first window reaches before the data")
+    print("movement whose second window reaches before the data")
     with pytest.raises(MeasureError, match="outside the data"):
-        movement(time, np.zeros_like(time), 0.3e-6, 2e-6, 0.5e-6)
+        movement(time, np.zeros_like(time), 0.8e-6, 2e-6, 0.5e-6)
 
 
 def test_running_mean_of_ramp_lags_half_a_window():
@@ -104,3 +102,10 @@ def test_running_mean_of_ramp_lags_half_a_window():
     print("running mean of a ramp")
     means = running_mean(time, time * 1e6, 0.4e-6, [1e-6, 2e-6])
     assert means == pytest.approx([0.8, 1.8], rel=1e-6)
+
+
+def test_twice_averaged_ramp_lags_a_window():
+    time = np.linspace(0, 2e-6, 2001)
+    print("twice-averaged ramp")
+    means = twice_averaged(time, time * 1e6, 0.4e-6, [1e-6, 2e-6])
+    assert means == pytest.approx([0.6, 1.6], rel=1e-6)
