@@ -25,8 +25,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Keep the waveforms on the 50 ps grid only
-* The step itself is set by the tank, which needs several points a cycle;
-* the grid is fine enough to average its 2.4 GHz ripple out of the tail.
+* The tank's truncation error sets the step. The grid samples the tail's
+* ripple at twice the tank's frequency finely enough to average it out.
 option interp
 
 * Baseband, detector, pins, supply and the coil's centre tap
