@@ -143,9 +143,9 @@ rise of about 1.2 MHz with which the frequency follows ``det_out`` as it
 settles. The check's own run then puts its carrier there, with a space up
 to 1 us and a mark of one chip (5 us), long enough for the pull-in at that
 power. The check prints the carrier's offset from the transistors'
-frequency over the last 0.2 us of space (``space_offset_khz``), which lies
-within a few tens of kHz, inside the lock half-width of about 0.1 MHz at
--69 dBm.
+frequency over the last 400 cycles of space (``space_offset_khz``), which
+lies within a few tens of kHz, inside the lock half-width of about 0.1 MHz
+at -69 dBm.
 
 .. include:: datasheet/model_check.rst
 
