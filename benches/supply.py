@@ -1,0 +1,186 @@
+"""Supply rejection and tail noise"""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+import numpy as np
+
+from measure import MeasureError
+from measure.ac import corners
+from measure.oscillation import A_MIN, cycle_amplitudes
+from measure.report import figure, progress, run
+from measure.table import read_table
+from measure.waveform import band_rms
+
+# Band of the noise and of the rejection
+F_LOW, F_HIGH = 1e3, 1e6
+
+# Steps of the transient, as supply.sp sets them
+T_TAIL_STEP = 1.0e-6
+TAIL_STEP = 0.1e-6
+T_SUPPLY_STEP = 1.3e-6
+
+# Trend before each step
+# The trend is fitted over BEFORE and carried on under the step, so the
+# detector's and baseband's own slow settling is not read as the step's
+# effect.
+BEFORE = 0.1e-6
+
+# Grid and averaging span for the transient's waveforms
+GRID = 1e-9
+SMOOTH = 10e-9
+
+ITAIL, DET, BB, VDD = "v(x_dut.itail)", "v(x_dut.det_out)", "v(bb_out)", "v(vdd)"
+OUTP, OUTN = "v(x_dut.outp)", "v(x_dut.outn)"
+
+
+def running_mean(time, value, start, stop):
+    """Mean over the last SMOOTH at each point of the grid from start to stop.
+
+    The mean comes from the trapezoid integral of the saved points, so the
+    tank's ripple at x_dut.itail and det_out is averaged and not sampled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[0] > start - SMOOTH or time[-1] < stop:
+        raise MeasureError(
+            f"window {start:.4g} to {stop:.4g} s lies outside the data {time[0]:.4g} to {time[-1]:.4g} s")
+    integral = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)))
+    grid = np.arange(start, stop + GRID / 2, GRID)
+    mean = (np.interp(grid, time, integral) - np.interp(grid - SMOOTH, time, integral)) / SMOOTH
+    return grid, mean
+
+
+def departure(time, value, t_step, t_end):
+    """Running mean after t_step less the straight trend fitted over BEFORE it."""
+    grid, before = running_mean(time, value, t_step - BEFORE, t_step)
+    slope, offset = np.polyfit(grid - t_step, before, 1)
+    grid, after = running_mean(time, value, t_step + SMOOTH, t_end)
+    return grid, after - (offset + slope * (grid - t_step))
+
+
+def step_size(time, value, t_step, t_end):
+    """Departure from the trend at t_end, the step's settled size."""
+    return float(departure(time, value, t_step, t_end)[1][-1])
+
+
+def peak_departure(time, value, t_step, t_end):
+    """Largest departure from the trend after t_step."""
+    return float(np.max(np.abs(departure(time, value, t_step, t_end)[1])))
+
+
+def on_grid(freq, table_freq, table_value):
+    """A positive response interpolated in log f and log magnitude."""
+    if table_freq[0] > freq[0] or table_freq[-1] < freq[-1]:
+        raise MeasureError(
+            f"response {table_freq[0]:.4g} to {table_freq[-1]:.4g} Hz does not span "
+            f"{freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    return np.exp(np.interp(np.log(freq), np.log(table_freq), np.log(table_value)))
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+
+    # Baseband gain from det_out
+    progress("reading supply_gain.txt")
+    gain = read_table(os.path.join(folder, "supply_gain.txt"), ["frequency", "gain"])
+    f_low, f_high, midband = corners(gain["frequency"], gain["gain"])
+    figure("gain_db", 20 * np.log10(midband))
+
+    # Specification's noise estimate
+    progress("reading supply_noise.txt")
+    noise = read_table(os.path.join(folder, "supply_noise.txt"), ["frequency", "onoise_spectrum"])
+    noise_rms = band_rms(noise["frequency"], noise["onoise_spectrum"], F_LOW, F_HIGH)
+    figure("noise_mv", noise_rms * 1e3)
+
+    # Transient with the tank running
+    progress("reading supply_tran.txt")
+    tran = read_table(os.path.join(folder, "supply_tran.txt"),
+                      ["time", ITAIL, DET, BB, VDD, OUTP, OUTN])
+    time = tran["time"]
+    t_stop = time[-1]
+    if t_stop < T_SUPPLY_STEP + SMOOTH:
+        raise MeasureError(f"the run ends at {t_stop * 1e6:.3f} us, before the supply step is read")
+    centres, amplitudes = cycle_amplitudes(time, tran[OUTP] - tran[OUTN])
+    running = (centres > T_TAIL_STEP - BEFORE) & (centres < T_TAIL_STEP)
+    if not np.any(running) or amplitudes[running].mean() < A_MIN:
+        raise MeasureError("the tank is not running before the tail step")
+    progress(f"tank amplitude {amplitudes[running].mean() * 1e3:.1f} mV before the tail step")
+
+    # Amplitude gain of the tail
+    # The step's gain from the voltage at x_dut.itail to det_out is taken at
+    # its settled value, and det_out's own filter is left out of it, so the
+    # figure errs high above that filter's corner.
+    itail_step = step_size(time, tran[ITAIL], T_TAIL_STEP, T_SUPPLY_STEP)
+    det_step = step_size(time, tran[DET], T_TAIL_STEP, T_SUPPLY_STEP)
+    amplitude_step = step_size(centres, amplitudes, T_TAIL_STEP, T_SUPPLY_STEP)
+    if abs(itail_step) < 1e-5:
+        raise MeasureError(f"the tail step moved x_dut.itail by only {itail_step * 1e6:.2f} uV")
+    det_gain = det_step / itail_step
+    bb_tail_step = step_size(time, tran[BB], T_TAIL_STEP, T_SUPPLY_STEP)
+    figure("itail_step_mv", itail_step * 1e3)
+    figure("det_step_mv", det_step * 1e3)
+    figure("tran_gain_db", 20 * np.log10(abs(bb_tail_step / det_step)))
+    figure("amplitude_mv_per_ua", amplitude_step / TAIL_STEP * 1e-3)
+    figure("det_per_itail", det_gain)
+
+    # Tail noise and its share of bb_out
+    # The noise voltage at x_dut.itail holds every noise source of the tail
+    # branch: the reference, the fold, the diodes, the tail branch device and
+    # the core's tail diode. The core's tail device adds its own noise after
+    # the mirror, which no figure here counts.
+    progress("reading supply_itail_noise.txt")
+    itail_noise = read_table(os.path.join(folder, "supply_itail_noise.txt"),
+                             ["frequency", "onoise_spectrum"])
+    freq = itail_noise["frequency"]
+    density = itail_noise["onoise_spectrum"]
+    impedance = itail_step / TAIL_STEP
+    figure("tail_noise_na", band_rms(freq, density / impedance, F_LOW, F_HIGH) * 1e9)
+    baseband = on_grid(freq, gain["frequency"], gain["gain"])
+    am_noise = band_rms(freq, density * abs(det_gain) * baseband, F_LOW, F_HIGH)
+    figure("am_noise_mv", am_noise * 1e3)
+    figure("noise_total_mv", np.hypot(noise_rms, am_noise) * 1e3)
+
+    # Supply rejection with the tank at rest
+    progress("reading supply_ac.txt")
+    supply = read_table(os.path.join(folder, "supply_ac.txt"), ["frequency", "supply_gain"])
+    band = (supply["frequency"] >= F_LOW) & (supply["frequency"] <= F_HIGH)
+    band_freq = supply["frequency"][band]
+    ratio = on_grid(band_freq, gain["frequency"], gain["gain"]) / supply["supply_gain"][band]
+    worst = int(np.argmin(ratio))
+    progress(f"least rejection with the tank at rest at {band_freq[worst] / 1e3:.3g} kHz")
+    rejection_ac = 20 * np.log10(ratio[worst])
+    figure("supply_rejection_ac_db", rejection_ac)
+
+    # Supply rejection with the tank running
+    # The step is read as the largest departure of bb_out from its trend,
+    # which reaches the midband level only if the run lasts three time
+    # constants of the baseband's upper corner after the step.
+    if t_stop - T_SUPPLY_STEP < 3 / (2 * np.pi * f_high):
+        raise MeasureError(
+            f"the run holds {(t_stop - T_SUPPLY_STEP) * 1e9:.0f} ns after the supply step, "
+            f"under three time constants of the {f_high / 1e3:.0f} kHz upper corner")
+    supply_step = step_size(time, tran[VDD], T_SUPPLY_STEP, t_stop)
+    bb_departure = peak_departure(time, tran[BB], T_SUPPLY_STEP, t_stop)
+    grid, bb_level = running_mean(time, tran[BB], T_SUPPLY_STEP, T_SUPPLY_STEP)
+    figure("bb_level_v", bb_level[-1])
+    figure("supply_step_mv", supply_step * 1e3)
+    figure("bb_step_mv", bb_departure * 1e3)
+    rejection_step = 20 * np.log10(midband * abs(supply_step) / bb_departure)
+    figure("supply_rejection_step_db", rejection_step)
+    figure("supply_rejection_db", min(rejection_ac, rejection_step))
+
+    # CPU time of the transient
+    path = os.path.join(folder, "supply_cpu.txt")
+    with open(path) as handle:
+        match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", handle.read())
+    if not match:
+        raise MeasureError(f"no transient analysis time in {path}")
+    figure("tran_cpu_s", float(match.group(1)))
+
+
+if __name__ == "__main__":
+    run("supply", main)
