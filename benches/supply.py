@@ -22,6 +22,7 @@ F_LOW, F_HIGH = 1e3, 1e6
 T_TAIL_STEP = 1.0e-6
 TAIL_STEP = 0.1e-6
 T_SUPPLY_STEP = 1.3e-6
+SUPPLY_PULSE = 0.2e-6
 
 # Trend before each step
 # The trend is fitted over BEFORE and carried on under the step, so the
@@ -67,9 +68,18 @@ def step_size(time, value, t_step, t_end):
     return float(departure(time, value, t_step, t_end)[1][-1])
 
 
-def peak_departure(time, value, t_step, t_end):
-    """Largest departure from the trend after t_step."""
-    return float(np.max(np.abs(departure(time, value, t_step, t_end)[1])))
+def pulse_departure(time, value, t_start, t_end, t_stop):
+    """Largest departure during a pulse from the line through the levels before it and at t_stop.
+
+    The line carries a slow drift under the pulse, which the pulse's return
+    to its old level pins at both ends.
+    """
+    grid, before = running_mean(time, value, t_start, t_start)
+    grid, after = running_mean(time, value, t_stop, t_stop)
+    slope = (after[-1] - before[-1]) / (t_stop - t_start)
+    grid, during = running_mean(time, value, t_start + SMOOTH, t_end)
+    departure = during - (before[-1] + slope * (grid - t_start))
+    return float(departure[np.argmax(np.abs(departure))])
 
 
 def on_grid(freq, table_freq, table_value):
@@ -156,20 +166,24 @@ def main():
     figure("supply_rejection_ac_db", rejection_ac)
 
     # Supply rejection with the tank running
-    # The step is read as the largest departure of bb_out from its trend,
-    # which reaches the midband level only if the run lasts three time
-    # constants of the baseband's upper corner after the step.
-    if t_stop - T_SUPPLY_STEP < 3 / (2 * np.pi * f_high):
+    # The pulse is read as the largest departure of bb_out from the line
+    # under it, which reaches the midband level only if the pulse and the
+    # run after it each last three time constants of the baseband's upper
+    # corner.
+    t_supply_end = T_SUPPLY_STEP + SUPPLY_PULSE
+    settling = 3 / (2 * np.pi * f_high)
+    if SUPPLY_PULSE < settling or t_stop - t_supply_end < settling:
         raise MeasureError(
-            f"the run holds {(t_stop - T_SUPPLY_STEP) * 1e9:.0f} ns after the supply step, "
-            f"under three time constants of the {f_high / 1e3:.0f} kHz upper corner")
-    supply_step = step_size(time, tran[VDD], T_SUPPLY_STEP, t_stop)
-    bb_departure = peak_departure(time, tran[BB], T_SUPPLY_STEP, t_stop)
+            f"the supply pulse and the run after it last {SUPPLY_PULSE * 1e9:.0f} and "
+            f"{(t_stop - t_supply_end) * 1e9:.0f} ns, under three time constants "
+            f"of the {f_high / 1e3:.0f} kHz upper corner")
     grid, bb_level = running_mean(time, tran[BB], T_SUPPLY_STEP, T_SUPPLY_STEP)
+    supply_step = pulse_departure(time, tran[VDD], T_SUPPLY_STEP, t_supply_end, t_stop)
+    bb_departure = pulse_departure(time, tran[BB], T_SUPPLY_STEP, t_supply_end, t_stop)
     figure("bb_level_v", bb_level[-1])
     figure("supply_step_mv", supply_step * 1e3)
     figure("bb_step_mv", bb_departure * 1e3)
-    rejection_step = 20 * np.log10(midband * abs(supply_step) / bb_departure)
+    rejection_step = 20 * np.log10(midband * abs(supply_step / bb_departure))
     figure("supply_rejection_step_db", rejection_step)
     figure("supply_rejection_db", min(rejection_ac, rejection_step))
 

@@ -22,11 +22,15 @@ v_kick kick 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
 * det_out creeps up for about 0.6 us after the kick, so the tail steps at
 * 1 us, when the creep is gone, by 0.6% of the 17 uA branch into the core's
 * diode. That moves det_out by about 1 mV and bb_out by some 30 mV, well
-* inside the baseband's range. The supply steps by 2 mV 0.3 us later, about
-* what the macro's own current step sags a 2 ohm supply, and the run ends
-* 0.3 us after it, when det_out has followed the supply.
-.param t_tail_step=1u tail_step=0.1u t_supply_step=1.3u supply_step=2m t_stop=1.6u
+* inside the baseband's range. The supply then rises by 2 mV for 0.2 us,
+* about what the macro's own current step sags a 2 ohm supply. bb_out
+* still recovers from the tail step and from the kick, so the supply's
+* effect is read against a straight line through bb_out before the pulse
+* and at the run's end, 0.2 us after the pulse.
+.param t_tail_step=1u tail_step=0.1u t_supply_step=1.3u supply_pulse=0.2u supply_step=2m
+.param t_stop={t_supply_step + 2 * supply_pulse}
 .csparam t_supply_step={t_supply_step}
+.csparam t_supply_end={t_supply_step + supply_pulse}
 .csparam supply_step={supply_step}
 .csparam t_stop={t_stop}
 i_tail_step 0 x_dut.itail pwl(0 0 {t_tail_step} 0 {t_tail_step+1n} {tail_step})
@@ -67,15 +71,16 @@ ac dec 20 100 10meg
 let supply_gain = mag(v(bb_out))
 wrdata supply_ac.txt supply_gain
 
-* Tank running, tail step and then supply step
+* Tank running, tail step and then supply pulse
 * settle falls at 0.4 us as in the OOK bench. The supply source keeps its
-* corner's level and steps in 1 ns.
+* corner's level and moves with 1 ns edges.
 alterparam t_settle_end=0.4u
 reset
 let supply_low = @v_supply[dc]
 let supply_high = supply_low + supply_step
-let supply_edge = t_supply_step + 1n
-alter @v_supply[pwl] = [ 0 $&supply_low $&t_supply_step $&supply_low $&supply_edge $&supply_high ]
+let supply_rise = t_supply_step + 1n
+let supply_fall = t_supply_end + 1n
+alter @v_supply[pwl] = [ 0 $&supply_low $&t_supply_step $&supply_low $&supply_rise $&supply_high $&t_supply_end $&supply_high $&supply_fall $&supply_low ]
 * Integrate by the trapezoidal rule, which does not damp the tank, with a
 * loose truncation tolerance so that the 20 ps step limit sets the pace, as
 * the start-up bench does
