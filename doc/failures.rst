@@ -134,6 +134,52 @@ Balance dummy lighter without its current
    2 fF allowed. The dummy's cascode was widened from 20 to 23 um, which
    holds the two within 0.6 fF at every corner.
 
+Supply and tail-noise bench
+---------------------------
+
+Tail step read while det_out still crept
+   The first layout of the ``supply`` bench stepped the tail at 0.5 us,
+   0.1 us after ``settle`` fell, and carried a straight trend of ``det_out``
+   under the step. ``det_out`` was still creeping up after the kick, with a
+   time constant of about 60 ns, so the straight trend overshot it, and the
+   gain from the tail diode to ``det_out`` came out at -10 and then at 1.35
+   instead of 2.4 at tt. The steps now come at 1 and 1.3 us, after the creep.
+
+Tail step that drove bb_out towards vdd
+   A step of 0.5 uA, 3% of the tail branch, moved ``det_out`` by about
+   5 mV and ``bb_out`` by about 180 mV, to within 0.15 V of vdd, where the
+   supply step was then read on a compressed baseband. The step is now
+   0.1 uA, and the supply step 2 mV.
+
+Supply step read against a trend that turned
+   The supply first stepped 0.3 us after the tail and stayed up, and its
+   effect was read against a straight trend of ``bb_out`` fitted over the
+   0.1 us before it. ``bb_out`` was then still rising from the tail step,
+   and it turned to fall as it recovered, so in a run without the supply
+   step the trend missed ``bb_out`` by 5.5 mV over the next 0.3 us at tt,
+   against the 2 to 3 mV that a baseband with 30 dB of rejection gives. The
+   supply now rises for 0.2 us and returns, and ``bb_out`` is read against
+   the line through its level before the pulse and 0.2 us after it. In the
+   same run, a line through ``bb_out`` at 1.3 and 1.6 us missed it by
+   0.2 mV at 1.45 us.
+
+Tank ripple sampled at the tail diode
+   The tail diode's node carries about 12 mV of ripple at twice the
+   carrier. Reading it on a 0.5 ns grid aliased the ripple into a slow beat
+   and gave a wrong step. The post script now averages every waveform over
+   10 ns from its trapezoid integral.
+
+Hold filter on the tail gate moved by the gate current
+   A switch from the gate bus to a separate gate of ``Mtail``, closed while
+   ``settle`` is high, with a leakage path back to the bus, was tried in a
+   deck of the bias alone. After ``settle`` fell the tail current drifted by
+   7% over 40 us at tt, and at the operating point with ``settle`` low the
+   gate sat at 0.65 V against 0.37 V for the bus, leaving 0.5 uA in the
+   branch. The thin-oxide gate of ``Mtail``, 17 um by 4 um, draws 160 pA at
+   tt, 430 pA at ff_hot and 60 pA at ss_cold, and any filter resistance
+   large enough to be quieter than the diode it replaces turns that into
+   millivolts. The filter was not adopted.
+
 Injection stage and match
 -------------------------
 
