@@ -18,11 +18,8 @@ from measure.waveform import band_rms
 # Band of the noise and of the rejection
 F_LOW, F_HIGH = 1e3, 1e6
 
-# Steps of the transient, as supply.sp sets them
-T_TAIL_STEP = 1.0e-6
-TAIL_STEP = 0.1e-6
-T_SUPPLY_STEP = 1.3e-6
-SUPPLY_PULSE = 0.2e-6
+# Steps of the transient that supply.sp records
+STEPS = ["t_tail_step", "tail_step", "t_supply_step", "t_supply_end"]
 
 # Trend before each step
 # The trend is fitted over BEFORE and carried on under the step, so the
@@ -82,6 +79,26 @@ def pulse_departure(time, value, t_start, t_end, t_stop):
     return float(departure[np.argmax(np.abs(departure))])
 
 
+def read_steps(path):
+    """Times and size of the steps, as the deck recorded them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    steps = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) != 2 or words[0] not in STEPS:
+                raise MeasureError(f"{path}: not a step: {line.strip()}")
+            try:
+                steps[words[0]] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}: not a number: {line.strip()}")
+    missing = [name for name in STEPS if name not in steps]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return steps
+
+
 def on_grid(freq, table_freq, table_value):
     """A positive response interpolated in log f and log magnitude."""
     if table_freq[0] > freq[0] or table_freq[-1] < freq[-1]:
@@ -107,15 +124,18 @@ def main():
     figure("noise_mv", noise_rms * 1e3)
 
     # Transient with the tank running
+    steps = read_steps(os.path.join(folder, "supply_steps.txt"))
+    t_tail_step, tail_step = steps["t_tail_step"], steps["tail_step"]
+    t_supply_step, t_supply_end = steps["t_supply_step"], steps["t_supply_end"]
     progress("reading supply_tran.txt")
     tran = read_table(os.path.join(folder, "supply_tran.txt"),
                       ["time", ITAIL, DET, BB, VDD, OUTP, OUTN])
     time = tran["time"]
     t_stop = time[-1]
-    if t_stop < T_SUPPLY_STEP + SMOOTH:
-        raise MeasureError(f"the run ends at {t_stop * 1e6:.3f} us, before the supply step is read")
+    if t_stop <= t_supply_end:
+        raise MeasureError(f"the run ends at {t_stop * 1e6:.3f} us, before the supply pulse does")
     centres, amplitudes = cycle_amplitudes(time, tran[OUTP] - tran[OUTN])
-    running = (centres > T_TAIL_STEP - BEFORE) & (centres < T_TAIL_STEP)
+    running = (centres > t_tail_step - BEFORE) & (centres < t_tail_step)
     if not np.any(running) or amplitudes[running].mean() < A_MIN:
         raise MeasureError("the tank is not running before the tail step")
     progress(f"tank amplitude {amplitudes[running].mean() * 1e3:.1f} mV before the tail step")
@@ -124,17 +144,17 @@ def main():
     # The step's gain from the voltage at x_dut.itail to det_out is taken at
     # its settled value, and det_out's own filter is left out of it, so the
     # figure errs high above that filter's corner.
-    itail_step = step_size(time, tran[ITAIL], T_TAIL_STEP, T_SUPPLY_STEP)
-    det_step = step_size(time, tran[DET], T_TAIL_STEP, T_SUPPLY_STEP)
-    amplitude_step = step_size(centres, amplitudes, T_TAIL_STEP, T_SUPPLY_STEP)
+    itail_step = step_size(time, tran[ITAIL], t_tail_step, t_supply_step)
+    det_step = step_size(time, tran[DET], t_tail_step, t_supply_step)
+    amplitude_step = step_size(centres, amplitudes, t_tail_step, t_supply_step)
     if abs(itail_step) < 1e-5:
         raise MeasureError(f"the tail step moved x_dut.itail by only {itail_step * 1e6:.2f} uV")
     det_gain = det_step / itail_step
-    bb_tail_step = step_size(time, tran[BB], T_TAIL_STEP, T_SUPPLY_STEP)
+    bb_tail_step = step_size(time, tran[BB], t_tail_step, t_supply_step)
     figure("itail_step_mv", itail_step * 1e3)
     figure("det_step_mv", det_step * 1e3)
     figure("tran_gain_db", 20 * np.log10(abs(bb_tail_step / det_step)))
-    figure("amplitude_mv_per_ua", amplitude_step / TAIL_STEP * 1e-3)
+    figure("amplitude_mv_per_ua", amplitude_step / tail_step * 1e-3)
     figure("det_per_itail", det_gain)
 
     # Tail noise and its share of bb_out
@@ -147,7 +167,7 @@ def main():
                              ["frequency", "onoise_spectrum"])
     freq = itail_noise["frequency"]
     density = itail_noise["onoise_spectrum"]
-    impedance = itail_step / TAIL_STEP
+    impedance = itail_step / tail_step
     figure("tail_noise_na", band_rms(freq, density / impedance, F_LOW, F_HIGH) * 1e9)
     baseband = on_grid(freq, gain["frequency"], gain["gain"])
     am_noise = band_rms(freq, density * abs(det_gain) * baseband, F_LOW, F_HIGH)
@@ -170,16 +190,15 @@ def main():
     # under it, which reaches the midband level only if the pulse and the
     # run after it each last three time constants of the baseband's upper
     # corner.
-    t_supply_end = T_SUPPLY_STEP + SUPPLY_PULSE
     settling = 3 / (2 * np.pi * f_high)
-    if SUPPLY_PULSE < settling or t_stop - t_supply_end < settling:
+    if t_supply_end - t_supply_step < settling or t_stop - t_supply_end < settling:
         raise MeasureError(
-            f"the supply pulse and the run after it last {SUPPLY_PULSE * 1e9:.0f} and "
+            f"the supply pulse and the run after it last {(t_supply_end - t_supply_step) * 1e9:.0f} and "
             f"{(t_stop - t_supply_end) * 1e9:.0f} ns, under three time constants "
             f"of the {f_high / 1e3:.0f} kHz upper corner")
-    grid, bb_level = running_mean(time, tran[BB], T_SUPPLY_STEP, T_SUPPLY_STEP)
-    supply_step = pulse_departure(time, tran[VDD], T_SUPPLY_STEP, t_supply_end, t_stop)
-    bb_departure = pulse_departure(time, tran[BB], T_SUPPLY_STEP, t_supply_end, t_stop)
+    grid, bb_level = running_mean(time, tran[BB], t_supply_step, t_supply_step)
+    supply_step = pulse_departure(time, tran[VDD], t_supply_step, t_supply_end, t_stop)
+    bb_departure = pulse_departure(time, tran[BB], t_supply_step, t_supply_end, t_stop)
     figure("bb_level_v", bb_level[-1])
     figure("supply_step_mv", supply_step * 1e3)
     figure("bb_step_mv", bb_departure * 1e3)

@@ -26,9 +26,15 @@ v_kick kick 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
 * about what the macro's own current step sags a 2 ohm supply. bb_out
 * still recovers from the tail step and from the kick, so the supply's
 * effect is read against a straight line through bb_out before the pulse
-* and at the run's end, 0.2 us after the pulse.
+* and at the run's end, 0.2 us after the pulse. The post script takes these
+* times from the deck's record and fails the supply part when the pulse or
+* the time after it is under three time constants of the baseband's upper
+* corner. A baseband slower than about 2.4 MHz needs a longer pulse, placed
+* after bb_out has settled from the tail step.
 .param t_tail_step=1u tail_step=0.1u t_supply_step=1.3u supply_pulse=0.2u supply_step=2m
 .param t_stop={t_supply_step + 2 * supply_pulse}
+.csparam t_tail_step={t_tail_step}
+.csparam tail_step={tail_step}
 .csparam t_supply_step={t_supply_step}
 .csparam t_supply_end={t_supply_step + supply_pulse}
 .csparam supply_step={supply_step}
@@ -39,6 +45,12 @@ i_tail_step 0 x_dut.itail pwl(0 0 {t_tail_step} 0 {t_tail_step+1n} {tail_step})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Record the steps for the post script
+echo "t_tail_step $&t_tail_step" > supply_steps.txt
+echo "tail_step $&tail_step" >> supply_steps.txt
+echo "t_supply_step $&t_supply_step" >> supply_steps.txt
+echo "t_supply_end $&t_supply_end" >> supply_steps.txt
 
 * Baseband gain from det_out through the test chain
 * settle is low from the start, so the baseband's coupling networks are open.
