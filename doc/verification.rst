@@ -210,7 +210,9 @@ time constants of the baseband's upper corner, since the departure would
 not have reached its midband level. ``det_out`` follows the supply with a
 time constant of about 60 ns, so the pulse reaches about 97% of its level
 and leaves about 4% of it at the run's end, and the figure errs high by
-about 0.5 dB.
+about 0.5 dB. The deck records its step times for the post script, so a
+slower baseband needs only a longer pulse, placed after ``bb_out`` has
+settled from the tail step, at the cost of a longer run.
 
 ``bb_out`` has not come back to its quiescent level when the supply moves,
 because ``det_out``'s creep after ``settle`` fell has moved it; it sits at
