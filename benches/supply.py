@@ -132,28 +132,27 @@ def main():
                       ["time", ITAIL, DET, BB, VDD, OUTP, OUTN])
     time = tran["time"]
     t_stop = time[-1]
-    if t_stop <= t_supply_end:
-        raise MeasureError(f"the run ends at {t_stop * 1e6:.3f} us, before the supply pulse does")
+    if not t_supply_end < t_tail_step < t_stop:
+        raise MeasureError(f"the supply pulse ends at {t_supply_end * 1e6:.3f} us and the tail steps at "
+                           f"{t_tail_step * 1e6:.3f} us in a run to {t_stop * 1e6:.3f} us: not in that order")
     centres, amplitudes = cycle_amplitudes(time, tran[OUTP] - tran[OUTN])
-    running = (centres > t_tail_step - BEFORE) & (centres < t_tail_step)
+    running = (centres > t_supply_step - BEFORE) & (centres < t_supply_step)
     if not np.any(running) or amplitudes[running].mean() < A_MIN:
-        raise MeasureError("the tank is not running before the tail step")
-    progress(f"tank amplitude {amplitudes[running].mean() * 1e3:.1f} mV before the tail step")
+        raise MeasureError("the tank is not running before the supply pulse")
+    progress(f"tank amplitude {amplitudes[running].mean() * 1e3:.1f} mV before the supply pulse")
 
     # Amplitude gain of the tail
     # The step's gain from the voltage at x_dut.itail to det_out is taken at
     # its settled value, and det_out's own filter is left out of it, so the
     # figure errs high above that filter's corner.
-    itail_step = step_size(time, tran[ITAIL], t_tail_step, t_supply_step)
-    det_step = step_size(time, tran[DET], t_tail_step, t_supply_step)
-    amplitude_step = step_size(centres, amplitudes, t_tail_step, t_supply_step)
+    itail_step = step_size(time, tran[ITAIL], t_tail_step, t_stop)
+    det_step = step_size(time, tran[DET], t_tail_step, t_stop)
+    amplitude_step = step_size(centres, amplitudes, t_tail_step, t_stop)
     if abs(itail_step) < 1e-5:
         raise MeasureError(f"the tail step moved x_dut.itail by only {itail_step * 1e6:.2f} uV")
     det_gain = det_step / itail_step
-    bb_tail_step = step_size(time, tran[BB], t_tail_step, t_supply_step)
     figure("itail_step_mv", itail_step * 1e3)
     figure("det_step_mv", det_step * 1e3)
-    figure("tran_gain_db", 20 * np.log10(abs(bb_tail_step / det_step)))
     figure("amplitude_mv_per_ua", amplitude_step / tail_step * 1e-3)
     figure("det_per_itail", det_gain)
 
@@ -191,14 +190,14 @@ def main():
     # run after it each last three time constants of the baseband's upper
     # corner.
     settling = 3 / (2 * np.pi * f_high)
-    if t_supply_end - t_supply_step < settling or t_stop - t_supply_end < settling:
+    if t_supply_end - t_supply_step < settling or t_tail_step - t_supply_end < settling:
         raise MeasureError(
             f"the supply pulse and the run after it last {(t_supply_end - t_supply_step) * 1e9:.0f} and "
-            f"{(t_stop - t_supply_end) * 1e9:.0f} ns, under three time constants "
+            f"{(t_tail_step - t_supply_end) * 1e9:.0f} ns, under three time constants "
             f"of the {f_high / 1e3:.0f} kHz upper corner")
     grid, bb_level = running_mean(time, tran[BB], t_supply_step, t_supply_step)
-    supply_step = pulse_departure(time, tran[VDD], t_supply_step, t_supply_end, t_stop)
-    bb_departure = pulse_departure(time, tran[BB], t_supply_step, t_supply_end, t_stop)
+    supply_step = pulse_departure(time, tran[VDD], t_supply_step, t_supply_end, t_tail_step)
+    bb_departure = pulse_departure(time, tran[BB], t_supply_step, t_supply_end, t_tail_step)
     figure("bb_level_v", bb_level[-1])
     figure("supply_step_mv", supply_step * 1e3)
     figure("bb_step_mv", bb_departure * 1e3)

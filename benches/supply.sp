@@ -19,20 +19,19 @@ b_carrier carrier 0 v = v(kick)
 v_kick kick 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
 
 * Steps of the transient
-* det_out creeps up for about 0.6 us after the kick, so the tail steps at
-* 1 us, when the creep is gone, by 0.6% of the 17 uA branch into the core's
-* diode. That moves det_out by about 1 mV and bb_out by some 30 mV, well
-* inside the baseband's range. The supply then rises by 2 mV for 0.2 us,
-* about what the macro's own current step sags a 2 ohm supply. bb_out
-* still recovers from the tail step and from the kick, so the supply's
-* effect is read against a straight line through bb_out before the pulse
-* and at the run's end, 0.2 us after the pulse. The post script takes these
-* times from the deck's record and fails the supply part when the pulse or
-* the time after it is under three time constants of the baseband's upper
-* corner. A baseband slower than about 2.4 MHz needs a longer pulse, placed
-* after bb_out has settled from the tail step.
-.param t_tail_step=1u tail_step=0.1u t_supply_step=1.3u supply_pulse=0.2u supply_step=2m
-.param t_stop={t_supply_step + 2 * supply_pulse}
+* det_out creeps up for about 0.6 us after the kick, so the steps start at
+* 1 us, when the creep is gone. The supply first rises by 2 mV, about what
+* the macro's own current step sags a 2 ohm supply, for 0.6 us, three time
+* constants of the baseband's upper corner. bb_out still recovers from the
+* kick, so the supply's effect is read against the straight line through
+* bb_out before the pulse and 0.6 us after it. The tail then steps by 0.6% of
+* the 17 uA branch into the core's diode, and det_out is read 0.3 us later.
+* The post script takes these times from the deck's record and fails the
+* supply part when the pulse or the time after it is under three time
+* constants of the baseband's upper corner.
+.param t_supply_step=1u supply_pulse=0.6u supply_step=2m tail_step=0.1u
+.param t_tail_step={t_supply_step+2*supply_pulse}
+.param t_stop={t_tail_step+0.3u}
 .csparam t_tail_step={t_tail_step}
 .csparam tail_step={tail_step}
 .csparam t_supply_step={t_supply_step}
@@ -83,7 +82,7 @@ ac dec 20 100 10meg
 let supply_gain = mag(v(bb_out))
 wrdata supply_ac.txt supply_gain
 
-* Tank running, tail step and then supply pulse
+* Tank running, supply pulse and then tail step
 * settle falls at 0.4 us as in the OOK bench. The supply source keeps its
 * corner's level and moves with 1 ns edges.
 alterparam t_settle_end=0.4u
