@@ -33,7 +33,7 @@ x_chain_core chain_outp chain_outn 0 0 0 0 0 0 chain_det_idet chain_det_out chai
 
 * Baseband with settle low and the slicer load
 r_chain_settle chain_settle 0 1k
-x_chain_bb chain_det_out chain_out chain_bb_ib1 chain_bb_ib2 chain_settle chain_en chain_vdd 0 bb
+x_chain_bb chain_det_out chain_out chain_det_idet chain_bb_ib1 chain_bb_ib2 chain_settle chain_en chain_vdd 0 bb
 c_chain_slicer chain_out 0 1p
 
 * Wire loads as in the receiver

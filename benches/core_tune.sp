@@ -61,7 +61,7 @@ x_inj gate outp outn iinj vdd 0 inj
 v_en en 0 {vdd}
 v_settle settle_drive 0 0
 r_settle settle_drive settle 1k
-x_bb det_out bb_out ib1 ib2 settle en vdd 0 bb
+x_bb det_out bb_out idet ib1 ib2 settle en vdd 0 bb
 c_slicer bb_out 0 1p
 
 * Route estimates as in the receiver

@@ -31,7 +31,7 @@ x_core outp outn 0 0 0 0 0 0 idet det_out vdd 0 core
 
 * Baseband with settle low and the slicer load
 r_settle settle 0 1k
-x_bb det_out bb_out ib1 ib2 settle en vdd 0 bb
+x_bb det_out bb_out idet ib1 ib2 settle en vdd 0 bb
 c_slicer bb_out 0 1p
 x_wires outp outn 0 det_out bb_out itail idet iinj ib1 ib2 0 wire_loads
 

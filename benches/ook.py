@@ -29,7 +29,7 @@ OUTP, OUTN, DET = "v(x_dut.outp)", "v(x_dut.outn)", "v(x_dut.det_out)"
 BRANCHES = ["i(l.x_dut.x_coil.l_plus)", "i(l.x_dut.x_coil.l_minus)",
             "@n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]",
             "@n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids]",
-            "@n.x_dut.x_bb.xmstage2.nsg13_lv_nmos[ids]"]
+            "@n.x_dut.x_bb.xmstage2.nsg13_lv_pmos[ids]"]
 
 
 def main():

@@ -72,10 +72,10 @@ alterparam t_settle_end=0.4u
 reset
 save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
 * Currents of the coil and the baseband stages, for the power by branch
-save i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage2.nsg13_lv_nmos[ids]
+save i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage2.nsg13_lv_pmos[ids]
 tran 5p $&t_stop 0 5p
 wrdata ook_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
-wrdata ook_branches.txt i(v_supply) i(v_reference) i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage2.nsg13_lv_nmos[ids]
+wrdata ook_branches.txt i(v_supply) i(v_reference) i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage2.nsg13_lv_pmos[ids]
 .endc
 
 .end

@@ -127,6 +127,40 @@ Baseband bias dragged below ground at ff_hot
    ground. ``bias`` now also holds ``ib1`` and ``ib2`` at ``vss`` for as
    long as the one-shot's pulse lasts, with a 4 um switch on each.
 
+First stage's tail in triode at ff_hot
+   The replica-referenced first stage first took its tail from a single
+   diode, with the input gates on that diode. The tail's drain then sat one
+   input Vgs under its gate, under its saturation voltage, and its current
+   followed the common mode of the inputs, which carry 0.9 of vdd: the
+   supply reached ``bb_out`` at 14 dB under the signal. A level device at
+   the input pair's current density now stacks on the tail diode, so the
+   tail's drain sits at its own Vgs. A wide tail unit still fell into
+   triode at ff_hot, where its Vgs was 0.1 V; the unit is 6 um by 8 um.
+
+Supply reaching the second gate through its resistor's plate
+   With the second stage on vdd, ``bb_out`` still followed vdd by 0.6 at
+   100 kHz. The 27 Mohm rhigh that biases the second gate has about 0.5 pF
+   of distributed plate capacitance to its body, which was vss, so the gate
+   lagged vdd by 20% from a few kHz up. That resistor and the first stage's
+   bridge resistor now lie over an n-well on vdd, the rail their nodes
+   follow.
+
+Bias currents that follow vdd
+   The bias's branch currents rise by about 30% per volt of vdd at tt (ib1
+   by 1.1 uA/V at DC, 1.8 uA/V at 1 kHz). With the first stage's load a
+   resistor on each side, that common-mode current moved the first drain
+   with vdd, and the second stage amplified it. The first stage's load is
+   now a PMOS mirror with a bridge resistor for the gain, so a change of
+   the tail current moves the output only by its share of the load diode's
+   Vsg, and the second stage mirrors the load diode.
+
+Coupling fault hidden by the bias resistor's plate
+   The planted fault that shrinks the first coupling MIM a thousandfold left
+   the lower corner at 3.8 kHz, under its 10 kHz row, once the bias resistor
+   was raised to 40 Mohm: that resistor's own plate capacitance of about
+   1 pF then sets the corner. The fault now cuts the signal side's bias
+   resistor to two segments instead, which moves the corner to 41 kHz.
+
 Balance dummy lighter without its current
    With its gate on ``vss`` the dummy's cascode is unbiased, and an
    unbiased cascode shows less drain capacitance: ``outn`` saw 11.8 fF

@@ -17,7 +17,7 @@ x_core outp outn vtune bank3 bank2 bank1 bank0 itail idet det_out vdd vss core
 x_coil outp outn vdd coil
 
 * Baseband
-x_bb det_out bb_out ib1 ib2 settle en vdd vss bb
+x_bb det_out bb_out idet ib1 ib2 settle en vdd vss bb
 
 * Bias
 x_bias iref en itail idet iinj ib1 ib2 det_out vdd vss bias

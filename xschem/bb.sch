@@ -4,198 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Baseband amplifier} 0 -760 0 0 0.5 0.5 {}
-T {inverts en for the gate switches,
-minimum size} 640 -700 0 0 0.2 0.2 {}
-T {holds gate1 at ib1, which bias ties to
-vss, while en is low. det_out rises when
-the detector turns off and would lift
-gate1 through Ccouple1 for about 100 us.
-Returned to ib1 and not to vss, so that
-it holds no voltage while en is high and
-its leakage does not pull gate1 down
-through Rbias1 at ff_hot} 1000 -700 0 0 0.2 0.2 {}
-T {holds gate2 at ib2 while en is low,
-as Moff1} 1380 -700 0 0 0.2 0.2 {}
-T {4 uA in, twice the second stage's,
-to slew Ccouple1. Two fingers of
-Mstage1 wide, because the stage
-drain sits 0.25 V higher, so the
-stage draws 17 uA} 280 -420 0 0 0.2 0.2 {}
-T {7.3 Mohm, 2.2 kHz with Ccouple1,
-3.7 kHz at ff_hot} 640 -420 0 0 0.2 0.2 {}
-T {shorts Rbias1 while settle is high.
-5 um holds gate1 within 1 mV of
-its diode from 1.9 us after en
-at ss_cold} 1000 -420 0 0 0.2 0.2 {}
-T {10 pF in one instance. Its kT/C noise
-at the first gate is most of the input
-noise: 4 pF cost 1.6 dB of sensitivity.
-Bottom plate on in} 1380 -420 0 0 0.2 0.2 {}
-T {17 uA at gm/Id 20, gm 0.34 mS.
-L of 1 um for flicker noise} 1740 -420 0 0 0.2 0.2 {}
-T {28 kohm, drain near 0.52 V,
-31 dB over both stages} 2100 -420 0 0 0.2 0.2 {}
-T {2 uA in. Wider than a finger of
-Mstage2 (3 um), because the stage
-drain sits 0.25 V higher, so the
-stage draws 17 uA} 280 -160 0 0 0.2 0.2 {}
-T {27 Mohm, 3.0 kHz with Ccouple2,
-5.0 kHz at ff_hot} 640 -160 0 0 0.2 0.2 {}
-T {shorts Rbias2 while settle is high.
-Three times Msettle1: its kick on
-opening offsets Msettle1's kick
-after one stage of gain} 1000 -160 0 0 0.2 0.2 {}
-T {2 pF, recharged by the 2 uA diode
-branch within the settle time.
-Bottom plate on drain1} 1380 -160 0 0 0.2 0.2 {}
-T {17 uA at gm/Id 20, gm 0.34 mS.
-L of 1 um for flicker noise} 1740 -160 0 0 0.2 0.2 {}
-T {28 kohm, drain near 0.52 V,
-31 dB over both stages} 2100 -160 0 0 0.2 0.2 {}
-C {ipin.sym} 0 -700 0 0 {name=p1 lab=in}
-C {opin.sym} 0 -670 0 0 {name=p2 lab=out}
-C {ipin.sym} 0 -640 0 0 {name=p3 lab=ib1}
-C {ipin.sym} 0 -610 0 0 {name=p4 lab=ib2}
-C {ipin.sym} 0 -580 0 0 {name=p5 lab=settle}
-C {ipin.sym} 0 -550 0 0 {name=p60 lab=en}
-C {iopin.sym} 0 -520 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 0 -490 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 0 {name=Mdiode1
-l=1u
-w=6.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -410 0 1 {name=p8 lab=ib1}
-C {lab_pin.sym} 180 -380 0 0 {name=p9 lab=ib1}
-C {lab_pin.sym} 220 -350 0 1 {name=p10 lab=vss}
-C {lab_pin.sym} 220 -380 0 1 {name=p11 lab=vss}
-C {sg13g2_pr/rhigh.sym} 560 -380 0 0 {name=Rbias1
-w=0.5e-6
-l=50e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=48
-m=1
-}
-C {lab_pin.sym} 560 -410 0 1 {name=p12 lab=ib1}
-C {lab_pin.sym} 560 -350 0 1 {name=p13 lab=gate1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -380 0 0 {name=Msettle1
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 940 -410 0 1 {name=p14 lab=ib1}
-C {lab_pin.sym} 900 -380 0 0 {name=p15 lab=settle}
-C {lab_pin.sym} 940 -350 0 1 {name=p16 lab=gate1}
-C {lab_pin.sym} 940 -380 0 1 {name=p17 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 -380 0 0 {name=Ccouple1
-model=cap_cmim
-w=81.5e-6
-l=81.5e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 -410 0 1 {name=p18 lab=gate1}
-C {lab_pin.sym} 1300 -350 0 1 {name=p19 lab=in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -380 0 0 {name=Mstage1
-l=1u
-w=24u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 -410 0 1 {name=p20 lab=drain1}
-C {lab_pin.sym} 1640 -380 0 0 {name=p21 lab=gate1}
-C {lab_pin.sym} 1680 -350 0 1 {name=p22 lab=vss}
-C {lab_pin.sym} 1680 -380 0 1 {name=p23 lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=Rload1
-w=1e-6
-l=110e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2020 -410 0 1 {name=p24 lab=vdd}
-C {lab_pin.sym} 2020 -350 0 1 {name=p25 lab=drain1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=Mdiode2
-l=1u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -150 0 1 {name=p26 lab=ib2}
-C {lab_pin.sym} 180 -120 0 0 {name=p27 lab=ib2}
-C {lab_pin.sym} 220 -90 0 1 {name=p28 lab=vss}
-C {lab_pin.sym} 220 -120 0 1 {name=p29 lab=vss}
-C {sg13g2_pr/rhigh.sym} 560 -120 0 0 {name=Rbias2
-w=0.5e-6
-l=125e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=71
-m=1
-}
-C {lab_pin.sym} 560 -150 0 1 {name=p30 lab=ib2}
-C {lab_pin.sym} 560 -90 0 1 {name=p31 lab=gate2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -120 0 0 {name=Msettle2
-l=0.13u
-w=15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 940 -150 0 1 {name=p32 lab=ib2}
-C {lab_pin.sym} 900 -120 0 0 {name=p33 lab=settle}
-C {lab_pin.sym} 940 -90 0 1 {name=p34 lab=gate2}
-C {lab_pin.sym} 940 -120 0 1 {name=p35 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=Ccouple2
-model=cap_cmim
-w=36.4e-6
-l=36.4e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 -150 0 1 {name=p36 lab=gate2}
-C {lab_pin.sym} 1300 -90 0 1 {name=p37 lab=drain1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -120 0 0 {name=Mstage2
-l=1u
-w=24u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 -150 0 1 {name=p38 lab=out}
-C {lab_pin.sym} 1640 -120 0 0 {name=p39 lab=gate2}
-C {lab_pin.sym} 1680 -90 0 1 {name=p40 lab=vss}
-C {lab_pin.sym} 1680 -120 0 1 {name=p41 lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 -120 0 0 {name=Rload2
-w=1e-6
-l=110e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2020 -150 0 1 {name=p42 lab=vdd}
-C {lab_pin.sym} 2020 -90 0 1 {name=p43 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -650 0 0 {name=Minvert_p
+T {Baseband amplifier} 0 -1020 0 0 0.5 0.5 {}
+C {ipin.sym} 0 -960 0 0 {name=p1 lab=in}
+C {opin.sym} 0 -930 0 0 {name=p2 lab=out}
+C {ipin.sym} 0 -900 0 0 {name=p3 lab=idet}
+C {ipin.sym} 0 -870 0 0 {name=p4 lab=ib1}
+C {ipin.sym} 0 -840 0 0 {name=p5 lab=ib2}
+C {ipin.sym} 0 -810 0 0 {name=p6 lab=settle}
+C {ipin.sym} 0 -780 0 0 {name=p7 lab=en}
+C {iopin.sym} 0 -750 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 0 -720 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -900 0 0 {name=Minvert_p
 l=0.13u
 w=0.5u
 ng=1
@@ -203,11 +22,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -680 0 1 {name=p61 lab=vdd}
-C {lab_pin.sym} 540 -650 0 0 {name=p62 lab=en}
-C {lab_pin.sym} 580 -620 0 1 {name=p63 lab=en_bar}
-C {lab_pin.sym} 580 -650 0 1 {name=p64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -560 0 0 {name=Minvert_n
+C {lab_pin.sym} 580 -930 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 540 -900 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 580 -870 0 1 {name=l3 lab=en_bar}
+C {lab_pin.sym} 580 -900 0 1 {name=l4 lab=vdd}
+T {inverts en for the gate switches,
+minimum size} 640 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -790 0 0 {name=Minvert_n
 l=0.13u
 w=0.5u
 ng=1
@@ -215,11 +36,37 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -590 0 1 {name=p65 lab=en_bar}
-C {lab_pin.sym} 540 -560 0 0 {name=p66 lab=en}
-C {lab_pin.sym} 580 -530 0 1 {name=p67 lab=vss}
-C {lab_pin.sym} 580 -560 0 1 {name=p68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -600 0 0 {name=Moff1
+C {lab_pin.sym} 580 -820 0 1 {name=l5 lab=en_bar}
+C {lab_pin.sym} 540 -790 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 580 -760 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 580 -790 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -900 0 0 {name=Msettle_invert_p
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -930 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 900 -900 0 0 {name=l10 lab=settle}
+C {lab_pin.sym} 940 -870 0 1 {name=l11 lab=settle_bar}
+C {lab_pin.sym} 940 -900 0 1 {name=l12 lab=vdd}
+T {inverts settle for the PMOS
+halves of the settle switches} 1000 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -790 0 0 {name=Msettle_invert_n
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -820 0 1 {name=l13 lab=settle_bar}
+C {lab_pin.sym} 900 -790 0 0 {name=l14 lab=settle}
+C {lab_pin.sym} 940 -760 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 940 -790 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -900 0 0 {name=Moff1
 l=0.5u
 w=1u
 ng=1
@@ -227,11 +74,16 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -630 0 1 {name=p69 lab=gate1}
-C {lab_pin.sym} 900 -600 0 0 {name=p70 lab=en_bar}
-C {lab_pin.sym} 940 -570 0 1 {name=p71 lab=ib1}
-C {lab_pin.sym} 940 -600 0 1 {name=p72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=Moff2
+C {lab_pin.sym} 1320 -930 0 1 {name=l17 lab=gate1}
+C {lab_pin.sym} 1280 -900 0 0 {name=l18 lab=en_bar}
+C {lab_pin.sym} 1320 -870 0 1 {name=l19 lab=ib1}
+C {lab_pin.sym} 1320 -900 0 1 {name=l20 lab=vss}
+T {hold both first gates at ib1, which
+bias ties to vss, while en is low, as
+before: det_out and the replica rise
+when their tails stop. Returned to ib1,
+so they hold no voltage with en high} 1380 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -790 0 0 {name=Moff1_replica
 l=0.5u
 w=1u
 ng=1
@@ -239,7 +91,402 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -630 0 1 {name=p73 lab=gate2}
-C {lab_pin.sym} 1280 -600 0 0 {name=p74 lab=en_bar}
-C {lab_pin.sym} 1320 -570 0 1 {name=p75 lab=ib2}
-C {lab_pin.sym} 1320 -600 0 1 {name=p76 lab=vss}
+C {lab_pin.sym} 1320 -820 0 1 {name=l21 lab=gate1_replica}
+C {lab_pin.sym} 1280 -790 0 0 {name=l22 lab=en_bar}
+C {lab_pin.sym} 1320 -760 0 1 {name=l23 lab=ib1}
+C {lab_pin.sym} 1320 -790 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -900 0 0 {name=Moff2
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 -930 0 1 {name=l25 lab=load1}
+C {lab_pin.sym} 1720 -900 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 1760 -870 0 1 {name=l27 lab=gate2}
+C {lab_pin.sym} 1760 -900 0 1 {name=l28 lab=vdd}
+T {holds gate2 at load1 while en is low;
+PMOS, since both sit near vdd} 1820 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -790 0 0 {name=Mrelease1
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 -820 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1720 -790 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 1760 -760 0 1 {name=l31 lab=load1}
+C {lab_pin.sym} 1760 -790 0 1 {name=l32 lab=vdd}
+T {pulls load1 to vdd with en low, so
+the load mirror and Mstage2 are off} 1820 -830 0 0 0.2 0.2 {}
+T {Replica detector: the drawn detector's pair and tail with its gates at the tank's DC, so that it
+follows vdd as det_out does. Its tail mirrors idet, the detector's own tail diode, so the noise
+of the shared bias chain reaches both and cancels in the first stage} 0 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=Mreplica_plus
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -590 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 180 -560 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 220 -530 0 1 {name=l35 lab=replica}
+C {lab_pin.sym} 220 -560 0 1 {name=l36 lab=vss}
+T {as Mplus, gate on vdd} 280 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -560 0 0 {name=Mreplica_minus
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -590 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 540 -560 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 580 -530 0 1 {name=l39 lab=replica}
+C {lab_pin.sym} 580 -560 0 1 {name=l40 lab=vss}
+T {as Mminus} 640 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -560 0 0 {name=Mreplica_tail
+l=2u
+w=1u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -590 0 1 {name=l41 lab=replica}
+C {lab_pin.sym} 900 -560 0 0 {name=l42 lab=idet}
+C {lab_pin.sym} 940 -530 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 940 -560 0 1 {name=l44 lab=vss}
+T {as Mtail, 4 uA from idet} 1000 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -560 0 0 {name=Creplica
+model=cap_cmim
+w=29e-6
+l=29e-6
+m=4
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -590 0 1 {name=l45 lab=replica}
+C {lab_pin.sym} 1300 -530 0 1 {name=l46 lab=vss}
+T {as Cfilter, 5 pF in four 29 um
+units, bottom plate on vss} 1380 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=Mlevel1
+l=2u
+w=64u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 1 {name=l47 lab=ib1}
+C {lab_pin.sym} 180 -300 0 0 {name=l48 lab=ib1}
+C {lab_pin.sym} 220 -270 0 1 {name=l49 lab=tail_bias}
+C {lab_pin.sym} 220 -300 0 1 {name=l50 lab=vss}
+T {at the input pair's current density, so
+ib1 sits one pair Vgs over tail_bias
+and the tail's drain at its own Vgs} 280 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=Mlevel2
+l=2u
+w=32u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -330 0 1 {name=l51 lab=ib2}
+C {lab_pin.sym} 540 -300 0 0 {name=l52 lab=ib2}
+C {lab_pin.sym} 580 -270 0 1 {name=l53 lab=tail_bias}
+C {lab_pin.sym} 580 -300 0 1 {name=l54 lab=vss}
+T {as Mlevel1 for ib2, so both
+branches feed the tail diode} 640 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=Mdiode1
+l=8u
+w=6u
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -330 0 1 {name=l55 lab=tail_bias}
+C {lab_pin.sym} 900 -300 0 0 {name=l56 lab=tail_bias}
+C {lab_pin.sym} 940 -270 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 940 -300 0 1 {name=l58 lab=vss}
+T {6 uA diode, 2 uA a unit; long and
+narrow, so the tail's Vgs, and so its
+drain, stays over its saturation
+voltage at ff_hot} 1000 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=Mstage1
+l=8u
+w=6u
+ng=1
+m=6
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -330 0 1 {name=l59 lab=source1}
+C {lab_pin.sym} 1280 -300 0 0 {name=l60 lab=tail_bias}
+C {lab_pin.sym} 1320 -270 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 1320 -300 0 1 {name=l62 lab=vss}
+T {first stage tail, 12 uA} 1380 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 0 {name=Minput
+l=2u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -70 0 1 {name=l63 lab=drain1}
+C {lab_pin.sym} 180 -40 0 0 {name=l64 lab=gate1}
+C {lab_pin.sym} 220 -10 0 1 {name=l65 lab=source1}
+C {lab_pin.sym} 220 -40 0 1 {name=l66 lab=vss}
+T {6 uA at gm/Id 25, weak inversion.
+2 um long, as the load mirror, for
+flicker noise: at 1 um the first stage
+cost 0.9 dB of sensitivity} 280 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -40 0 0 {name=Minput_replica
+l=2u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -70 0 1 {name=l67 lab=load1}
+C {lab_pin.sym} 540 -40 0 0 {name=l68 lab=gate1_replica}
+C {lab_pin.sym} 580 -10 0 1 {name=l69 lab=source1}
+C {lab_pin.sym} 580 -40 0 1 {name=l70 lab=vss}
+T {as Minput, driven from the replica} 640 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -40 0 0 {name=Mload1
+l=2u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -70 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 900 -40 0 0 {name=l72 lab=load1}
+C {lab_pin.sym} 940 -10 0 1 {name=l73 lab=load1}
+C {lab_pin.sym} 940 -40 0 1 {name=l74 lab=vdd}
+T {load diode: load1 sits one PMOS Vsg
+under vdd, the reference of the
+second stage. Weak inversion, so
+drain1 stays 0.12 V over source1
+at ss_cold} 1000 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -40 0 0 {name=Mmirror1
+l=2u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -70 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1280 -40 0 0 {name=l76 lab=load1}
+C {lab_pin.sym} 1320 -10 0 1 {name=l77 lab=drain1}
+C {lab_pin.sym} 1320 -40 0 1 {name=l78 lab=vdd}
+T {returns the replica side's current,
+so a change of the tail current
+moves drain1 as little as load1} 1380 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1660 -40 0 0 {name=Rbridge1
+w=1e-6
+l=700e-6
+model=rppd
+body=vdd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1660 -70 0 1 {name=l79 lab=drain1}
+C {lab_pin.sym} 1660 -10 0 1 {name=l80 lab=load1}
+T {sets the first stage's gain without
+taking headroom: no DC current. Over
+an n-well on vdd, as its ends} 1740 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 220 0 0 {name=Ccouple1
+model=cap_cmim
+w=81.5e-6
+l=81.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 200 190 0 1 {name=l81 lab=gate1}
+C {lab_pin.sym} 200 250 0 1 {name=l82 lab=in}
+T {10 pF; bottom plate on in} 280 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 220 0 0 {name=Ccouple1_replica
+model=cap_cmim
+w=81.5e-6
+l=81.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 560 190 0 1 {name=l83 lab=gate1_replica}
+C {lab_pin.sym} 560 250 0 1 {name=l84 lab=replica}
+T {matches Ccouple1, so the
+supply's common mode cancels
+near the coupling corner too;
+bottom plate on the replica} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 920 220 0 0 {name=Rbias1
+w=0.5e-6
+l=50e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=300
+m=1
+}
+C {lab_pin.sym} 920 190 0 1 {name=l85 lab=ib1}
+C {lab_pin.sym} 920 250 0 1 {name=l86 lab=gate1}
+T {about 40 Mohm, corner near 0.4 kHz,
+so the signal gain at 1 kHz stays
+well over that of the supply, and
+the two kT/C noises fall mostly
+under 1 kHz} 1000 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 220 0 0 {name=Rbias1_replica
+w=0.5e-6
+l=50e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=300
+m=1
+}
+C {lab_pin.sym} 1300 190 0 1 {name=l87 lab=ib1}
+C {lab_pin.sym} 1300 250 0 1 {name=l88 lab=gate1_replica}
+T {matches Rbias1} 1380 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 220 0 0 {name=Msettle1
+l=0.13u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 190 0 1 {name=l89 lab=ib1}
+C {lab_pin.sym} 1640 220 0 0 {name=l90 lab=settle}
+C {lab_pin.sym} 1680 250 0 1 {name=l91 lab=gate1}
+C {lab_pin.sym} 1680 220 0 1 {name=l92 lab=vss}
+T {short Rbias1 while settle is high;
+both halves, since gate1 sits near
+mid-supply} 1740 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 220 0 0 {name=Msettle1_p
+l=0.13u
+w=5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 190 0 1 {name=l93 lab=gate1}
+C {lab_pin.sym} 2000 220 0 0 {name=l94 lab=settle_bar}
+C {lab_pin.sym} 2040 250 0 1 {name=l95 lab=ib1}
+C {lab_pin.sym} 2040 220 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 220 0 0 {name=Msettle1_replica
+l=0.13u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 190 0 1 {name=l97 lab=ib1}
+C {lab_pin.sym} 2360 220 0 0 {name=l98 lab=settle}
+C {lab_pin.sym} 2400 250 0 1 {name=l99 lab=gate1_replica}
+C {lab_pin.sym} 2400 220 0 1 {name=l100 lab=vss}
+T {as Msettle1; the two switches'
+kicks are common mode} 2460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 220 0 0 {name=Msettle1_replica_p
+l=0.13u
+w=5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2760 190 0 1 {name=l101 lab=gate1_replica}
+C {lab_pin.sym} 2720 220 0 0 {name=l102 lab=settle_bar}
+C {lab_pin.sym} 2760 250 0 1 {name=l103 lab=ib1}
+C {lab_pin.sym} 2760 220 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=Mstage2
+l=2u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 450 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 180 480 0 0 {name=l106 lab=gate2}
+C {lab_pin.sym} 220 510 0 1 {name=l107 lab=out}
+C {lab_pin.sym} 220 480 0 1 {name=l108 lab=vdd}
+T {half of Mload1, which it mirrors
+at DC: 3 uA, source on vdd, load
+on vss} 280 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 480 0 0 {name=Rload2
+w=1e-6
+l=700e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 560 450 0 1 {name=l109 lab=out}
+C {lab_pin.sym} 560 510 0 1 {name=l110 lab=vss}
+T {190 kohm, out near 0.55 V at tt} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 920 480 0 0 {name=Rbias2
+w=0.5e-6
+l=125e-6
+model=rhigh
+body=vdd
+spiceprefix=X
+b=143
+m=1
+}
+C {lab_pin.sym} 920 450 0 1 {name=l111 lab=load1}
+C {lab_pin.sym} 920 510 0 1 {name=l112 lab=gate2}
+T {about 48 Mohm, corner near 1.6 kHz.
+Over an n-well on vdd: over the
+substrate its plate capacitance
+pulled gate2 away from vdd} 1000 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 480 0 0 {name=Ccouple2
+model=cap_cmim
+w=36.4e-6
+l=36.4e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 450 0 1 {name=l113 lab=gate2}
+C {lab_pin.sym} 1300 510 0 1 {name=l114 lab=drain1}
+T {2 pF; bottom plate on drain1} 1380 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 480 0 0 {name=Msettle2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 450 0 1 {name=l115 lab=load1}
+C {lab_pin.sym} 1640 480 0 0 {name=l116 lab=settle_bar}
+C {lab_pin.sym} 1680 510 0 1 {name=l117 lab=gate2}
+C {lab_pin.sym} 1680 480 0 1 {name=l118 lab=vdd}
+T {short Rbias2 while settle is high} 1740 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 480 0 0 {name=Msettle2_n
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 450 0 1 {name=l119 lab=gate2}
+C {lab_pin.sym} 2000 480 0 0 {name=l120 lab=settle}
+C {lab_pin.sym} 2040 510 0 1 {name=l121 lab=load1}
+C {lab_pin.sym} 2040 480 0 1 {name=l122 lab=vss}
