@@ -233,7 +233,9 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l59 lab=source1}
 C {lab_pin.sym} 1280 -300 0 0 {name=l60 lab=tail_bias}
 C {lab_pin.sym} 1320 -270 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1320 -300 0 1 {name=l62 lab=vss}
-T {first stage tail, 12 uA} 1380 -340 0 0 0.2 0.2 {}
+T {first stage tail, 12 uA. With the
+3 uA second stage and the 4 uA replica
+the baseband draws 19 uA at tt} 1380 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 0 {name=Minput
 l=2u
 w=40u
@@ -306,9 +308,10 @@ m=1
 }
 C {lab_pin.sym} 1660 -70 0 1 {name=l79 lab=drain1}
 C {lab_pin.sym} 1660 -10 0 1 {name=l80 lab=load1}
-T {sets the first stage's gain without
-taking headroom: no DC current. Over
-an n-well on vdd, as its ends} 1740 -80 0 0 0.2 0.2 {}
+T {about 180 kohm, sets the first stage's
+gain without taking headroom, since it
+carries no DC current. Over an n-well
+on vdd, the rail its ends follow} 1740 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 220 0 0 {name=Ccouple1
 model=cap_cmim
 w=81.5e-6
@@ -439,7 +442,7 @@ m=1
 }
 C {lab_pin.sym} 560 450 0 1 {name=l109 lab=out}
 C {lab_pin.sym} 560 510 0 1 {name=l110 lab=vss}
-T {190 kohm, out near 0.55 V at tt} 640 440 0 0 0.2 0.2 {}
+T {about 180 kohm, out near 0.52 V at tt} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 920 480 0 0 {name=Rbias2
 w=0.5e-6
 l=125e-6

@@ -26,7 +26,7 @@ synthesizer.
                    |                      +----------------+----------------+
                    |                                       | det_out
                    |                      +----------------+----------------+
-                   |                      | bb: two AC-coupled CS stages    |---> bb_out
+                   |                      | bb: pair on replica, PMOS stage |---> bb_out
                    |                      +---------------------------------+
            +-------+----------------------------------------------------------+
            | bias: iref mirror, enable, branch currents, detector one-shot    |<-- iref, en
