@@ -154,6 +154,26 @@ Bias currents that follow vdd
    the tail current moves the output only by its share of the load diode's
    Vsg, and the second stage mirrors the load diode.
 
+Replica-referenced first stage over its noise budget
+   The first cut of the differential first stage, with 1 um input devices
+   and load mirror, gave 39.5 uV at ``det_out`` against the 35.0 uV of the
+   common-source stage, mostly flicker noise under 100 kHz. The replica
+   detector adds its own pair and tail noise, and a differential stage has
+   twice the devices. The input pair, the load mirror and the second stage
+   were made 2 um long at the same W/L, and the first bias resistors were
+   raised to 40 Mohm, which puts most of the two coupling networks' kT/C
+   noise under 1 kHz: 34.9 uV at tt.
+
+Supply step through the oscillation amplitude
+   With the tank oscillating, a 3 mV step of vdd moves ``det_out`` by
+   3.02 mV and the replica by 2.69 mV, and ``bb_out`` by about 14 mV, so
+   the transient supply rejection is about 19 dB at tt against 43 dB in the
+   ``.ac``. The tail current that bias sets rises by about 30% per volt of
+   vdd, and the current-limited tank's amplitude follows it (0.9 mV for the
+   3 mV step), which the replica, at rest, cannot follow. The fix belongs to
+   bias: its branch currents need under about 5% per volt of vdd for 35 dB.
+   It is not made yet.
+
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left
    the lower corner at 3.8 kHz, under its 10 kHz row, once the bias resistor
