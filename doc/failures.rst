@@ -174,6 +174,21 @@ Supply step through the oscillation amplitude
    bias: its branch currents need under about 5% per volt of vdd for 35 dB.
    It is not made yet.
 
+First stage not up after a 1.25 us settle
+   In a run from ``en`` rising with ``settle`` falling 1.25 us later, the
+   first gates stood near 0.09 V against their 0.52 V bias, and ``bb_out``
+   at 0 V. Both first gates sit near 0.5 V, so that the first stage's tail
+   stays saturated, and both 10 pF MIMs must charge from ib1's 4 uA, with
+   the detector's and the replica's 4 uA tails taking the charge on the far
+   plates. The gates were held at vss while ``en`` was low, and the settle
+   switches, closed from ``en`` rising, let the one-shot that holds ib1 at
+   vss drain them again. The gates are now held at their inputs while
+   ``en`` is low, the settle switches close about 80 ns after ``en``, and
+   they are 1 um wide. The gates then come within 20 mV of their bias at
+   tt and ff_hot by the end of a 1.25 us settle, but stay 80 mV under it
+   at ss_cold, and ``bb_out`` still moves by 2 to 6 mV after ``settle``
+   falls. It is not fixed yet.
+
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left
    the lower corner at 3.8 kHz, under its 10 kHz row, once the bias resistor
