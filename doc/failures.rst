@@ -184,10 +184,14 @@ First stage not up after a 1.25 us settle
    switches, closed from ``en`` rising, let the one-shot that holds ib1 at
    vss drain them again. The gates are now held at their inputs while
    ``en`` is low, the settle switches close about 80 ns after ``en``, and
-   they are 1 um wide. The gates then come within 20 mV of their bias at
-   tt and ff_hot by the end of a 1.25 us settle, but stay 80 mV under it
-   at ss_cold, and ``bb_out`` still moves by 2 to 6 mV after ``settle``
-   falls. It is not fixed yet.
+   they are 1 um wide. With the tank held off, the gates then come within
+   20 mV of their bias at tt and ff_hot by the end of a 1.25 us settle, but
+   stay 80 mV under it at ss_cold. With the tank oscillating at tt,
+   ``det_out`` still rises by 13 mV after ``settle`` falls, which the
+   replica does not, so the first gates end 36 mV apart and the first stage
+   sits off balance until its 0.45 ms coupling time constant restores it;
+   ``bb_out`` moves by 1.7 mV from 0.5 us after ``settle`` falls. It is
+   not fixed yet.
 
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left
