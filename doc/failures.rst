@@ -127,6 +127,79 @@ Baseband bias dragged below ground at ff_hot
    ground. ``bias`` now also holds ``ib1`` and ``ib2`` at ``vss`` for as
    long as the one-shot's pulse lasts, with a 4 um switch on each.
 
+First stage's tail in triode at ff_hot
+   The replica-referenced first stage first took its tail from a single
+   diode, with the input gates on that diode. The tail's drain then sat one
+   input Vgs under its gate, under its saturation voltage, and its current
+   followed the common mode of the inputs, which carry 0.9 of vdd: the
+   supply reached ``bb_out`` at 14 dB under the signal. A level device at
+   the input pair's current density now stacks on the tail diode, so the
+   tail's drain sits at its own Vgs. A wide tail unit still fell into
+   triode at ff_hot, where its Vgs was 0.1 V; the unit is 6 um by 8 um.
+
+Supply reaching the second gate through its resistor's plate
+   With the second stage on vdd, ``bb_out`` still followed vdd by 0.6 at
+   100 kHz. The 27 Mohm rhigh that biases the second gate has about 0.5 pF
+   of distributed plate capacitance to its body, which was vss, so the gate
+   lagged vdd by 20% from a few kHz up. That resistor and the first stage's
+   bridge resistor now lie over an n-well on vdd, the rail their nodes
+   follow.
+
+Bias currents that follow vdd
+   The bias's branch currents rise by about 30% per volt of vdd at tt (ib1
+   by 1.1 uA/V at DC, 1.8 uA/V at 1 kHz). With the first stage's load a
+   resistor on each side, that common-mode current moved the first drain
+   with vdd, and the second stage amplified it. The first stage's load is
+   now a PMOS mirror with a bridge resistor for the gain, so a change of
+   the tail current moves the output only by its share of the load diode's
+   Vsg, and the second stage mirrors the load diode.
+
+Replica-referenced first stage over its noise budget
+   The first cut of the differential first stage, with 1 um input devices
+   and load mirror, gave 39.5 uV at ``det_out`` against the 35.0 uV of the
+   common-source stage, mostly flicker noise under 100 kHz. The replica
+   detector adds its own pair and tail noise, and a differential stage has
+   twice the devices. The input pair, the load mirror and the second stage
+   were made 2 um long at the same W/L, and the first bias resistors were
+   raised to 40 Mohm, which puts most of the two coupling networks' kT/C
+   noise under 1 kHz: 34.9 uV at tt.
+
+Supply step through the oscillation amplitude
+   With the tank oscillating, a 3 mV step of vdd moves ``det_out`` by
+   3.02 mV and the replica by 2.69 mV, and ``bb_out`` by about 14 mV, so
+   the transient supply rejection is about 19 dB at tt against 43 dB in the
+   ``.ac``. The tail current that bias sets rises by about 30% per volt of
+   vdd, and the current-limited tank's amplitude follows it (0.9 mV for the
+   3 mV step), which the replica, at rest, cannot follow. The fix belongs to
+   bias: its branch currents need under about 5% per volt of vdd for 35 dB.
+   It is not made yet.
+
+First stage not up after a 1.25 us settle
+   In a run from ``en`` rising with ``settle`` falling 1.25 us later, the
+   first gates stood near 0.09 V against their 0.52 V bias, and ``bb_out``
+   at 0 V. Both first gates sit near 0.5 V, so that the first stage's tail
+   stays saturated, and both 10 pF MIMs must charge from ib1's 4 uA, with
+   the detector's and the replica's 4 uA tails taking the charge on the far
+   plates. The gates were held at vss while ``en`` was low, and the settle
+   switches, closed from ``en`` rising, let the one-shot that holds ib1 at
+   vss drain them again. The gates are now held at their inputs while
+   ``en`` is low, the settle switches close about 80 ns after ``en``, and
+   they are 1 um wide. With the tank held off, the gates then come within
+   20 mV of their bias at tt and ff_hot by the end of a 1.25 us settle, but
+   stay 80 mV under it at ss_cold. With the tank oscillating at tt,
+   ``det_out`` still rises by 13 mV after ``settle`` falls, which the
+   replica does not, so the first gates end 36 mV apart and the first stage
+   sits off balance until its 0.45 ms coupling time constant restores it;
+   ``bb_out`` moves by 1.7 mV from 0.5 us after ``settle`` falls. It is
+   not fixed yet.
+
+Coupling fault hidden by the bias resistor's plate
+   The planted fault that shrinks the first coupling MIM a thousandfold left
+   the lower corner at 3.8 kHz, under its 10 kHz row, once the bias resistor
+   was raised to 40 Mohm: that resistor's own plate capacitance of about
+   1 pF then sets the corner. The fault now cuts the signal side's bias
+   resistor to two segments instead, which moves the corner to 41 kHz.
+
 Balance dummy lighter without its current
    With its gate on ``vss`` the dummy's cascode is unbiased, and an
    unbiased cascode shows less drain capacitance: ``outn`` saw 11.8 fF
