@@ -33,6 +33,7 @@ SMOOTH = 10e-9
 
 ITAIL, DET, BB, VDD = "v(x_dut.itail)", "v(x_dut.det_out)", "v(bb_out)", "v(vdd)"
 OUTP, OUTN = "v(x_dut.outp)", "v(x_dut.outn)"
+REPLICA = "v(x_dut.x_bb.replica)"
 
 
 def running_mean(time, value, start, stop):
@@ -108,20 +109,24 @@ def on_grid(freq, table_freq, table_value):
     return np.exp(np.interp(np.log(freq), np.log(table_freq), np.log(table_value)))
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
+def tail_noise(folder):
+    """Figures of the noise and of the tail step, and the transient they came from.
+
+    The model bench calls this on its own short run of the deck.
+    """
+    found = {}
 
     # Baseband gain from det_out
     progress("reading supply_gain.txt")
     gain = read_table(os.path.join(folder, "supply_gain.txt"), ["frequency", "gain"])
     f_low, f_high, midband = corners(gain["frequency"], gain["gain"])
-    figure("gain_db", 20 * np.log10(midband))
+    found.update(gain=gain, f_high=f_high, midband=midband)
 
     # Specification's noise estimate
     progress("reading supply_noise.txt")
     noise = read_table(os.path.join(folder, "supply_noise.txt"), ["frequency", "onoise_spectrum"])
     noise_rms = band_rms(noise["frequency"], noise["onoise_spectrum"], F_LOW, F_HIGH)
-    figure("noise_mv", noise_rms * 1e3)
+    found["noise"] = noise_rms
 
     # Transient with the tank running
     steps = read_steps(os.path.join(folder, "supply_steps.txt"))
@@ -129,9 +134,10 @@ def main():
     t_supply_step, t_supply_end = steps["t_supply_step"], steps["t_supply_end"]
     progress("reading supply_tran.txt")
     tran = read_table(os.path.join(folder, "supply_tran.txt"),
-                      ["time", ITAIL, DET, BB, VDD, OUTP, OUTN])
+                      ["time", ITAIL, DET, BB, VDD, OUTP, OUTN, REPLICA])
     time = tran["time"]
-    t_stop = time[-1]
+    # Read the tail step one grid point before the run's last point
+    t_stop = time[-1] - GRID
     if not t_supply_end < t_tail_step < t_stop:
         raise MeasureError(f"the supply pulse ends at {t_supply_end * 1e6:.3f} us and the tail steps at "
                            f"{t_tail_step * 1e6:.3f} us in a run to {t_stop * 1e6:.3f} us: not in that order")
@@ -140,6 +146,7 @@ def main():
     if not np.any(running) or amplitudes[running].mean() < A_MIN:
         raise MeasureError("the tank is not running before the supply pulse")
     progress(f"tank amplitude {amplitudes[running].mean() * 1e3:.1f} mV before the supply pulse")
+    found.update(steps=steps, tran=tran)
 
     # Amplitude gain of the tail
     # The step's gain from the voltage at x_dut.itail to det_out is taken at
@@ -151,10 +158,8 @@ def main():
     if abs(itail_step) < 1e-5:
         raise MeasureError(f"the tail step moved x_dut.itail by only {itail_step * 1e6:.2f} uV")
     det_gain = det_step / itail_step
-    figure("itail_step_mv", itail_step * 1e3)
-    figure("det_step_mv", det_step * 1e3)
-    figure("amplitude_mv_per_ua", amplitude_step / tail_step * 1e-3)
-    figure("det_per_itail", det_gain)
+    found.update(itail_step=itail_step, det_step=det_step,
+                 amplitude_per_ua=amplitude_step / tail_step * 1e-6, det_gain=det_gain)
 
     # Tail noise and its share of bb_out
     # The noise voltage at x_dut.itail holds every noise source of the tail
@@ -167,11 +172,33 @@ def main():
     freq = itail_noise["frequency"]
     density = itail_noise["onoise_spectrum"]
     impedance = itail_step / tail_step
-    figure("tail_noise_na", band_rms(freq, density / impedance, F_LOW, F_HIGH) * 1e9)
     baseband = on_grid(freq, gain["frequency"], gain["gain"])
-    am_noise = band_rms(freq, density * abs(det_gain) * baseband, F_LOW, F_HIGH)
-    figure("am_noise_mv", am_noise * 1e3)
-    figure("noise_total_mv", np.hypot(noise_rms, am_noise) * 1e3)
+    found["tail_noise"] = band_rms(freq, density / impedance, F_LOW, F_HIGH)
+    found["am_noise"] = band_rms(freq, density * abs(det_gain) * baseband, F_LOW, F_HIGH)
+    found["total"] = np.hypot(noise_rms, found["am_noise"])
+    return found
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+
+    # Noise and tail step
+    found = tail_noise(folder)
+    gain, f_high, midband = found["gain"], found["f_high"], found["midband"]
+    figure("gain_db", 20 * np.log10(midband))
+    figure("noise_mv", found["noise"] * 1e3)
+    figure("itail_step_mv", found["itail_step"] * 1e3)
+    figure("det_step_mv", found["det_step"] * 1e3)
+    figure("amplitude_mv_per_ua", found["amplitude_per_ua"] * 1e3)
+    figure("det_per_itail", found["det_gain"])
+    figure("tail_noise_na", found["tail_noise"] * 1e9)
+    figure("am_noise_mv", found["am_noise"] * 1e3)
+    figure("am_noise_ratio", found["am_noise"] / found["noise"])
+    figure("noise_total_mv", found["total"] * 1e3)
+    tran, steps = found["tran"], found["steps"]
+    time = tran["time"]
+    t_supply_step, t_supply_end = steps["t_supply_step"], steps["t_supply_end"]
+    t_tail_step = steps["t_tail_step"]
 
     # Supply rejection with the tank at rest
     progress("reading supply_ac.txt")
@@ -202,6 +229,14 @@ def main():
     figure("supply_step_mv", supply_step * 1e3)
     figure("bb_step_mv", bb_departure * 1e3)
     rejection_step = 20 * np.log10(midband * abs(supply_step / bb_departure))
+
+    # Detector against its replica during the pulse
+    # The first stage amplifies their difference, so this share of the pulse
+    # reaches bb_out as signal. Both settle in tens of nanoseconds, so it is
+    # free of bb_out's own drift.
+    difference = tran[DET] - tran[REPLICA]
+    mismatch = pulse_departure(time, difference, t_supply_step, t_supply_end, t_tail_step)
+    figure("detector_mismatch", abs(mismatch / supply_step))
     figure("supply_rejection_step_db", rejection_step)
     figure("supply_rejection_db", min(rejection_ac, rejection_step))
 

@@ -29,7 +29,10 @@ v_kick kick 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
 * The post script takes these times from the deck's record and fails the
 * supply part when the pulse or the time after it is under three time
 * constants of the baseband's upper corner.
-.param t_supply_step=1u supply_pulse=0.6u supply_step=2m tail_step=0.1u
+* supply.param gives the steps' times and sizes. A run may hold its own
+* supply.param in the folder it runs in, which ngspice reads first; the
+* model bench gives its run a short pulse, since it reads the tail alone.
+.include supply.param
 .param t_tail_step={t_supply_step+2*supply_pulse}
 .param t_stop={t_tail_step+0.3u}
 .csparam t_tail_step={t_tail_step}
@@ -96,9 +99,9 @@ alter @v_supply[pwl] = [ 0 $&supply_low $&t_supply_step $&supply_low $&supply_ri
 * loose truncation tolerance so that the 20 ps step limit sets the pace, as
 * the start-up bench does
 option method=trap trtol=20
-save v(x_dut.itail) v(x_dut.det_out) v(bb_out) v(vdd) v(x_dut.outp) v(x_dut.outn)
+save v(x_dut.itail) v(x_dut.det_out) v(bb_out) v(vdd) v(x_dut.outp) v(x_dut.outn) v(x_dut.x_bb.replica)
 tran 20p $&t_stop 0 20p
-wrdata supply_tran.txt v(x_dut.itail) v(x_dut.det_out) v(bb_out) v(vdd) v(x_dut.outp) v(x_dut.outn)
+wrdata supply_tran.txt v(x_dut.itail) v(x_dut.det_out) v(bb_out) v(vdd) v(x_dut.outp) v(x_dut.outn) v(x_dut.x_bb.replica)
 rusage trantime > supply_cpu.txt
 .endc
 

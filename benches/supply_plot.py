@@ -14,6 +14,9 @@ import numpy as np  # noqa: E402
 from measure.oscillation import cycle_amplitudes  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from supply import read_steps  # noqa: E402
+
 # Span drawn, and the averaging that takes out the tank's ripple
 START = 0.6e-6
 SMOOTH = 10e-9
@@ -32,6 +35,8 @@ def main(run, picture):
                       ["time", "v(x_dut.itail)", "v(x_dut.det_out)", "v(bb_out)",
                        "v(x_dut.outp)", "v(x_dut.outn)"])
     time = tran["time"]
+    steps = read_steps(os.path.join(run, "supply_steps.txt"))
+    edges = [steps[name] * 1e6 for name in ("t_supply_step", "t_supply_end", "t_tail_step")]
     centres, amplitudes = cycle_amplitudes(time, tran["v(x_dut.outp)"] - tran["v(x_dut.outn)"])
     shown = centres >= START
 
@@ -48,12 +53,13 @@ def main(run, picture):
     grid, bb = averaged(time, tran["v(bb_out)"])
     axes[3].plot(grid * 1e6, bb * 1e3, color="tab:green", linewidth=0.8)
     axes[3].set_ylabel("bb_out (mV)")
-    axes[3].set_xlabel("time (us); 0.1 uA into itail at 1 us, vdd 2 mV up from 1.3 to 1.5 us")
+    axes[3].set_xlabel(f"time (us); vdd up from {edges[0]:.2g} to {edges[1]:.2g} us, "
+                       f"{steps['tail_step'] * 1e6:.2g} uA into itail at {edges[2]:.2g} us")
     for axis in axes:
-        for edge in (1.0, 1.3, 1.5):
+        for edge in edges:
             axis.axvline(edge, color="0.6", linewidth=0.8)
         axis.grid(alpha=0.3)
-    axes[0].set_title(f"Tail step and supply pulse (extracted core, {os.path.basename(run.rstrip('/'))})",
+    axes[0].set_title(f"Supply pulse and tail step (extracted core, {os.path.basename(run.rstrip('/'))})",
                       fontsize=10)
     figure.tight_layout()
     figure.savefig(picture)
