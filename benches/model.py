@@ -15,12 +15,14 @@ import numpy as np  # noqa: E402
 
 from fits import fit_core_run, fit_model, start_blocks  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from measure.ac import corners  # noqa: E402
 from measure.envelope import keyed_step, ratio_db, source_emf, threshold_power  # noqa: E402
 from measure.oscillation import frequency, window_frequency  # noqa: E402
 from measure.report import figure, progress, run  # noqa: E402
 from measure.table import read_table  # noqa: E402
-from measure.waveform import window_mean  # noqa: E402
+from measure.waveform import band_rms, window_mean  # noqa: E402
 from runner import ROOT, Runner, number, run_commit  # noqa: E402
+import supply  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "mood.osdi")
 
@@ -48,6 +50,10 @@ PATTERN_LEAD = 20e-6
 # The swing is read at the end of the mark, because the pull-in at low
 # power takes about a microsecond.
 CHIP = 5e-6
+
+# Steps of the tail's noise run, as benches/supply.param names them
+SUPPLY_PARAMETERS = {"t_supply_step": "1u", "supply_pulse": "50n", "supply_step": "2m",
+                     "tail_step": "0.1u"}
 CHIP_STOP = MARK_START + CHIP
 NOISE_FACTOR = 4
 SEARCH_DBM = (-100.0, -20.0)
@@ -216,7 +222,7 @@ def check_power():
     return record["sensitivity_dbm"], f"from {os.path.relpath(SENSITIVITY_RECORD, ROOT)}"
 
 
-def find_sensitivity(runner, receiver, gain, noise):
+def find_sensitivity(runner, receiver, gain, noise, label="sensitivity"):
     """Power at which the model's swing after one chip is NOISE_FACTOR times the noise."""
     target = NOISE_FACTOR * noise
     count = [0]
@@ -224,7 +230,7 @@ def find_sensitivity(runner, receiver, gain, noise):
     # Run the model at one power and read its swing
     def swing_at(power):
         count[0] += 1
-        name = f"sensitivity_{count[0]:02d}"
+        name = f"{label}_{count[0]:02d}"
         start_model(runner, name, receiver, (0, source_emf(power)), (0, 0), stop=CHIP_STOP)
         runner.wait(f"model/{name}")
         table = model_run(runner, name)
@@ -286,6 +292,15 @@ def check(runner, receiver, parameters, power, ook_folder, offset_hz, free_folde
     figure("det_step_model_mv", det_model * 1e3)
     figure("det_step_error_db", ratio_db(abs(det_model), abs(det_transistor)))
 
+    # Swing over the specification's noise, from the check's own run
+    gain = read_table(os.path.join(ook_folder, "ook_gain.txt"), ["frequency", "gain"])
+    midband = corners(gain["frequency"], gain["gain"])[2]
+    noise = read_table(os.path.join(ook_folder, "ook_noise.txt"), ["frequency", "onoise_spectrum"])
+    noise_rms = band_rms(noise["frequency"], noise["onoise_spectrum"], 1e3, 1e6)
+    figure("mark_us", CHIP * 1e6)
+    figure("snr_transistor", abs(det_transistor) * midband / noise_rms)
+    figure("snr_model", abs(det_model) * midband / noise_rms)
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -311,6 +326,12 @@ def main():
 
     # Fit the model on block runs
     blocks = start_blocks(runner)
+
+    # Start the tail's noise run for the total noise
+    # A pulse of 50 ns brings the tail step to 1.1 us, since only the noise
+    # and the tail step are read from this run.
+    if not options.check:
+        supply_folder = runner.start("supply", "supply.sp", SUPPLY_PARAMETERS)
 
     # Put the check's carrier on the free run's settled frequency
     if options.check:
@@ -402,6 +423,19 @@ def main():
     figure("sensitivity_dbm", power)
     figure("sensitivity_noise_mv", noise * 1e3)
     figure("sensitivity_resolution_db", width)
+
+    # Find the sensitivity against the total noise
+    # The total adds the tail's amplitude noise, which the specification's
+    # figure leaves out, as the supply bench takes it.
+    runner.wait("supply")
+    total = supply.tail_noise(supply_folder)["total"]
+    progress(f"sensitivity: against {NOISE_FACTOR} times the total noise, the tail's amplitude "
+             "noise included")
+    power_total, _, width_total, _, _ = find_sensitivity(runner, receiver, parameters["gain"], total,
+                                                          "sensitivity_total")
+    figure("sensitivity_total_dbm", power_total)
+    figure("sensitivity_total_noise_mv", total * 1e3)
+    figure("sensitivity_total_resolution_db", width_total)
 
     # Write the records for the datasheet
     gain = parameters["gain"]
