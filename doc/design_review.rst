@@ -347,3 +347,98 @@ built until its part exists.
        to the sniff average and blank windows.
      - medium
      - Not built yet: the calibration and the sniff mode.
+
+Review of the receiver after the power cut
+------------------------------------------
+
+The receiver after the power cut was read against the plan's sections on
+the slicer, the sniff mode and the frequency calibration, with its
+waveforms, before any of those parts was built. Five findings were made,
+R30 to R34. A second reading of the plan's answers added R35 to R38.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - ``det_out`` follows vdd through the coil's centre tap, and the first
+       baseband stage, referred to vss, amplified it as signal: vdd reached
+       ``bb_out`` 28 times, against 35.6 times from ``det_out``.
+     - high
+     - Each baseband stage is referred to the rail of the stage before it.
+       The first is a pair against a replica of the detector, with a mirror
+       load on vdd, and the second a PMOS stage with its load on vss.
+     - The row ``supply_rejection`` of the ``supply`` bench at every
+       corner, which is not met with the tank running (``signoff/pending``
+       gives the best figure), and ``make settle`` on a supply of 2 ohm and
+       1 uF.
+   * - R31
+     - The tank's amplitude follows the tail current, whose noise the
+       specification's ``.noise`` figure cannot see because the tank is at
+       rest at the operating point.
+     - medium
+     - The term is measured and added to the specification's figure as
+       ``noise_total_mv``, and held to half of that figure.
+     - The ``supply`` bench's ``am_noise_mv`` and ``noise_total_mv`` at
+       every corner with the row ``tail_noise``, which is not met
+       (``signoff/pending``), and the model bench's
+       ``sensitivity_total_dbm``.
+   * - R32
+     - A sniff window of 8 us misses most preambles on air, because
+       ``bb_out`` leaves the slicer's average only at a transition.
+     - high
+     - The window holds the hold after ``settle``, half a bit, the pull-in
+       and two samples.
+     - Not built yet: the slicer and the sniff mode.
+   * - R33
+     - The listening power was read over a mark that cuts the second stage
+       off, and left no room for the slicer, the DAC string and the
+       divider's buffer.
+     - medium
+     - The receiver listens at no more than 0.57 mW at tt with no carrier.
+     - The row ``idle_power`` of the ``ook`` bench at tt.
+   * - R34
+     - The free-running frequency rises by about 1.2 MHz over the first
+       0.6 us after ``en``, so a carrier or a count taken earlier misses
+       the channel.
+     - high
+     - ``make model-check`` takes its carrier from the receiver's own
+       frequency over 0.6 to 1.0 us after ``en``. The calibration counts
+       from at least 1 us after ``en``.
+     - The record of ``make model-check`` (model document). The
+       calibration is not built yet.
+   * - R35
+     - A second stage with its load on vdd leaves ``bb_out`` following vdd
+       by 0.95, and an ``.ac`` with the tank at rest misses the path from
+       vdd through the tail to the amplitude.
+     - high
+     - The second stage is a PMOS stage with its load on vss, and the
+       figure takes the worse of the ``.ac`` and a supply pulse with the
+       tank running.
+     - As R30.
+   * - R36
+     - A gate-bus filter large enough for the tail's noise settles too
+       slowly for a short ``settle``.
+     - high
+     - Lower the noise at its source, or size the filter's diode and
+       capacitor together.
+     - The row ``tail_noise``. The failures document gives the attempts
+       and why the core's own tail diode keeps the term over the limit.
+   * - R37
+     - The pull-in at -60 dBm takes up to about 2 us from an unlucky
+       carrier phase, and the model keeps the phase through a space.
+     - high
+     - A window of 11 to 13 us, and a seeded carrier phase in the model.
+     - Not built yet: the sniff mode and the model's phase.
+   * - R38
+     - At ff_hot the sniff average exceeds 10 uW at a period of 1 ms.
+     - high
+     - A short ``settle``, the tail's leakage cut, and the fast clock
+       stopped between windows.
+     - Not built yet: the sniff mode. ``make settle`` gives the shortest
+       ``settle`` that holds at every corner.

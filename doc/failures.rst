@@ -165,14 +165,27 @@ Replica-referenced first stage over its noise budget
    noise under 1 kHz: 34.9 uV at tt.
 
 Supply step through the oscillation amplitude
-   With the tank oscillating, a 3 mV step of vdd moves ``det_out`` by
-   3.02 mV and the replica by 2.69 mV, and ``bb_out`` by about 14 mV, so
-   the transient supply rejection is about 19 dB at tt against 43 dB in the
-   ``.ac``. The tail current that bias sets rises by about 30% per volt of
-   vdd, and the current-limited tank's amplitude follows it (0.9 mV for the
-   3 mV step), which the replica, at rest, cannot follow. The fix belongs to
-   bias: its branch currents need under about 5% per volt of vdd for 35 dB.
-   It is not made yet.
+   With the tank oscillating, a step of vdd moves ``det_out`` by about 1.01
+   of the step and the replica by 0.90, so ``bb_out`` follows vdd far more
+   than the ``.ac`` with the tank at rest shows. The current-limited tank's
+   amplitude follows the tail current, and the tail current follows vdd.
+   The row ``supply_rejection`` stays unmet after three attempts.
+
+   The first attempt, the replica-referenced first stage with a resistor
+   load on each side, gave about 14 dB, because the bias's common-mode
+   current moved the first drain (see Bias currents that follow vdd). The
+   second, the baseband as built with a mirror load, gives 42.9 dB in the
+   ``.ac`` and 23.5 dB with the tank running at tt, in a ``supply`` run on
+   revision b0b40d1. The third was tried in a deck of ``bias`` alone, its
+   branches sunk into fixed voltages with vdd moved by 10 mV. The tail
+   branch rises by 25% per volt as built, 16% per volt with a cascode on
+   the fold, and 9.6% per volt with cascodes on both the fold and the tail
+   branch. The drawn core, fed from an ideal tail branch, raises its own
+   tail current by 52% per volt at rest, because its tail device, 0.5 um
+   long, has its drain on the pair's common source, which follows vdd.
+   With the bias's share removed, the amplitude path still leaves about
+   28 dB. The fix is in the core's redraw, with a longer or cascoded tail
+   device, and the bias's cascodes should come with it.
 
 First stage not up after a 1.25 us settle
    In a run from ``en`` rising with ``settle`` falling 1.25 us later, the
@@ -252,6 +265,22 @@ Hold filter on the tail gate moved by the gate current
    tt, 430 pA at ff_hot and 60 pA at ss_cold, and any filter resistance
    large enough to be quieter than the diode it replaces turns that into
    millivolts. The filter was not adopted.
+
+Tail noise over its limit
+   The row ``tail_noise`` asks for the tail's amplitude noise at ``bb_out``
+   to be at most half the specification's ``.noise`` figure, and it stays
+   unmet after three attempts. The first was the hold filter on the gate of
+   ``Mtail`` above, which drifted with the gate's current. The second
+   resized the fold, the PMOS diode and the mirror devices of ``bias`` in a
+   deck of ``bias`` and the core, and gained at most about 1.5 dB while it
+   moved the tail current, so it was not adopted. The third fed the core's
+   tail diode from an ideal current (the ``tail_noise`` bench of
+   ``runs/outside.toml``): the diode alone, 5 um by 0.5 um and mostly
+   flicker noise, gives more than half of the term, two to three times the
+   limit at every corner, and no change of ``bias`` reaches it. In a trial
+   deck with the diode at the same W/L, its noise fell to 0.59 of today's at
+   10 um by 1 um and to 0.40 at 20 um by 2 um. The fix is in the core's
+   redraw, with the tail devices at the same length.
 
 Injection stage and match
 -------------------------

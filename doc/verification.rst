@@ -215,107 +215,53 @@ also measures how much of a movement of vdd reaches ``bb_out``.
 The bench starts as the OOK bench does: the tank is kicked through the
 antenna, ``en`` is high from the start and ``settle`` falls at 0.4 us.
 ``det_out`` creeps up for about 0.6 us after the kick, so the steps come
-later. At 1 us a step of 0.1 uA into the core's tail diode, ``x_dut.itail``,
-moves the diode's voltage and ``det_out``, and the post script takes the
-gain from the one to the other at its settled value, 0.3 us later.
-``.noise`` at the operating point gives the noise voltage at the same node,
-which holds the reference, every device of the tail branch and the core's
-tail diode itself. ``am_noise_mv`` is that noise times the gain to
-``det_out`` and the baseband's gain from ``det_out`` to ``bb_out`` (the test
-chain's ``.ac``, as the OOK bench takes it), integrated from 1 kHz to
-1 MHz. The core's tail device adds its own noise after the mirror, which is
-not counted. The detector's own filter is left out, so the figure errs high
-above its corner of a few megahertz. ``noise_mv`` is the specification's
-figure, taken as the OOK bench takes it, and ``noise_total_mv`` is the root
-sum of squares of the two. ``tail_noise_na`` gives the noise at the diode
-as a current into it.
+later. ``benches/supply.param`` gives their times and sizes.
 
 The supply rejection is the gain from ``det_out`` to ``bb_out`` over the
 gain from vdd to ``bb_out``, the worse of two parts.
 ``supply_rejection_ac_db`` is the least ratio from 1 kHz to 1 MHz of an
 ``.ac`` with ``settle`` low and the tank at rest. ``supply_rejection_step_db``
-comes from the same transient, in which the supply rises by 2 mV at 1.3 us
-and returns 0.2 us later. With the tank running, that pulse also reaches
-the amplitude through the tail, which the ``.ac`` cannot see. The figure is
-the midband gain over the largest departure of ``bb_out`` during the
-pulse, per volt of the pulse. The departure is taken from the straight line
-through ``bb_out`` before the pulse and 0.2 us after it, because ``bb_out``
-is still recovering from the tail step and from the kick. The post script
-fails this part when the pulse or the run after it is shorter than three
-time constants of the baseband's upper corner, since the departure would
-not have reached its midband level. ``det_out`` follows the supply with a
-time constant of about 60 ns, so the pulse reaches about 97% of its level
-and leaves about 4% of it at the run's end, and the figure errs high by
-about 0.5 dB. The deck records its step times for the post script, so a
-slower baseband needs only a longer pulse, placed after ``bb_out`` has
-settled from the tail step, at the cost of a longer run.
+comes from the transient, in which the supply rises by 2 mV at 1 us and
+returns 0.6 us later. With the tank running, that pulse also reaches the
+amplitude through the tail, which the ``.ac`` cannot see. The figure is the
+midband gain over the largest departure of ``bb_out`` during the pulse, per
+volt of the pulse, taken from the straight line through ``bb_out`` before
+the pulse and 0.6 us after it, because ``bb_out`` is still recovering from
+the kick. The post script fails this part when the pulse or the time after
+it is shorter than three time constants of the baseband's upper corner,
+since the departure would not have reached its midband level.
 
-``bb_out`` has not come back to its quiescent level when the supply moves,
-because ``det_out``'s creep after ``settle`` fell has moved it; it sits at
-about 0.74 V at tt (``bb_level_v``). The baseband's gain in the transient,
-taken from the tail step as ``tran_gain_db``, is 0.7 to 1.4 dB under its
-midband gain there.
+At 2.2 us a step of 0.1 uA into the core's tail diode, ``x_dut.itail``,
+moves the diode's voltage and ``det_out``, and the post script takes the
+gain from the one to the other 0.3 us later. ``.noise`` at the operating
+point gives the noise voltage at the same node, which holds the reference,
+every device of the tail branch and the core's tail diode itself.
+``am_noise_mv`` is that noise times the gain to ``det_out`` and the
+baseband's gain from ``det_out`` to ``bb_out`` (the test chain's ``.ac``, as
+the OOK bench takes it), integrated from 1 kHz to 1 MHz. The core's tail
+device adds its own noise after the mirror, which is not counted. The
+detector's own filter is left out, so the figure errs high above its corner
+of a few megahertz. ``noise_mv`` is the specification's figure, taken as
+the OOK bench takes it, ``am_noise_ratio`` is the one over the other, and
+``noise_total_mv`` is the root sum of squares of the two. ``tail_noise_na``
+gives the noise at the diode as a current into it. The tail diode's node
+carries the tank's ripple, so every waveform is averaged over 10 ns, and
+the gain from the diode to ``det_out`` varied by about 10% between layouts
+of the run.
 
 The transient is integrated by the trapezoidal rule with a 20 ps step, as
-in the start-up bench. Its CPU time is printed as ``tran_cpu_s``. The whole
-bench took 3.4 to 4.6 CPU-minutes a corner, depending on the machine's
-load; the transient is all but about 10 s of it.
-
-The figures below come from ``signoff sim`` runs of the ``supply`` bench on
-revision 9a8ddd4, in ``/work/runs-bias/supply-tt-9a8ddd4``,
-``supply-ss_cold-9a8ddd4`` and ``supply-ff_hot-9a8ddd4``, outside CI.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 16 16 16
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - tail's amplitude noise at ``bb_out`` (``am_noise_mv``)
-     - 3.26 mV
-     - 3.17 mV
-     - 2.03 mV
-   * - specification's noise estimate (``noise_mv``)
-     - 1.25 mV
-     - 1.31 mV
-     - 1.10 mV
-   * - both together (``noise_total_mv``)
-     - 3.49 mV
-     - 3.43 mV
-     - 2.31 mV
-   * - noise at the tail diode as a current (``tail_noise_na``)
-     - 10.0 nA
-     - 9.8 nA
-     - 11.0 nA
-   * - amplitude per uA of the tail branch (``amplitude_mv_per_ua``)
-     - 12.9 mV
-     - 11.2 mV
-     - 10.3 mV
-   * - gain from the tail diode to ``det_out`` (``det_per_itail``)
-     - 2.39
-     - 2.17
-     - 1.72
-   * - supply rejection, tank at rest (``supply_rejection_ac_db``)
-     - 2.0 dB
-     - 2.1 dB
-     - 2.1 dB
-   * - supply rejection, tank running (``supply_rejection_step_db``)
-     - 3.7 dB
-     - 4.0 dB
-     - 2.8 dB
-   * - CPU time of the transient (``tran_cpu_s``)
-     - 267 s
-     - 263 s
-     - 268 s
+in the start-up bench. Its CPU time is printed as ``tran_cpu_s``. The
+datasheet's table of supporting figures gives the bench's figures at every
+corner from the CI run.
 
 .. figure:: supply_tt.png
 
    The tail diode's voltage, the tank's amplitude, ``det_out`` and
-   ``bb_out`` around the two steps at tt, drawn by
-   ``benches/supply_plot.py`` from ``supply-tt-9a8ddd4``. Each waveform is
-   a mean over 10 ns, which takes out the tank's ripple.
+   ``bb_out`` around the supply pulse and the tail step at tt, drawn by
+   ``benches/supply_plot.py`` from a ``signoff sim`` run of the ``supply``
+   bench on revision b0b40d1. Each waveform is a mean over 10 ns, which
+   takes out the tank's ripple. ``bb_out`` still recovers from the kick
+   through the pulse, which the line under the pulse follows only roughly.
 
 The plan holds ``am_noise_mv`` to half of ``noise_mv``. That goal is not
 met, and no change of ``bias`` can meet it. The ``tail_noise`` bench of
