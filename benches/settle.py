@@ -37,6 +37,10 @@ COIL = ["i(l.x_dut.x_coil.l_plus)", "i(l.x_dut.x_coil.l_minus)"]
 INJECTION = "@n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]"
 
 
+# Share of vdd at which en's edge counts as started
+EDGE_START = 0.05
+
+
 def first_crossing(time, value, level):
     """Time at which a waveform first rises through a level."""
     crossings = rising_crossings(time, value - level)
@@ -57,7 +61,9 @@ def main():
     time, out, detector = tran["time"], tran["v(bb_out)"], tran["v(x_dut.det_out)"]
 
     # Take both edges from the saved pins
-    enabled = first_crossing(time, tran["v(en)"], vdd / 2)
+    # en is taken where its edge starts, as the logic counts settle from it,
+    # so a slow en edge does not shorten the settle time read here.
+    enabled = first_crossing(time, tran["v(en)"], EDGE_START * vdd)
     released = first_crossing(time, -tran["v(settle)"], -vdd / 2)
     progress(f"en rises at {enabled * 1e6:.3f} us, settle falls at {released * 1e6:.3f} us, "
              f"the run ends at {time[-1] * 1e6:.3f} us")
