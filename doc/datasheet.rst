@@ -9,7 +9,10 @@ while it listens.
 The carrier injection-pulls an LC oscillator biased in moderate inversion, so
 the tank amplitude rises while the carrier is on. A square-law detector on
 the tank turns that rise into a step at ``det_out``, and a two-stage
-AC-coupled baseband amplifier brings it to ``bb_out``. There is no LNA and no
+AC-coupled baseband amplifier brings it to ``bb_out``. The baseband's first
+stage takes ``det_out`` against a replica of the detector at rest, and its
+second stage sits on vdd with its load on vss, so that ``bb_out`` follows
+neither the supply nor the detector's own tail. There is no LNA and no
 LO synthesizer, so the receiver can listen all the time. You slice
 ``bb_out`` outside the macro.
 
@@ -189,6 +192,17 @@ reached by some code at every corner. Below 0.2 V the varactors' gate oxide
 would hold more than 1.32 V at the fast corner, where the tank swings
 highest.
 
+The supply's ripple reaches ``bb_out`` in two ways. With the tank at rest,
+the replica cancels it, and the rejection referred to ``det_out`` is about
+40 dB from 1 kHz to 1 MHz. With the tank running, the oscillator's tail
+current follows vdd, and so does its amplitude, which the replica at rest
+cannot follow. That path leaves about 20 dB of rejection at tt, under the
+30 dB that the project asks for, and it stays open until the core is
+redrawn. A step of 1 mV on vdd, about what the macro's own current step
+sags a supply of 2 ohm, then moves ``bb_out`` by about 5 mV at tt. Plan your
+supply's impedance and the slicer's threshold with that in mind. The
+datasheet's table of supporting figures gives both parts at every corner.
+
 With ``en`` low every bias branch is off, and the receiver draws leakage
 only, as long as your reference source stops with ``en``. The verification
 document gives that power at every corner, counting everything drawn from
@@ -262,7 +276,12 @@ The swing over noise uses the specification's noise estimate: ``.noise`` at
 the receiver's operating point, summed over every device from 1 kHz to
 1 MHz at ``bb_out``. It leaves out the RF noise that the detector folds down
 from around the carrier and the oscillator's phase noise, so the direction
-of its error is not known.
+of its error is not known. It also leaves out the tail's amplitude noise:
+the oscillator is current-limited, so the noise of its tail current moves
+the tank's amplitude and ``det_out``, which ``.noise`` cannot see with the
+tank at rest. The ``supply`` bench measures that term, and the total noise
+adds both. The model's ``sensitivity_total_dbm`` is taken against the total,
+and it is the sensitivity to plan a slicer with.
 
 .. include:: datasheet/model.rst
 

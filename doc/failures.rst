@@ -206,6 +206,18 @@ First stage not up after a 1.25 us settle
    ``bb_out`` moves by 1.7 mV from 0.5 us after ``settle`` falls. It is
    not fixed yet.
 
+Baseband far from its level after settle at ss_cold
+   ``make settle`` on the supply of 2 ohm and 1 uF found no ``settle`` up to
+   3.125 us that holds at ss_cold. ``bb_out`` ended 9 us after ``settle``
+   fell at 0.09, 0.19 and 0.24 V for a ``settle`` of 1.25, 2.5 and
+   3.125 us, and still moved by 6.7 to 7.6 mV over the last 8.5 us. The
+   first gates reach their bias only through ib1's 4 uA while ``settle`` is
+   high, and at ss_cold they stay about 80 mV short of it, so the first
+   stage starts off balance and recovers with its coupling time constant of
+   about 0.45 ms. The detector also takes about 3 us to settle at ss_cold.
+   The fix, a stronger path to the first gates' bias while ``settle`` is
+   high, is not made yet, and the sniff mode needs it.
+
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left
    the lower corner at 3.8 kHz, under its 10 kHz row, once the bias resistor

@@ -135,6 +135,14 @@ bench's own transistor run gives, found by bisection to 0.01 dB. The row
 ``sensitivity_kept`` holds it within 1 dB of its figure before the power
 cut.
 
+``sensitivity_total_dbm`` is found the same way against the total noise,
+which adds the tail's amplitude noise to the specification's figure. The
+bench takes that term from a short run of the ``supply`` deck, whose pulse
+is cut to 50 ns because only its noise and its tail step are read, and
+computes it as the ``supply`` bench does. The datasheet and the slicer use
+this figure, because the specification's ``.noise`` estimate cannot see
+the tail's noise with the tank at rest.
+
 ``make model-check`` runs the transistor OOK once at that power, outside CI,
 beside the model with the same stimulus. It first runs the same deck with
 the carrier off, up to 1 us after ``en``, and takes the receiver's

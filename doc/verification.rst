@@ -271,10 +271,11 @@ source of the branch's current, and prints the share of the
 baseband-weighted noise, and so of ``am_noise_mv``, that the reference and
 the diode alone make.
 
-Its runs on revision 079d0ef, whose circuits and bench decks are those of
-9a8ddd4, are ``/work/runs-bias/tail_noise-tt-079d0ef``,
-``tail_noise-ss_cold-079d0ef`` and ``tail_noise-ff_hot-079d0ef``. The
-diode's part is ``am_noise_mv`` of the table above times its share.
+The table comes from ``signoff sim`` runs of the ``tail_noise`` bench at
+each corner on revision 079d0ef, outside CI, with the common-source
+baseband that came before the replica. The shares hardly depend on the
+baseband. The diode's part is the ``am_noise_mv`` of that revision's
+``supply`` runs times its share.
 
 .. list-table::
    :header-rows: 1
@@ -322,17 +323,21 @@ The power cut follows the plan's budget. The balance dummy of ``inj`` has
 its gate on ``vss``, so it carries no current, and its cascode is widened
 from 20 to 23 um, because an unbiased cascode shows less drain capacitance
 than a biased one. The two stay within 0.6 fF at every corner
-(``injection_balance``, ``balance_dummy_current``). The baseband's stages
-run on about 17 uA each, with loads of 28 kohm. The first stage's diode
-takes 4 uA, so that it slews the 10 pF first coupling MIM while ``settle``
-is high. That MIM keeps its size because its kT/C noise at the first gate
-is most of the input noise, and 4 pF cost 1.6 dB of sensitivity. The
-second stage's diode takes 2 uA, and its coupling MIM is cut to 2 pF with
-an rhigh resistor 2.5 times longer. The oscillator's tail branch in
-``bias`` drops from 20 to 17 uA, and the reference, a 4 uA fold and the
-other branches take about 44 uA in all. The row ``supply_power_cut`` holds
-the supply power at tt to 0.60 mW, and every locked row stays met at every
-corner and in the mismatch samples.
+(``injection_balance``, ``balance_dummy_current``). The oscillator's tail
+branch in ``bias`` drops from 20 to 17 uA, and the reference, a 4 uA fold
+and the other branches take about 44 uA in all. The row
+``supply_power_cut`` holds the supply power at tt to 0.60 mW, and every
+locked row stays met at every corner and in the mismatch samples.
+
+The baseband referred to the detector's supply then took about 19 uA at tt
+with no carrier, against about 37 uA for the two common-source stages
+before it: 12 uA in the first stage's pair with its mirror load, 4 uA in
+the replica detector and 3 uA in the PMOS second stage. Its first gates
+are held at their inputs while ``en`` is low, and its two first coupling
+networks match, so that the supply's common mode cancels down to their
+corner. The row ``idle_power`` holds the supply power over the OOK bench's
+space, with no carrier, to 0.57 mW at tt, which leaves room for the slicer,
+the DAC string and the divider's buffer under ``supply_power_cut``.
 
 The OOK bench splits the supply current over its listening window into
 branches. The coil's centre tap carries the oscillator's tail and the
