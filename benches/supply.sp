@@ -21,10 +21,10 @@ v_kick kick 0 pwl(0 0 1n 0 1.1n 0.3 1.3n 0.3 1.4n 0)
 * Steps of the transient
 * det_out creeps up for about 0.6 us after the kick, so the steps start at
 * 1 us, when the creep is gone. The supply first rises by 2 mV, about what
-* the macro's own current step sags a 2 ohm supply, for 0.6 us, three time
+* the macro's own current step sags a 2 ohm supply, for 0.7 us, three time
 * constants of the baseband's upper corner. bb_out still recovers from the
 * kick, so the supply's effect is read against the straight line through
-* bb_out before the pulse and 0.6 us after it. The tail then steps by 0.6% of
+* bb_out before the pulse and 0.7 us after it. The tail then steps by 0.6% of
 * the 17 uA branch into the core's diode, and det_out is read 0.3 us later.
 * The post script takes these times from the deck's record and fails the
 * supply part when the pulse or the time after it is under three time

@@ -222,16 +222,16 @@ gain from vdd to ``bb_out``, the worse of two parts.
 ``supply_rejection_ac_db`` is the least ratio from 1 kHz to 1 MHz of an
 ``.ac`` with ``settle`` low and the tank at rest. ``supply_rejection_step_db``
 comes from the transient, in which the supply rises by 2 mV at 1 us and
-returns 0.6 us later. With the tank running, that pulse also reaches the
+returns 0.7 us later. With the tank running, that pulse also reaches the
 amplitude through the tail, which the ``.ac`` cannot see. The figure is the
 midband gain over the largest departure of ``bb_out`` during the pulse, per
 volt of the pulse, taken from the straight line through ``bb_out`` before
-the pulse and 0.6 us after it, because ``bb_out`` is still recovering from
+the pulse and 0.7 us after it, because ``bb_out`` is still recovering from
 the kick. The post script fails this part when the pulse or the time after
 it is shorter than three time constants of the baseband's upper corner,
 since the departure would not have reached its midband level.
 
-At 2.2 us a step of 0.1 uA into the core's tail diode, ``x_dut.itail``,
+At 2.4 us a step of 0.1 uA into the core's tail diode, ``x_dut.itail``,
 moves the diode's voltage and ``det_out``, and the post script takes the
 gain from the one to the other 0.3 us later. ``.noise`` at the operating
 point gives the noise voltage at the same node, which holds the reference,
