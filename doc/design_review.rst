@@ -440,5 +440,6 @@ R30 to R34. A second reading of the plan's answers added R35 to R38.
      - high
      - A short ``settle``, the tail's leakage cut, and the fast clock
        stopped between windows.
-     - Not built yet: the sniff mode. ``make settle`` gives the shortest
-       ``settle`` that holds at every corner.
+     - Not built yet: the sniff mode. ``make settle`` on the real supply
+       finds no ``settle`` that holds yet (verification document, Settling
+       from enable).

@@ -197,6 +197,17 @@ for a run, so ``runs/outside.toml`` gives the bench 120 minutes.
 
 .. include:: datasheet/settle.rst
 
+The recorded runs are those of the replica-referenced baseband. The
+1.25 us ``settle`` holds at no corner. At tt and ff_hot the detector itself
+is still 9 to 12 mV under its level when ``settle`` falls and takes about
+5 us to settle on the real supply, and ``bb_out`` moves by 12 and 14 mV.
+At ss_cold no ``settle`` up to 3.125 us holds, because the baseband's first
+gates do not reach their bias in that time (Design failures, Baseband far
+from its level after settle at ss_cold). The longer runs at tt and ff_hot,
+of 2.5 and 3.125 us, were stopped before they finished, because each takes
+over an hour on a loaded machine, so the record has none. The sniff mode
+therefore has no settle length yet.
+
 .. figure:: settle_tt.png
 
    ``det_out``, ``bb_out`` and the tail current from enable at tt, drawn by
