@@ -175,8 +175,8 @@ Supply step through the oscillation amplitude
    load on each side, gave about 14 dB, because the bias's common-mode
    current moved the first drain (see Bias currents that follow vdd). The
    second, the baseband as built with a mirror load, gives 42.9 dB in the
-   ``.ac`` and 23.5 dB with the tank running at tt, in a ``supply`` run on
-   revision b0b40d1. The third was tried in a deck of ``bias`` alone, its
+   ``.ac`` and 23.1 dB with the tank running at tt (15.6 dB at ff_hot), in
+   ``supply`` runs on revision 546939c. The third was tried in a deck of ``bias`` alone, its
    branches sunk into fixed voltages with vdd moved by 10 mV. The tail
    branch rises by 25% per volt as built, 16% per volt with a cascode on
    the fold, and 9.6% per volt with cascodes on both the fold and the tail
