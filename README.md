@@ -78,12 +78,18 @@ The `off` bench's figures come from `doc/datasheet/off.txt`: Written by datashee
 
 <!-- end of results -->
 
-`.ci/run` on a clean clone of revision c187c6b with an empty HOME, the run
-behind these figures, took 3899 s (65 minutes) of wall time on 8 cores,
-with the runs kept outside CI sharing the machine. Its CPU time was not
-measured: `.ci/run` called bash's `times` inside a command substitution,
-whose subshell has no children of its own, and printed 0 s. It now calls it
-in its own shell.
+`.ci/run` on a clean clone of revision fb048c3 with an empty HOME, the run
+behind these figures, took 4620 s (77 minutes) of wall time and 320
+CPU-minutes on 8 cores. The settling runs, the model check and three runs of
+the supply bench shared the machine with it, which slows every run and
+inflates its CPU time. The CI run before this change took 118 CPU-minutes,
+and the supply bench and the model bench's run of its deck add about
+25 more, so about 145 CPU-minutes are expected with the machine to itself.
+That was not measured. In that run the supply bench gave no figures at
+ss_cold, because its supply pulse of 0.6 us was shorter than three time
+constants of the baseband's upper corner there. The pulse is now 0.7 us,
+and the supply bench's figures come from a record of its runs at every
+corner.
 
 ## Getting started
 
