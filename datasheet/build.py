@@ -60,6 +60,18 @@ def main():
     print(f"reading the run in {run}", flush=True)
     configuration = rows.load_configuration(root, configuration_path)
     values = rows.read_values(os.path.join(run, "spec", "values.csv"))
+
+    # Take the rows of a bench run apart from its record
+    # signoff gives no value for a row with a run that gave none, so such a
+    # row's figures come from the record of the bench's runs apart.
+    apart = {bench: fragments.Record(path) for bench, path in
+             (item.split("=", 1) for item in arguments.apart)}
+    for spec in configuration["spec"]:
+        bench, name = spec["figure"].split(".", 1)
+        if bench in apart and spec["name"] not in values:
+            corners_of_row = spec.get("corners", [corner["name"] for corner in configuration["corner"]])
+            values[spec["name"]] = [(corner, apart[bench].get(bench, corner, name), spec.get("unit", ""))
+                                    for corner in corners_of_row]
     verdict, statuses = rows.read_statuses(os.path.join(run, "report.json"))
     pending = rows.read_pending(os.path.join(root, "signoff", "pending"), name)
     if arguments.revision:
@@ -157,8 +169,6 @@ def main():
     print(f"wrote {model}", flush=True)
 
     # Write the tables of the other documents
-    apart = {bench: fragments.Record(path) for bench, path in
-             (item.split("=", 1) for item in arguments.apart)}
     figures_of_run = fragments.Run(run, apart)
     where = f"``{where}`` of {clone}"
     core_root, core_name, _ = locate(arguments.core or os.path.join(root, "build", "signoff", "core"))
