@@ -157,15 +157,15 @@ at -69 dBm.
 
 .. include:: datasheet/model_check.rst
 
-The recorded run above was made before the check took its carrier from its
-own free run. It took its carrier from the ``ook`` bench's frequency over
-its first 50 ns plus the drift from that to the settled f0 that the model's
-core run shows. After the power cut, the whole receiver's first 50 ns no
-longer matched the core run's, so the carrier landed about 0.4 MHz from the
-transistors' frequency, several times the lock half-width at that power.
-The transistors then beat instead of locking, and their step of a few tens
-of microvolts says nothing about the sensitivity. The model's figure stands
-unconfirmed by transistors until the check is recorded again.
+The recorded run took its carrier from its own free run, and it sat
+1.7 kHz from the transistors' frequency in space, well inside the lock
+half-width. At the model's ``sensitivity_dbm`` the transistors' detector
+step came out 0.96 dB over the model's, and their swing was 4.12 times the
+specification's noise, so the transistors confirm the model's sensitivity
+within 1 dB. The model's own swing there, through the transistors' gain, is
+3.69 times the same noise, under the 4 of its definition, because the model
+bench takes the gain from its fit of the baseband and the noise from its own
+OOK run.
 
 Records
 -------
