@@ -164,8 +164,8 @@ step came out 0.96 dB over the model's, and their swing was 4.12 times the
 specification's noise, so the transistors confirm the model's sensitivity
 within 1 dB. The model's own swing there, through the transistors' gain, is
 3.69 times the same noise, under the 4 of its definition, because the model
-bench takes the gain from its fit of the baseband and the noise from its own
-OOK run.
+bench takes the gain from its fit of the baseband rather than from the
+transistors' test chain.
 
 Records
 -------
