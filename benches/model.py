@@ -52,7 +52,9 @@ PATTERN_LEAD = 20e-6
 CHIP = 5e-6
 
 # Steps of the tail's noise run, as benches/supply.param names them
-SUPPLY_PARAMETERS = {"t_supply_step": "1u", "supply_pulse": "50n", "supply_step": "2m",
+# The supply does not move, since its recovery would fall in the trend
+# fitted before the tail step.
+SUPPLY_PARAMETERS = {"t_supply_step": "1u", "supply_pulse": "50n", "supply_step": "0",
                      "tail_step": "0.1u"}
 CHIP_STOP = MARK_START + CHIP
 NOISE_FACTOR = 4
