@@ -77,6 +77,8 @@ The power cut, with the figures before it from `doc/datasheet/before_cut.txt`:
 
 The `supply` bench's figures come from `doc/datasheet/supply.txt`: Written by datasheet/record.py from the printed figures of the supply bench at every corner with its 0.7 us pulse, run apart because the CI run's 0.6 us pulse left ss_cold without figures, run in main/build/supply-tt on revision 546939c, main/build/supply-ss_cold on revision 546939c, main/build/supply-ff_hot on revision 546939c.
 
+The `model` bench's figures come from `doc/datasheet/model_total.txt`: Written by datasheet/record.py from the printed figures of the model bench at tt, run apart because the CI run's short supply run read the tail step in its pulse's recovery and gave a wrong sensitivity_total_dbm, run in build/model/rerun on revision eb9502d.
+
 `make model-check` ran the transistors at -69.73 dBm, the model's `sensitivity_dbm`, with a 5 us mark beside the model (recorded in `doc/datasheet/model_check.txt`). Its carrier sat -1.7 kHz from the transistors' own frequency in space. There the transistors' swing was 4.12 times the specification's noise, against 3.69 on the model, and their detector step 0.144 mV against 0.129 mV. The model document says what that check shows.
 
 <!-- end of results -->
