@@ -13,7 +13,7 @@ from measure.ac import corners
 from measure.oscillation import A_MIN, cycle_amplitudes
 from measure.report import figure, progress, run
 from measure.table import read_table
-from measure.waveform import band_rms
+from measure.waveform import band_rms, running_mean
 
 # Band of the noise and of the rejection
 F_LOW, F_HIGH = 1e3, 1e6
@@ -36,28 +36,21 @@ OUTP, OUTN = "v(x_dut.outp)", "v(x_dut.outn)"
 REPLICA = "v(x_dut.x_bb.replica)"
 
 
-def running_mean(time, value, start, stop):
+def averaged(time, value, start, stop):
     """Mean over the last SMOOTH at each point of the grid from start to stop.
 
     The mean comes from the trapezoid integral of the saved points, so the
     tank's ripple at x_dut.itail and det_out is averaged and not sampled.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time[0] > start - SMOOTH or time[-1] < stop:
-        raise MeasureError(
-            f"window {start:.4g} to {stop:.4g} s lies outside the data {time[0]:.4g} to {time[-1]:.4g} s")
-    integral = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)))
     grid = np.arange(start, stop + GRID / 2, GRID)
-    mean = (np.interp(grid, time, integral) - np.interp(grid - SMOOTH, time, integral)) / SMOOTH
-    return grid, mean
+    return grid, running_mean(time, value, SMOOTH, grid)
 
 
 def departure(time, value, t_step, t_end):
     """Running mean after t_step less the straight trend fitted over BEFORE it."""
-    grid, before = running_mean(time, value, t_step - BEFORE, t_step)
+    grid, before = averaged(time, value, t_step - BEFORE, t_step)
     slope, offset = np.polyfit(grid - t_step, before, 1)
-    grid, after = running_mean(time, value, t_step + SMOOTH, t_end)
+    grid, after = averaged(time, value, t_step + SMOOTH, t_end)
     return grid, after - (offset + slope * (grid - t_step))
 
 
@@ -72,10 +65,10 @@ def pulse_departure(time, value, t_start, t_end, t_stop):
     The line carries a slow drift under the pulse, which the pulse's return
     to its old level pins at both ends.
     """
-    grid, before = running_mean(time, value, t_start, t_start)
-    grid, after = running_mean(time, value, t_stop, t_stop)
+    grid, before = averaged(time, value, t_start, t_start)
+    grid, after = averaged(time, value, t_stop, t_stop)
     slope = (after[-1] - before[-1]) / (t_stop - t_start)
-    grid, during = running_mean(time, value, t_start + SMOOTH, t_end)
+    grid, during = averaged(time, value, t_start + SMOOTH, t_end)
     departure = during - (before[-1] + slope * (grid - t_start))
     return float(departure[np.argmax(np.abs(departure))])
 
@@ -119,7 +112,7 @@ def tail_noise(folder):
     # Baseband gain from det_out
     progress("reading supply_gain.txt")
     gain = read_table(os.path.join(folder, "supply_gain.txt"), ["frequency", "gain"])
-    f_low, f_high, midband = corners(gain["frequency"], gain["gain"])
+    _, f_high, midband = corners(gain["frequency"], gain["gain"])
     found.update(gain=gain, f_high=f_high, midband=midband)
 
     # Specification's noise estimate
@@ -222,7 +215,7 @@ def main():
             f"the supply pulse and the run after it last {(t_supply_end - t_supply_step) * 1e9:.0f} and "
             f"{(t_tail_step - t_supply_end) * 1e9:.0f} ns, under three time constants "
             f"of the {f_high / 1e3:.0f} kHz upper corner")
-    grid, bb_level = running_mean(time, tran[BB], t_supply_step, t_supply_step)
+    grid, bb_level = averaged(time, tran[BB], t_supply_step, t_supply_step)
     supply_step = pulse_departure(time, tran[VDD], t_supply_step, t_supply_end, t_tail_step)
     bb_departure = pulse_departure(time, tran[BB], t_supply_step, t_supply_end, t_tail_step)
     figure("bb_level_v", bb_level[-1])

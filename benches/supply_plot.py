@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 from measure.oscillation import cycle_amplitudes  # noqa: E402
 from measure.table import read_table  # noqa: E402
+from measure.waveform import running_mean  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from supply import read_steps  # noqa: E402
@@ -24,9 +25,8 @@ SMOOTH = 10e-9
 
 def averaged(time, value):
     """Mean over the last SMOOTH on a 1 ns grid from START."""
-    integral = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)))
     grid = np.arange(START, time[-1], 1e-9)
-    return grid, (np.interp(grid, time, integral) - np.interp(grid - SMOOTH, time, integral)) / SMOOTH
+    return grid, running_mean(time, value, SMOOTH, grid)
 
 
 def main(run, picture):
