@@ -40,6 +40,10 @@ INJECTION = "@n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]"
 # Share of vdd at which en's edge counts as started
 EDGE_START = 0.05
 
+# Least swing of the coil's differential current that counts as oscillation
+# The tank at rest carries under 0.01 mA; running, it carries several mA.
+RUNNING_MA = 0.1
+
 
 def first_crossing(time, value, level):
     """Time at which a waveform first rises through a level."""
@@ -80,8 +84,25 @@ def main():
     figure("det_ready_us", settling_time(time, detector, enabled, DETECTOR_TOLERANCE,
                                          detector_final) * 1e6)
 
+    # Tank running at the end of the run
+    # A tank at rest leaves the detector and the tail at their quiet levels,
+    # which are not what the sniff window sees, so the run fails.
+    ending = time >= time[-1] - FINAL
+    swing = np.ptp(tran[COIL[0]][ending] - tran[COIL[1]][ending]) * 1e3
+    figure("tank_swing_ma", swing)
+    if swing < RUNNING_MA:
+        raise MeasureError(f"the tank is at rest at the end of the run: its coil current swings "
+                           f"{swing:.4f} mA, under {RUNNING_MA} mA")
+
     # Baseband ready after settle falls
-    figure("ready_us", settling_time(time, out, released, TOLERANCE, final) * 1e6)
+    # bb_out that stays within the tolerance from settle's fall on is ready
+    # at once.
+    after = time >= released
+    if np.all(np.abs(out[after] - final) <= TOLERANCE):
+        progress("bb_out stays within the tolerance of its final level from settle's fall on")
+        figure("ready_us", 0.0)
+    else:
+        figure("ready_us", settling_time(time, out, released, TOLERANCE, final) * 1e6)
 
     # Tail: the centre tap's current less the injection device's
     tail = -(tran[COIL[0]] + tran[COIL[1]]) - tran[INJECTION]

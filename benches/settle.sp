@@ -19,6 +19,14 @@ rustle settling from enable on a real supply
 .csparam t_stop={t_stop}
 v_rf rf_source 0 0
 
+* Tank thermal noise, the start-up seed, as in the start-up bench
+* Without it the tank at ss_cold stayed at rest through the whole run,
+* because nothing in the deck breaks the tank's symmetry.
+.param noise_rp=1.2k noise_dt=200p noise_kt={1.380649e-23*253.15}
+.param noise_x={3.14159265*2.4e9*noise_dt}
+.param noise_sigma={sqrt(2*noise_kt/(noise_rp*noise_dt))*noise_x/sin(noise_x)}
+i_noise x_dut.outp x_dut.outn trrandom(2 {noise_dt} 0 {noise_sigma} 0)
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -301,7 +301,7 @@ R20 concern the slicer and the sniff mode, which are not built yet.
      - A gate-voltage row with gate to bulk fails by construction at ff_hot,
        because the tank devices' gates sit on the tank over a grounded bulk.
      - medium
-     - The rows bound |Vgs|, |Vgd| and |Vds| of every device of the core and
+     - The rows bound the magnitudes of Vgs, Vgd and Vds of every device of the core and
        ``bias``.
      - The rows ``device_voltage_enable`` and ``device_voltage_tuning``.
 

@@ -210,13 +210,27 @@ Baseband far from its level after settle at ss_cold
    ``make settle`` on the supply of 2 ohm and 1 uF found no ``settle`` up to
    3.125 us that holds at ss_cold. ``bb_out`` ended 9 us after ``settle``
    fell at 0.09, 0.19 and 0.24 V for a ``settle`` of 1.25, 2.5 and
-   3.125 us, and still moved by 6.7 to 7.6 mV over the last 8.5 us. The
-   first gates reach their bias only through ib1's 4 uA while ``settle`` is
-   high, and at ss_cold they stay about 80 mV short of it, so the first
-   stage starts off balance and recovers with its coupling time constant of
-   about 0.45 ms. The detector also takes about 3 us to settle at ss_cold.
-   The fix, a stronger path to the first gates' bias while ``settle`` is
-   high, is not made yet, and the sniff mode needs it.
+   3.125 us, and still moved by 6.7 to 7.6 mV over the last 8.5 us. Runs
+   with the tank held still by 20 ohm across it found three causes. The
+   PMOS settle switches had their wells on vdd, and at ss_cold the body
+   effect left a 1 um switch at about 3 Mohm with both ends near 0.45 V.
+   The first gates drew their charge from ib1, whose diode also fed the
+   tail's diode, so the first stage's current, and so ``load1``, moved by
+   18 mV when ``settle`` fell. And the replica fell from above on its 4 uA
+   tail while ``det_out`` was pulled under its level and rose as a
+   follower, so the two coupling MIMs carried different currents when the
+   switches opened, and the first gates ended 1.2 to 2.4 mV apart. ib1's
+   level now sits on a diode of its own, the first gates are held at vdd
+   until the settle switches close, the replica is pulled down from ``en``
+   rising to ``en_delayed`` as ``det_out`` is, and each PMOS settle switch
+   has its well on the gate that it drives (on ib1, the well was forward
+   biased with ``en`` low and drew 22 uA). With the tank still, the first
+   gates then reach their bias within 0.1 mV by 1 us at ss_cold and stay
+   equal after ``settle`` falls, and ``bb_out`` ends at 0.51 V after a
+   3.125 us ``settle``. After 1.25 us it still ends at 0.31 V, because
+   ``drain1`` settles through the 180 kohm bridge and the second MIM with
+   a time constant of about 0.55 us at ss_cold and is 14 mV from its level
+   when ``settle`` falls.
 
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left

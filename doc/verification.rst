@@ -111,7 +111,7 @@ Device voltages
 
 The specification bounds the drain-source voltage of the devices on the
 tank, and the rows ``startup_peak_vds`` and ``ook_peak_vds`` hold it. The
-project's rows also bound |Vgs|, |Vgd| and |Vds| of every device of the core
+project's rows also bound the magnitudes of Vgs, Vgd and Vds of every device of the core
 and ``bias`` at 1.32 V, because a gate oxide that holds more than that
 fails on silicon whatever its drain does. Gate to bulk is not bounded: the
 pair, the detector and the varactors have their gates on the tank over a
