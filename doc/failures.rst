@@ -517,3 +517,19 @@ Settle bench's tail movement read from the tank's ripple
    ripple at twice its frequency, and a single mean over 0.5 us leaves about
    0.15 uA of it. The bench now averages the tail twice over 0.25 us, and the
    same run gives 0.003%.
+
+Settle runs at ss_cold with the tank at rest
+   Every run of the settle bench at ss_cold, those recorded before included,
+   left the tank at rest: its coil current swung by under 0.01 mA from
+   start to end, and ``det_out`` sat at the level that it has with the tank
+   held still. At tt and ff_hot the tank started from the deck's numerical
+   asymmetry, but at ss_cold nothing broke the symmetry. The bench now drives
+   the tank with the same seeded thermal noise current as the start-up bench,
+   and a run whose coil current swings by under 0.1 mA over its last 0.5 us
+   fails.
+
+Ready time of a baseband that never left its level
+   With the baseband fixed, ``bb_out`` at ss_cold stayed within 5 mV of its
+   final level from the fall of ``settle`` on, and the bench's settling time
+   stopped the run with an error, as it does for a waveform that never
+   leaves its end value. The bench now gives a ready time of zero there.
