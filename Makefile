@@ -20,7 +20,7 @@ SLOW_SETTLE_CORNERS := ss_cold ff_hot
 LOGIC_RTL := rtl/wake_ctrl.sv rtl/wake_corr.sv rtl/wake_top.sv
 LOGIC_BENCHES := wake_bench wake_enable wake_reset
 
-.PHONY: all netlist layout extracted model model-params model-check logic picture pytest signoff test ook datasheet flow settle crossings clean
+.PHONY: all netlist layout extracted model model-params model-check logic picture pytest signoff test ook datasheet flow settle settle-still crossings clean
 
 all: netlist layout extracted model logic
 
@@ -138,7 +138,7 @@ flow:
 
 # Settling from enable on the real supply, at three corners and with a 100 ns en edge at two
 # Each corner runs the shortest settle, and the longer ones only where it
-# does not hold. A run takes about half an hour, so run the corners side by
+# does not hold. A run takes about 1.5 CPU-hours, so run the corners side by
 # side with -j5.
 settle: $(SETTLE_CORNERS:%=settle-%) $(SLOW_SETTLE_CORNERS:%=settle-slow-%)
 	$(PYTHON) benches/settle_plot.py build/runs/settle-tt-1.25/spec/settle/tt_settle_us_1.25 doc/settle_tt.png
@@ -150,6 +150,19 @@ settle-slow-%: netlist layout extracted
 
 settle-%: netlist layout extracted
 	$(PYTHON) runs/settle.py $*
+
+# Baseband start with the tank held still, 1.25 and 3.125 us settle at three corners
+# Each run takes about a minute.
+STILL_RUNS := $(foreach corner,$(SETTLE_CORNERS),$(foreach settle,1.25 3.125,still-$(corner)-$(settle)))
+settle-still: $(STILL_RUNS)
+	$(PYTHON) datasheet/record.py build/runs/still-* --out doc/datasheet/settle_still.txt \
+		--about "make settle-still, the baseband's start with the tank held still outside CI"
+
+still-%: netlist layout extracted
+	@corner=$$(echo $* | cut -d- -f1); settle=$$(echo $* | cut -d- -f2); \
+	rm -rf build/runs/still-$*; \
+	signoff sim runs/outside.toml settle_still --corner $$corner --samples 0 \
+		--at settle_us=$$settle --out build/runs/still-$*
 
 # Every receiver bench at the crossings of the corners, outside CI
 CROSSINGS_JOBS ?= 4
