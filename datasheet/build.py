@@ -49,6 +49,8 @@ def main():
     parser.add_argument("--before", default="doc/datasheet/before_cut.txt", help="record of the runs before the power cut")
     parser.add_argument("--model-check", default="doc/datasheet/model_check.txt", help="record of make model-check")
     parser.add_argument("--settle", default="doc/datasheet/settle.txt", help="record of make settle")
+    parser.add_argument("--settle-still", default="doc/datasheet/settle_still.txt",
+                        help="record of make settle-still")
     parser.add_argument("--readme", default="README.md", help="front page whose results block is generated")
     parser.add_argument("--apart", action="append", default=[],
                         help="BENCH=RECORD for a bench that the run did not run, taken from a record")
@@ -191,6 +193,7 @@ def main():
         "model_fit.rst": fragments.model_fit(figures_of_run, where),
         "model_check.rst": fragments.model_check(check),
         "settle.rst": fragments.settle(fragments.Record(arguments.settle)),
+        "settle_still.rst": fragments.settle_still(fragments.Record(arguments.settle_still)),
         "logic.rst": fragments.logic(figures_of_run, where),
         "core.rst": fragments.core(core_folder, core_where),
     }

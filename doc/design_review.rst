@@ -440,6 +440,7 @@ R30 to R34. A second reading of the plan's answers added R35 to R38.
      - high
      - A short ``settle``, the tail's leakage cut, and the fast clock
        stopped between windows.
-     - Not built yet: the sniff mode. ``make settle`` on the real supply
-       finds no ``settle`` that holds yet (verification document, Settling
-       from enable).
+     - Not built yet: the sniff mode. ``make settle`` has no run of the
+       current baseband with the tank running yet. With the tank held still,
+       ``make settle-still`` finds that 3.125 us holds at every corner and
+       1.25 us at none (verification document, Settling from enable).

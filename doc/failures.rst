@@ -224,13 +224,14 @@ Baseband far from its level after settle at ss_cold
    until the settle switches close, the replica is pulled down from ``en``
    rising to ``en_delayed`` as ``det_out`` is, and each PMOS settle switch
    has its well on the gate that it drives (on ib1, the well was forward
-   biased with ``en`` low and drew 22 uA). With the tank still, the first
-   gates then reach their bias within 0.1 mV by 1 us at ss_cold and stay
-   equal after ``settle`` falls, and ``bb_out`` ends at 0.51 V after a
-   3.125 us ``settle``. After 1.25 us it still ends at 0.31 V, because
-   ``drain1`` settles through the 180 kohm bridge and the second MIM with
-   a time constant of about 0.55 us at ss_cold and is 14 mV from its level
-   when ``settle`` falls.
+   biased with ``en`` low and drew 22 uA). In ``make settle-still``, with
+   the tank still, the first gates at ss_cold are then within 0.2 mV of
+   their bias when a 1.25 us ``settle`` falls and stay within 0.04 mV of
+   each other, and ``bb_out`` ends at 0.51 V after a 3.125 us ``settle``.
+   After 1.25 us it still ends at 0.31 V, because ``drain1`` settles
+   through the 180 kohm bridge and the second MIM with a time constant of
+   about 0.55 us at ss_cold and is 13 mV from its level when ``settle``
+   falls.
 
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left

@@ -164,9 +164,11 @@ ff_hot with a 0.2 ns ``en`` edge, and at ss_cold and ff_hot with a 100 ns
 edge (the bench ``settle`` of ``runs/outside.toml``, outside CI, driven by
 ``runs/settle.py``). The supply comes through 2 ohm with 1 uF on ``vdd``, as
 from a real supply, so the receiver's own current step sags ``vdd`` while it
-settles. Each run takes its ``en`` and ``settle`` edges from the saved
-waveforms and prints the movement of ``bb_out`` and of the tail current from
-0.5 us after ``settle`` falls to the end of the run:
+settles. The tank starts from the same seeded thermal noise current as in
+the start-up bench, and a run whose tank is at rest at its end fails. Each
+run takes its ``en`` and ``settle`` edges from the saved waveforms and
+prints the movement of ``bb_out`` and of the tail current from 0.5 us after
+``settle`` falls to the end of the run:
 
 .. list-table::
    :header-rows: 1
@@ -191,28 +193,47 @@ waveforms and prints the movement of ``bb_out`` and of the tail current from
 A corner at which the 1.25 us ``settle`` does not hold runs again with 2.5
 us, and then with 3.125 us (four and five cycles). The runs with the slow
 edge run the 1.25 us ``settle`` alone. The shortest ``settle`` that holds at
-tt, ss_cold and ff_hot is the one that the sniff mode takes. A run of
-10.3 us lasts about half an hour, which is about signoff's default time-out
-for a run, so ``runs/outside.toml`` gives the bench 120 minutes.
+tt, ss_cold and ff_hot is the one that the sniff mode takes. A run takes
+about 8 CPU-minutes for each microsecond that it simulates, so
+``runs/outside.toml`` gives the bench five hours.
 
 .. include:: datasheet/settle.rst
 
-The recorded runs are those of the replica-referenced baseband. The
-1.25 us ``settle`` holds at no corner. At tt and ff_hot the detector itself
-is still 9 to 12 mV under its level when ``settle`` falls and takes about
-5 us to settle on the real supply, and ``bb_out`` moves by 12 and 14 mV.
-At ss_cold no ``settle`` up to 3.125 us holds, because the baseband's first
-gates do not reach their bias in that time (Design failures, Baseband far
-from its level after settle at ss_cold). The longer runs at tt and ff_hot,
-of 2.5 and 3.125 us, were stopped before they finished, because each takes
-over an hour on a loaded machine, so the record has none. The sniff mode
-therefore has no settle length yet.
+The recorded runs are those of the replica-referenced baseband before its
+start was fixed, and at ss_cold its tank stayed at rest, because the bench
+had no start-up seed then (Design failures, Settle runs at ss_cold with the
+tank at rest). At tt and ff_hot the 1.25 us ``settle`` did not hold: the
+detector itself was still 9 to 12 mV under its level when ``settle`` fell
+and took about 5 us to settle on the real supply, and ``bb_out`` moved by
+12 and 14 mV. The runs of the current baseband, with the seed, at all three
+corners and all three lengths were started on revision f7e79d7 and were
+stopped by the bench's former limit of 120 minutes before any ended, so the
+record has none of them yet. The sniff mode therefore has no settle length
+yet.
 
 .. figure:: settle_tt.png
 
    ``det_out``, ``bb_out`` and the tail current from enable at tt, drawn by
    ``benches/settle_plot.py`` from the tt run of ``make settle`` named in the
    table above.
+
+``make -j6 settle-still`` runs the same start with the tank held still by
+20 ohm across it (the bench ``settle_still`` of ``runs/outside.toml``), with
+``settle`` of 1.25 and 3.125 us at tt, ss_cold and ff_hot. Each run takes
+about a minute, and it shows the baseband's own start apart from the
+detector's settling with the tank running and from the supply's path through
+the tank's amplitude:
+
+.. include:: datasheet/settle_still.rst
+
+After 3.125 us the first gates are within 5 mV of their bias, the two first
+gates within 2 uV of each other, and ``bb_out`` moves by at most 0.55 mV at
+every corner. After 1.25 us ``bb_out`` moves by 1.0 to 3.8 mV, and at
+ss_cold it ends at 0.31 V, because ``drain1`` settles through the 180 kohm
+bridge and the second MIM with a time constant of about 0.55 us there and is
+13 mV from its level when ``settle`` falls. The first gates' common level
+is still 39 to 57 mV from ib1's at tt and ff_hot after 1.25 us, and it
+returns through the 41 Mohm bias resistors over about 0.4 ms.
 
 Supply rejection and tail noise
 -------------------------------

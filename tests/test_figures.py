@@ -92,3 +92,20 @@ def test_settle_record_of_the_ideal_supply_fails(tmp_path):
     print("settle table of a record without settle lengths")
     with pytest.raises(DatasheetError, match="run make settle"):
         fragments.settle(fragments.Record(str(path)))
+
+
+def test_settle_still_table_gives_every_run():
+    record = fragments.Record(os.path.join(CASES, "settle_still_record.txt"))
+    print("settle_still table of the case record")
+    text = fragments.settle_still(record)
+    assert "   * - tt\n     - 1.250 us\n     - 39.10 mV\n" in text
+    assert "   * - ss_cold\n     - 3.125 us\n" in text
+    assert text.index("   * - tt\n") < text.index("   * - ss_cold\n")
+
+
+def test_settle_still_record_without_runs_fails(tmp_path):
+    path = tmp_path / "settle_still.txt"
+    path.write_text("settle tt_settle_us_1.25 holds 0\n")
+    print("settle_still table of a record without its runs")
+    with pytest.raises(DatasheetError, match="no settle_still runs"):
+        fragments.settle_still(fragments.Record(str(path)))
