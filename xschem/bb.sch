@@ -185,19 +185,18 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -1330 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1280 -1300 0 0 {name=l30 lab=en_delayed}
+C {lab_pin.sym} 1320 -1330 0 1 {name=l29 lab=in}
+C {lab_pin.sym} 1280 -1300 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 1320 -1270 0 1 {name=l31 lab=gate1}
 C {lab_pin.sym} 1320 -1300 0 1 {name=l32 lab=vdd}
-T {hold each first gate at vdd until the
-settle switches close, above its bias at
-every corner, while the detector and the
-replica are pulled under their levels.
-The switches then pour the gate's charge
-into ib1's diode, which sinks it far
-faster than ib1's 4 uA could lift a gate
-that started below. The tail is off with
-ib1, so the raised gates draw no current} 1380 -1340 0 0 0.2 0.2 {}
+T {hold each first gate at its input while
+en is low, so its coupling MIM holds no
+voltage at en rising or falling. Held at
+vdd instead, the gate pushed det_out to
+1.38 V at ff_hot when en fell, with the
+detector's tail off. The first stage's
+tail is off with ib1, so the raised
+gates draw no current} 1380 -1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1190 0 0 {name=Moff1_replica
 l=0.5u
 w=1u
@@ -206,8 +205,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -1220 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1280 -1190 0 0 {name=l34 lab=en_delayed}
+C {lab_pin.sym} 1320 -1220 0 1 {name=l33 lab=replica}
+C {lab_pin.sym} 1280 -1190 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 1320 -1160 0 1 {name=l35 lab=gate1_replica}
 C {lab_pin.sym} 1320 -1190 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -1300 0 0 {name=Moff2
