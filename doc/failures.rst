@@ -220,18 +220,25 @@ Baseband far from its level after settle at ss_cold
    tail while ``det_out`` was pulled under its level and rose as a
    follower, so the two coupling MIMs carried different currents when the
    switches opened, and the first gates ended 1.2 to 2.4 mV apart. ib1's
-   level now sits on a diode of its own, the first gates are held at vdd
-   until the settle switches close, the replica is pulled down from ``en``
-   rising to ``en_delayed`` as ``det_out`` is, and each PMOS settle switch
-   has its well on the gate that it drives (on ib1, the well was forward
-   biased with ``en`` low and drew 22 uA). In ``make settle-still``, with
-   the tank still, the first gates at ss_cold are then within 0.2 mV of
-   their bias when a 1.25 us ``settle`` falls and stay within 0.04 mV of
-   each other, and ``bb_out`` ends at 0.51 V after a 3.125 us ``settle``.
-   After 1.25 us it still ends at 0.31 V, because ``drain1`` settles
-   through the 180 kohm bridge and the second MIM with a time constant of
-   about 0.55 us at ss_cold and is 13 mV from its level when ``settle``
-   falls.
+   level now sits on a diode of its own, the replica is pulled down from
+   ``en`` rising to ``en_delayed`` as ``det_out`` is, and each PMOS settle
+   switch has its well on the gate that it drives (on ib1, the well was
+   forward biased with ``en`` low and drew 22 uA). In ``make
+   settle-still``, with the tank still, ``bb_out`` then ends at 0.50 V
+   after a 3.125 us ``settle`` at ss_cold. After 1.25 us it still ends at
+   0.27 V, because the first gates are 63 mV under their bias and
+   ``drain1``, which settles through the 180 kohm bridge and the second
+   MIM, is 18 mV from its level when ``settle`` falls.
+
+Detector output pushed over vdd when en fell
+   For a while the first gates were held at vdd until the settle switches
+   closed, which brought them to their bias at ss_cold by 1 us. CI then
+   failed ``device_voltage_enable`` at ff_hot with 1.38 V across the
+   detector's tail: when ``en`` fell, the hold pulled each first gate from
+   its bias of about 0.4 V up to vdd, and the coupling MIM pushed
+   ``det_out``, whose tail was already off, above vdd. The gates are held
+   at their inputs again, so each MIM holds no voltage while ``en`` is
+   low.
 
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left
@@ -518,6 +525,15 @@ Settle bench's tail movement read from the tank's ripple
    ripple at twice its frequency, and a single mean over 0.5 us leaves about
    0.15 uA of it. The bench now averages the tail twice over 0.25 us, and the
    same run gives 0.003%.
+
+CI twice its CPU budget
+   The README once expected about 145 CPU-minutes for the whole CI, from an
+   older run of 118 CPU-minutes plus the supply bench. A clean-clone run of
+   revision f996651 with the machine nearly to itself showed its simulator
+   runs lasting about 330 minutes together, each using most of a core, and
+   the eleven runs of the ``ook`` bench, at about 19 minutes each, took 210
+   of them. The CI is about twice its budget of 150 CPU-minutes and would
+   not end within 120 minutes on two cores. It is not fixed yet.
 
 Settle runs at ss_cold with the tank at rest
    Every run of the settle bench at ss_cold, those recorded before included,

@@ -205,10 +205,10 @@ had no start-up seed then (Design failures, Settle runs at ss_cold with the
 tank at rest). At tt and ff_hot the 1.25 us ``settle`` did not hold: the
 detector itself was still 9 to 12 mV under its level when ``settle`` fell
 and took about 5 us to settle on the real supply, and ``bb_out`` moved by
-12 and 14 mV. The runs of the current baseband, with the seed, at all three
-corners and all three lengths were started on revision f7e79d7 and were
-stopped by the bench's former limit of 120 minutes before any ended, so the
-record has none of them yet. The sniff mode therefore has no settle length
+12 and 14 mV. Runs with the seed and the baseband's start fixed, at all
+three corners and all three lengths, were started on revision f7e79d7 and
+were stopped by the bench's former limit of 120 minutes before any ended, so
+the record has none of them yet. The sniff mode therefore has no settle length
 yet.
 
 .. figure:: settle_tt.png
@@ -226,13 +226,12 @@ the tank's amplitude:
 
 .. include:: datasheet/settle_still.rst
 
-After 3.125 us the first gates are within 5 mV of their bias, the two first
-gates within 2 uV of each other, and ``bb_out`` moves by at most 0.55 mV at
-every corner. After 1.25 us ``bb_out`` moves by 1.0 to 3.8 mV, and at
-ss_cold it ends at 0.31 V, because ``drain1`` settles through the 180 kohm
-bridge and the second MIM with a time constant of about 0.55 us there and is
-13 mV from its level when ``settle`` falls. The first gates' common level
-is still 39 to 57 mV from ib1's at tt and ff_hot after 1.25 us, and it
+After 3.125 us the first gates are within 8 mV of their bias and within
+1 uV of each other, and ``bb_out`` moves by at most 0.67 mV at every corner.
+After 1.25 us ``bb_out`` moves by 1.1 to 6.3 mV, and at ss_cold it ends at
+0.27 V, because the first gates are still 63 mV under their bias and
+``drain1``, which settles through the 180 kohm bridge and the second MIM,
+is 18 mV from its level when ``settle`` falls. The first gates' common level
 returns through the 41 Mohm bias resistors over about 0.4 ms.
 
 Supply rejection and tail noise

@@ -85,16 +85,23 @@ The `model` bench's figures come from `doc/datasheet/model_total.txt`: Written b
 
 `.ci/run` on a clean clone of revision fb048c3 with an empty HOME, the run
 behind these figures, took 4620 s (77 minutes) of wall time and 320
-CPU-minutes on 8 cores. The settling runs, the model check and three runs of
-the supply bench shared the machine with it, which slows every run and
-inflates its CPU time. The CI run before this change took 118 CPU-minutes,
-and the supply bench and the model bench's run of its deck add about
-25 more, so about 145 CPU-minutes are expected with the machine to itself.
-That was not measured. In that run the supply bench gave no figures at
-ss_cold, because its supply pulse of 0.6 us was shorter than three time
-constants of the baseband's upper corner there. The pulse is now 0.7 us,
-and the supply bench's figures come from a record of its runs at every
-corner.
+CPU-minutes on 8 cores, while the settling runs, the model check and three
+runs of the supply bench shared the machine. In that run the supply bench
+gave no figures at ss_cold, because its supply pulse of 0.6 us was shorter
+than three time constants of the baseband's upper corner there. The pulse
+is now 0.7 us, and the supply bench's figures come from a record of its runs
+at every corner.
+
+A later clean-clone run of revision f996651, with the machine nearly to
+itself, took 70 minutes of wall time. It failed the row
+`device_voltage_enable` at ff_hot (Design failures, Detector output pushed
+over vdd when en fell), so `make test` stopped before `.ci/run` printed its
+CPU time, and its figures are not the ones above. Its simulator runs lasted
+about 330 minutes together, each using 83 to 98% of a core where `ps`
+sampled it, and the eleven runs of the `ook` bench took 210 of them. The CI is therefore about twice its
+budget of 150 CPU-minutes, and it would not end within 120 minutes on two
+cores. The earlier estimate of 145 CPU-minutes, taken from an older run of
+118 CPU-minutes, was wrong.
 
 ## Getting started
 
