@@ -442,5 +442,6 @@ R30 to R34. A second reading of the plan's answers added R35 to R38.
        stopped between windows.
      - Not built yet: the sniff mode. ``make settle`` has no run of the
        current baseband with the tank running yet. With the tank held still,
-       ``make settle-still`` finds that 3.125 us holds at every corner and
-       1.25 us at none (verification document, Settling from enable).
+       ``make settle-still`` finds that 3.125 us holds at tt and ff_hot but
+       not at ss_cold, and 1.25 us at none (verification document,
+       Settling from enable).

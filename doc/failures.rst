@@ -208,27 +208,30 @@ First stage not up after a 1.25 us settle
 
 Baseband far from its level after settle at ss_cold
    ``make settle`` on the supply of 2 ohm and 1 uF found no ``settle`` up to
-   3.125 us that holds at ss_cold. ``bb_out`` ended 9 us after ``settle``
-   fell at 0.09, 0.19 and 0.24 V for a ``settle`` of 1.25, 2.5 and
-   3.125 us, and still moved by 6.7 to 7.6 mV over the last 8.5 us. Runs
-   with the tank held still by 20 ohm across it found three causes. The
-   PMOS settle switches had their wells on vdd, and at ss_cold the body
-   effect left a 1 um switch at about 3 Mohm with both ends near 0.45 V.
-   The first gates drew their charge from ib1, whose diode also fed the
-   tail's diode, so the first stage's current, and so ``load1``, moved by
-   18 mV when ``settle`` fell. And the replica fell from above on its 4 uA
-   tail while ``det_out`` was pulled under its level and rose as a
-   follower, so the two coupling MIMs carried different currents when the
-   switches opened, and the first gates ended 1.2 to 2.4 mV apart. ib1's
-   level now sits on a diode of its own, the replica is pulled down from
-   ``en`` rising to ``en_delayed`` as ``det_out`` is, and each PMOS settle
-   switch has its well on the gate that it drives (on ib1, the well was
-   forward biased with ``en`` low and drew 22 uA). In ``make
-   settle-still``, with the tank still, ``bb_out`` then ends at 0.50 V
-   after a 3.125 us ``settle`` at ss_cold. After 1.25 us it still ends at
-   0.27 V, because the first gates are 63 mV under their bias and
-   ``drain1``, which settles through the 180 kohm bridge and the second
-   MIM, is 18 mV from its level when ``settle`` falls.
+   3.125 us that holds at ss_cold, but its tank was at rest there (Settle
+   runs at ss_cold with the tank at rest). ``make settle-still``, with the
+   tank held still, shows the baseband's own part: after 3.125 us
+   ``bb_out`` ends at 0.24 V at ss_cold, with the second gate 35 mV from
+   ``load1``. Runs with the tank still found three causes. The PMOS settle
+   switches have their wells on vdd, and at ss_cold the body effect leaves
+   a 1 um switch at about 3 Mohm with both ends near 0.45 V. The first
+   gates draw their charge from ib1, whose diode also feeds the tail's
+   diode, so the first stage's current, and so ``load1``, moved by 18 mV
+   when ``settle`` fell. And the replica falls from above on its 4 uA tail
+   while ``det_out`` is pulled under its level and rises as a follower, so
+   the two coupling MIMs carry different currents when the switches open,
+   and the first gates ended 1.2 to 2.4 mV apart. A fix put ib1's level on
+   a diode of its own, pulled the replica down from ``en`` rising to
+   ``en_delayed`` as ``det_out`` is, and put each PMOS settle switch's well
+   on the gate that it drives (on ib1, the well was forward biased with
+   ``en`` low and drew 22 uA). With the tank still, ``bb_out`` then ended at
+   0.50 V at ss_cold after 3.125 us and moved by at most 0.67 mV at every
+   corner (the record of ``make settle-still`` on revision 6374c59, in the
+   history at ed53cde). But the supply bench at tt then gave a supply
+   rejection of 12.8 dB against 23.1 dB, with ``bb_out`` at 0.675 V instead
+   of 0.625 V and a step of 20.2 mV for the 2 mV supply pulse, so the
+   baseband was returned to its earlier state. The cause of that loss is not
+   found yet, and the sniff mode still needs the fix.
 
 Detector output pushed over vdd when en fell
    For a while the first gates were held at vdd until the settle switches

@@ -226,13 +226,13 @@ the tank's amplitude:
 
 .. include:: datasheet/settle_still.rst
 
-After 3.125 us the first gates are within 8 mV of their bias and within
-1 uV of each other, and ``bb_out`` moves by at most 0.67 mV at every corner.
-After 1.25 us ``bb_out`` moves by 1.1 to 6.3 mV, and at ss_cold it ends at
-0.27 V, because the first gates are still 63 mV under their bias and
-``drain1``, which settles through the 180 kohm bridge and the second MIM,
-is 18 mV from its level when ``settle`` falls. The first gates' common level
-returns through the 41 Mohm bias resistors over about 0.4 ms.
+After 3.125 us ``bb_out`` moves by 0.37 and 0.49 mV at tt and ff_hot, but
+at ss_cold it ends at 0.24 V and moves by 2.2 mV, because the second gate
+is 35 mV from ``load1`` and the first gates are 12 mV under their bias.
+After 1.25 us ``bb_out`` moves by 2.5 to 7.0 mV, and at ss_cold it ends at
+0.09 V. A start fix that brought ss_cold to 0.50 V after 3.125 us cost
+supply rejection and was taken back (Design failures, Baseband far from its
+level after settle at ss_cold).
 
 Supply rejection and tail noise
 -------------------------------
