@@ -119,7 +119,7 @@ test: netlist pytest signoff
 
 # OOK bench at the typical corner, with a plot in build/
 ook: netlist layout extracted
-	@echo "ook: one OOK run at tt, which takes about seven CPU-minutes and prints its figures at the end"
+	@echo "ook: one OOK run at tt, which takes about five CPU-minutes and prints its figures at the end"
 	signoff sim $(CONFIG) ook --corner tt --samples 0
 	$(PYTHON) benches/ook_plot.py build/signoff/rustle.sim.ook/spec/ook/tt build/ook_tt.png
 

@@ -35,8 +35,12 @@ set wr_singlescale
 set wr_vecnames
 
 * Free-running frequency and tank level
+* Both runs integrate by the trapezoidal rule at 20 ps, as the OOK deck
+* does, so that the fitted f0 and the transistor OOK share one frequency.
+* reset restores the deck's options, so the rule is set again after it.
+option method=trap trtol=20
 save v(x_dut.outp) v(x_dut.outn)
-tran 5p 50n
+tran 20p 50n
 meas tran t_early when v(x_dut.outp)=v(x_dut.outn) rise=80
 meas tran t_late when v(x_dut.outp)=v(x_dut.outn) rise=100
 let f0 = 20 / (t_late - t_early)
@@ -45,8 +49,9 @@ echo "f0 = $&f0"
 * Test currents at f0
 alterparam f_test=$&f0
 reset
+option method=trap trtol=20
 save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out)
-tran 5p $&t_stop 0 5p
+tran 20p $&t_stop 0 20p
 wrdata core_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out)
 .endc
 

@@ -55,10 +55,16 @@ setplot noise1
 wrdata ook_noise.txt onoise_spectrum
 
 * Free-running frequency
+* Both runs of the tank integrate by the trapezoidal rule at 20 ps with a
+* loose truncation tolerance, as the start-up bench does, which cuts the run
+* to a third of gear at 5 ps. The rule reads the tank's frequency 0.8% low at
+* this step, so f0 is measured with the same rule as the mark that it
+* places. reset restores the deck's options, so the rule is set after it.
 alterparam carrier_on=0
 reset
+option method=trap trtol=20
 save v(x_dut.outp) v(x_dut.outn)
-tran 5p 50n
+tran 20p 50n
 meas tran t_early when v(x_dut.outp)=v(x_dut.outn) rise=80
 meas tran t_late when v(x_dut.outp)=v(x_dut.outn) rise=100
 let f0 = 20 / (t_late - t_early)
@@ -73,7 +79,8 @@ reset
 save v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
 * Currents of the coil and the baseband stages, for the power by branch
 save i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage2.nsg13_lv_pmos[ids]
-tran 5p $&t_stop 0 5p
+option method=trap trtol=20
+tran 20p $&t_stop 0 20p
 wrdata ook_tran.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.det_out) v(bb_out) i(v_supply) i(v_reference) v(x_dut.x_core.x_osc_tail) v(x_dut.x_inj.cascode_p) v(x_dut.x_inj.cascode_n) v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus) v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus) v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus) v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus) v(vdd)
 wrdata ook_branches.txt i(v_supply) i(v_reference) i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage1.nsg13_lv_nmos[ids] @n.x_dut.x_bb.xmstage2.nsg13_lv_pmos[ids]
 .endc

@@ -40,8 +40,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 + v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
 
-    * Step 5 ps, where gear reads the frequency about 0.2% low
-    tran 5p 15n
+    * Step 10 ps by the trapezoidal rule
+    * It reads the frequency 0.2% low, as gear did at 5 ps, in half the
+    * steps. reset restores the deck's options, so the rule is set after it.
+    option method=trap trtol=20
+    tran 10p 15n
     wrdata tune-{$code}-{$level}.txt v(x_dut.outp) v(x_dut.outn)
 + v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)
 + v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
@@ -65,7 +68,8 @@ save v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail) v(vdd) v(vtune)
 + v(x_dut.x_core.x_osc_switch1_plus) v(x_dut.x_core.x_osc_switch1_minus)
 + v(x_dut.x_core.x_osc_switch2_plus) v(x_dut.x_core.x_osc_switch2_minus)
 + v(x_dut.x_core.x_osc_switch3_plus) v(x_dut.x_core.x_osc_switch3_minus)
-tran 5p 100n
+option method=trap trtol=20
+tran 10p 100n
 wrdata tune-devices.txt v(x_dut.outp) v(x_dut.outn) v(x_dut.x_core.x_osc_tail) v(vdd) v(vtune)
 + v(bank0) v(bank1) v(bank2) v(bank3) v(x_dut.itail) v(x_dut.idet) v(x_dut.det_out)
 + v(x_dut.x_core.x_osc_switch0_plus) v(x_dut.x_core.x_osc_switch0_minus)

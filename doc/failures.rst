@@ -364,8 +364,8 @@ Tuning range too low
 Slow tune and start-up runs
    A 2 ps step made the tune bench cost 5.75 CPU-minutes a corner, and a
    random noise value held for 20 ps put a breakpoint every 20 ps in the
-   start-up run. The tune bench now steps at 5 ps, where gear reads the
-   frequency about 0.2% low. The start-up noise is held for 200 ps with its
+   start-up run. The tune bench was then stepped at 5 ps, where gear reads
+   the frequency about 0.2% low. The start-up noise is held for 200 ps with its
    variance raised by 1/sinc^2 at 2.4 GHz, and the start-up deck integrates
    by the trapezoidal rule with a loosened truncation tolerance. Over the
    first 0.6 us at typical this moved t90, amplitude and peak device voltage
@@ -536,7 +536,17 @@ CI twice its CPU budget
    runs lasting about 330 minutes together, each using most of a core, and
    the eleven runs of the ``ook`` bench, at about 19 minutes each, took 210
    of them. The CI is about twice its budget of 150 CPU-minutes and would
-   not end within 120 minutes on two cores. It is not fixed yet.
+   not end within 120 minutes on two cores. Each OOK run stepped the tank
+   at 5 ps by gear, which damps an oscillator unless the step is small. The
+   OOK deck and the model's core run now integrate by the trapezoidal rule
+   at 20 ps, and the tune bench at 10 ps, with the truncation tolerance
+   loosened as in the start-up bench. An OOK run at tt then took 269 CPU
+   seconds against 856 before. The trapezoidal rule reads the frequency
+   0.8% low at 20 ps, so the OOK deck measures f0 with the same rule as the
+   mark that it places. A first try measured f0 by gear at 5 ps and placed
+   the carrier 15 MHz from the tank, which left it unlocked with a detector
+   step of 0.8 mV against 12.6 mV. A second try set the rule before the
+   first run only, and ngspice's ``reset`` put gear back for the second.
 
 Settle runs at ss_cold with the tank at rest
    Every run of the settle bench at ss_cold, those recorded before included,

@@ -32,9 +32,9 @@ Benches
        noise, to 0.3 us after ``en`` falls
      - ``t90_us``, ``peak_vds_v``, ``device_voltage_v``
    * - ``ook``
-     - free-running frequency, then 0.5 us settle, 0.5 us space and 0.5 us
-       mark at -30 dBm with the carrier at that frequency; ``.ac`` and
-       ``.noise``
+     - free-running frequency, then ``settle`` high for 0.4 us, space to
+       1 us and 0.5 us of mark at -30 dBm with the carrier at that
+       frequency; ``.ac`` and ``.noise``
      - ``swing_mv``, ``snr``, ``power_mw``, ``peak_vds_v``, the current of
        each branch
    * - ``off``
@@ -49,9 +49,9 @@ Benches
        beside the receiver
      - ``f_low_khz``, ``f_high_khz``
    * - ``supply``
-     - ``.ac`` and ``.noise`` with ``settle`` low, then 1.7 us from ``en``
-       with the tank running: a 0.1 uA step into the core's tail diode at
-       1 us and a 2 mV supply pulse from 1.3 to 1.5 us
+     - ``.ac`` and ``.noise`` with ``settle`` low, then 2.7 us from ``en``
+       with the tank running: a 2 mV supply pulse from 1 to 1.7 us and a
+       0.1 uA step into the core's tail diode at 2.4 us
      - ``am_noise_mv``, ``noise_total_mv``, ``supply_rejection_db`` and its
        two parts, ``tail_noise_na``, ``tran_cpu_s``
    * - ``s11``
@@ -94,6 +94,74 @@ source resistance. The post script takes both edges of ``en`` from the
 saved pin crossing vdd/2, checks that ``en`` stays high for 2.5 us and that
 the run goes on for 0.3 us after it falls, and measures t90 from the rising
 edge.
+
+Integration of the running tank
+-------------------------------
+
+Every transient with the tank running is integrated by the trapezoidal
+rule, which does not damp an oscillator, with its truncation tolerance
+loosened to 20 so that the step limit sets the pace. The start-up, OOK and
+supply benches and the model's core run step at 20 ps, and the tune bench
+at 10 ps. ngspice's ``reset`` restores the deck's options, so each deck sets
+the rule again after it. The rule reads the tank's frequency 0.2% low at
+10 ps and 0.8% low at 20 ps, so the OOK deck measures the free-running
+frequency with the same rule as the mark that it places.
+
+The table compares the OOK deck at tt with the former gear at 5 ps and with
+the trapezoidal rule at 2.5 ps and the default tolerance as a reference. The
+runs are ngspice runs of the tt deck of the OOK bench from the clean-clone
+CI of revision fb048c3, with only the integration changed, read by
+``benches/ook.py``. CPU time is ngspice's user time with four to six runs
+sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - gear, 5 ps
+     - trapezoidal, 20 ps
+     - trapezoidal, 2.5 ps
+   * - free-running frequency
+     - 2.3990 GHz
+     - 2.3842 GHz
+     - 2.4037 GHz
+   * - tank amplitude in space
+     - 207.5 mV
+     - 206.8 mV
+     - 208.4 mV
+   * - tank amplitude in mark
+     - 224.7 mV
+     - 223.9 mV
+     - 225.6 mV
+   * - detector step
+     - 12.62 mV
+     - 12.43 mV
+     - 12.70 mV
+   * - supply power
+     - 0.5687 mW
+     - 0.5685 mW
+     - 0.5688 mW
+   * - supply power in space
+     - 0.5663 mW
+     - 0.5662 mW
+     - 0.5663 mW
+   * - highest Vds on the tank
+     - 0.762 V
+     - 0.763 V
+     - 0.763 V
+   * - CPU time
+     - 856 s
+     - 269 s
+     - 1664 s
+
+The detector step reads 2.1% low at 20 ps, against 0.6% for gear at 5 ps.
+The tune bench's decks of the same CI, run again at 10 ps, gave the same
+band edges as gear at 5 ps to within 0.3 MHz at every corner, and the same
+device voltage to within 1 mV.
+
+Supporting figures
+------------------
 
 The supporting figures of the benches in the CI run are these:
 
