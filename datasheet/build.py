@@ -35,6 +35,18 @@ def model_records(run):
             "run the model bench first, or skip the model's plots with make datasheet SKIP_MODEL=1")
 
 
+def fill_apart(configuration, values, apart):
+    """Rows of the benches run apart, where the run gave them no value."""
+    # signoff gives no value for a row with a run that gave none, so such a
+    # row's figures come from the record of the bench's runs apart.
+    for spec in configuration["spec"]:
+        bench, figure_name = spec["figure"].split(".", 1)
+        if bench in apart and spec["name"] not in values:
+            corners_of_row = spec.get("corners", [corner["name"] for corner in configuration["corner"]])
+            values[spec["name"]] = [(corner, apart[bench].get(bench, corner, figure_name), spec.get("unit", ""))
+                                    for corner in corners_of_row]
+
+
 paragraph = rows.paragraph_text
 
 
@@ -64,16 +76,9 @@ def main():
     values = rows.read_values(os.path.join(run, "spec", "values.csv"))
 
     # Take the rows of a bench run apart from its record
-    # signoff gives no value for a row with a run that gave none, so such a
-    # row's figures come from the record of the bench's runs apart.
     apart = {bench: fragments.Record(path) for bench, path in
              (item.split("=", 1) for item in arguments.apart)}
-    for spec in configuration["spec"]:
-        bench, name = spec["figure"].split(".", 1)
-        if bench in apart and spec["name"] not in values:
-            corners_of_row = spec.get("corners", [corner["name"] for corner in configuration["corner"]])
-            values[spec["name"]] = [(corner, apart[bench].get(bench, corner, name), spec.get("unit", ""))
-                                    for corner in corners_of_row]
+    fill_apart(configuration, values, apart)
     verdict, statuses = rows.read_statuses(os.path.join(run, "report.json"))
     pending = rows.read_pending(os.path.join(root, "signoff", "pending"), name)
     if arguments.revision:

@@ -122,3 +122,24 @@ def test_compression_of_a_zero_step_fails():
 def test_baseband_output_without_record_fails(tmp_path):
     with pytest.raises(DatasheetError):
         plots.baseband_output(str(tmp_path))
+
+
+class RecordStandIn:
+    """Figures of a record, keyed as a committed record's are."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def get(self, bench, corner, name):
+        return self.values[(bench, corner, name)]
+
+
+def test_rows_apart_fill_only_missing_rows():
+    from datasheet.build import fill_apart
+    values = {"swing": [("tt", 500.0, "mV"), ("ss_cold", 700.0, "mV")]}
+    apart = {"ook": RecordStandIn({("ook", "tt", "swing_mv"): 1.0, ("ook", "ss_cold", "swing_mv"): 2.0}),
+             "model": RecordStandIn({("model", "tt", "ook_error_db"): 0.1,
+                                     ("model", "ss_cold", "ook_error_db"): 0.2})}
+    fill_apart(CONFIGURATION, values, apart)
+    assert values["swing"] == [("tt", 500.0, "mV"), ("ss_cold", 700.0, "mV")]
+    assert values["agreement"] == [("tt", 0.1, "dB"), ("ss_cold", 0.2, "dB")]
