@@ -33,14 +33,17 @@ set wr_singlescale
 set wr_vecnames
 
 * Keep the waveforms on the 50 ps grid only
-* The tank's truncation error sets the step. The grid samples the tail's
-* ripple at twice the tank's frequency finely enough to average it out.
+* The grid samples the tail's ripple at twice the tank's frequency finely
+* enough to average it out.
 option interp
+
+* Step 20 ps by the trapezoidal rule, as the start-up bench does
+option method=trap trtol=20
 
 * Baseband, detector, pins, supply and the coil's centre tap
 save v(bb_out) v(x_dut.det_out) v(en) v(settle) v(vdd) i(v_supply)
 save i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]
-tran 50p $&t_stop
+tran 50p $&t_stop 0 20p
 wrdata settle_tran.txt v(bb_out) v(x_dut.det_out) v(en) v(settle) v(vdd) i(v_supply) i(l.x_dut.x_coil.l_plus) i(l.x_dut.x_coil.l_minus) @n.x_dut.x_inj.xm_injection.nsg13_lv_nmos[ids]
 .endc
 

@@ -100,9 +100,9 @@ Integration of the running tank
 
 Every transient with the tank running is integrated by the trapezoidal
 rule, which does not damp an oscillator, with its truncation tolerance
-loosened to 20 so that the step limit sets the pace. The start-up, OOK and
-supply benches and the model's core run step at 20 ps, and the tune bench
-at 10 ps. ngspice's ``reset`` restores the deck's options, so each deck sets
+loosened to 20 so that the step limit sets the pace. The start-up, OOK,
+supply and settle benches and the model's core run step at 20 ps, and the
+tune bench at 10 ps. ngspice's ``reset`` restores the deck's options, so each deck sets
 the rule again after it. The rule reads the tank's frequency 0.2% low at
 10 ps and 0.8% low at 20 ps, so the OOK deck measures the free-running
 frequency with the same rule as the mark that it places.
@@ -159,6 +159,14 @@ The detector step reads 2.1% low at 20 ps, against 0.6% for gear at 5 ps.
 The tune bench's decks of the same CI, run again at 10 ps, gave the same
 band edges as gear at 5 ps to within 0.3 MHz at every corner, and the same
 device voltage to within 1 mV.
+
+The settle bench stepped by gear with a 50 ps limit before. Two
+``signoff sim`` runs of it at tt with ``settle_us=1.25`` and ``after_us=1``,
+by gear on revision 0bb0bd3 and by the trapezoidal rule on the deck as it
+is now, gave ``det_out`` 5.7 mV higher with the rule, since gear damped the
+tank. ``bb_out`` moved by 5.05 mV with the rule against 5.27 mV by gear,
+the tail by 0.011% against 0.007%, and the run took about 30% less wall
+time with the machine shared alike.
 
 Supporting figures
 ------------------
