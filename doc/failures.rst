@@ -547,6 +547,8 @@ CI twice its CPU budget
    the carrier 15 MHz from the tank, which left it unlocked with a detector
    step of 0.8 mV against 12.6 mV. A second try set the rule before the
    first run only, and ngspice's ``reset`` put gear back for the second.
+   The clean-clone CI of revision 04fc80c then took 149 CPU-minutes, with
+   other runs sharing the machine.
 
 Settle runs at ss_cold with the tank at rest
    Every run of the settle bench at ss_cold, those recorded before included,
