@@ -230,8 +230,9 @@ Baseband far from its level after settle at ss_cold
    history at ed53cde). But the supply bench at tt then gave a supply
    rejection of 12.8 dB against 23.1 dB, with ``bb_out`` at 0.675 V instead
    of 0.625 V and a step of 20.2 mV for the 2 mV supply pulse, so the
-   baseband was returned to its earlier state. The cause of that loss is not
-   found yet, and the sniff mode still needs the fix.
+   baseband was returned to its earlier state. The cause of that loss, and
+   the form in which the fix came back, are in Supply rejection read on a
+   railed first stage.
 
 Detector output pushed over vdd when en fell
    For a while the first gates were held at vdd until the settle switches
@@ -242,6 +243,37 @@ Detector output pushed over vdd when en fell
    ``det_out``, whose tail was already off, above vdd. The gates are held
    at their inputs again, so each MIM holds no voltage while ``en`` is
    low.
+
+Supply rejection read on a railed first stage
+   The start fix cut the ``supply`` bench's rejection at tt from 23.1 to
+   12.8 dB. Run one at a time on the earlier baseband, the replica's
+   pull-down left 23.1 dB, ib1's own diode gave 20.2 dB, and the stronger
+   PMOS settle switches 14.2 dB, with their wells on the gates or their
+   doubled widths each giving about 15 dB. The bench lets ``settle`` fall
+   0.4 us after the tank's kick, while ``det_out`` is still rising to about
+   110 mV above the replica. With the earlier switches the first gates were
+   left 35 mV apart, and the first stage sat railed with ``drain1`` 241 mV
+   under ``load1``. With the whole fix they were 12.5 mV apart, and the
+   first stage kept its gain. With the tank running, the pulse lifts
+   ``det_out`` by 2.02 mV and the replica by 1.80 mV (Supply step through
+   the oscillation amplitude), and runs with and without the pulse showed
+   that this reached ``bb_out`` as 10.6 mV with the fix and 5.3 mV without
+   it. The rest of the 20.2 mV was ``bb_out`` still recovering from the
+   release, which the bench's straight line does not follow. ib1's own
+   diode changed only that recovery, leaving ``drain1`` 16 mV from its level
+   when ``settle`` fell instead of 3 mV. When ``settle`` falls 3.125 us
+   after the kick, the first gates settle with or without the fix,
+   ``bb_out`` sits at 0.53 V, and the pulse moves it by 8.9 mV, about
+   20 dB. The 23.1 dB was read on a railed first stage.
+
+   The fix is back without its change to the first gates' switches, which
+   stay 1 um wide with their wells on vdd. The first gates still come
+   within 0.1 mV of each other by the end of a 3.125 us ``settle`` at
+   ss_cold with the tank running. The bench then gives 20.0 dB at tt, with
+   ``bb_out`` at 0.61 V and a step of 8.8 mV, and ``make settle-still``
+   holds after 3.125 and 2.5 us at tt, ss_cold and ff_hot. At ss_cold and
+   ff_hot the bench gives 25.4 and 14.7 dB, against 29.5 and 15.6 dB
+   before the fix, a loss that has not been traced.
 
 Coupling fault hidden by the bias resistor's plate
    The planted fault that shrinks the first coupling MIM a thousandfold left

@@ -66,6 +66,64 @@ C {lab_pin.sym} 940 -1000 0 1 {name=l13 lab=settle_mid}
 C {lab_pin.sym} 900 -970 0 0 {name=l14 lab=en_delayed}
 C {lab_pin.sym} 940 -940 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 940 -970 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1300 0 0 {name=Mdelayed_p
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -1330 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 3080 -1300 0 0 {name=l140 lab=en_delayed}
+C {lab_pin.sym} 3120 -1270 0 1 {name=l141 lab=en_delayed_bar}
+C {lab_pin.sym} 3120 -1300 0 1 {name=l142 lab=vdd}
+T {inverts en_delayed,
+minimum size} 3180 -1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -1190 0 0 {name=Mdelayed_n
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -1220 0 1 {name=l143 lab=en_delayed_bar}
+C {lab_pin.sym} 3080 -1190 0 0 {name=l144 lab=en_delayed}
+C {lab_pin.sym} 3120 -1160 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 3120 -1190 0 1 {name=l146 lab=vss}
+T {minimum size} 3180 -1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 -1300 0 0 {name=Mkick_replica
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3480 -1330 0 1 {name=l147 lab=replica}
+C {lab_pin.sym} 3440 -1300 0 0 {name=l148 lab=en}
+C {lab_pin.sym} 3480 -1270 0 1 {name=l149 lab=kick_mid}
+C {lab_pin.sym} 3480 -1300 0 1 {name=l150 lab=vss}
+T {pull the replica down from en rising
+until en_delayed, as the bias pulls
+det_out down, so that both settle from
+under their levels as followers. Left
+above, the replica fell on its 4 uA tail
+and took about 1 us at ss_cold} 3540 -1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 -1190 0 0 {name=Mkick_replica_delayed
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3480 -1220 0 1 {name=l151 lab=kick_mid}
+C {lab_pin.sym} 3440 -1190 0 0 {name=l152 lab=en_delayed_bar}
+C {lab_pin.sym} 3480 -1160 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 3480 -1190 0 1 {name=l154 lab=vss}
+T {as Mkick_replica} 3540 -1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2500 -1300 0 0 {name=Rdelay
 w=0.5e-6
 l=74e-6
@@ -133,10 +191,12 @@ C {lab_pin.sym} 1320 -1270 0 1 {name=l31 lab=gate1}
 C {lab_pin.sym} 1320 -1300 0 1 {name=l32 lab=vdd}
 T {hold each first gate at its input while
 en is low, so its coupling MIM holds no
-voltage at en rising and the detector's
-4 uA tail need not pull 10 pF by 0.5 V.
-The first stage's tail is off with ib1,
-so the raised gates draw no current} 1380 -1340 0 0 0.2 0.2 {}
+voltage at en rising or falling. Held at
+vdd instead, the gate pushed det_out to
+1.38 V at ff_hot when en fell, with the
+detector's tail off. The first stage's
+tail is off with ib1, so the raised
+gates draw no current} 1380 -1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1190 0 0 {name=Moff1_replica
 l=0.5u
 w=1u
@@ -240,10 +300,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -330 0 1 {name=l59 lab=ib1}
 C {lab_pin.sym} 180 -300 0 0 {name=l60 lab=ib1}
-C {lab_pin.sym} 220 -270 0 1 {name=l61 lab=tail_bias}
+C {lab_pin.sym} 220 -270 0 1 {name=l61 lab=level_bias}
 C {lab_pin.sym} 220 -300 0 1 {name=l62 lab=vss}
 T {at the input pair's current density, so
-ib1 sits one pair Vgs over tail_bias
+ib1 sits one pair Vgs over level_bias,
 and the tail's drain at its own Vgs} 280 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=Mlevel2
 l=2u
@@ -257,13 +317,13 @@ C {lab_pin.sym} 580 -330 0 1 {name=l63 lab=ib2}
 C {lab_pin.sym} 540 -300 0 0 {name=l64 lab=ib2}
 C {lab_pin.sym} 580 -270 0 1 {name=l65 lab=tail_bias}
 C {lab_pin.sym} 580 -300 0 1 {name=l66 lab=vss}
-T {as Mlevel1 for ib2, so both
-branches feed the tail diode} 640 -340 0 0 0.2 0.2 {}
+T {as Mlevel1 for ib2, which alone
+feeds the tail diode} 640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=Mdiode1
 l=8u
 w=6u
 ng=1
-m=3
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -271,7 +331,7 @@ C {lab_pin.sym} 940 -330 0 1 {name=l67 lab=tail_bias}
 C {lab_pin.sym} 900 -300 0 0 {name=l68 lab=tail_bias}
 C {lab_pin.sym} 940 -270 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 940 -300 0 1 {name=l70 lab=vss}
-T {6 uA diode, 2 uA a unit; long and
+T {2 uA diode from ib2; long and
 narrow, so the tail's Vgs, and so its
 drain, stays over its saturation
 voltage at ff_hot} 1000 -340 0 0 0.2 0.2 {}
@@ -287,9 +347,28 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l71 lab=source1}
 C {lab_pin.sym} 1280 -300 0 0 {name=l72 lab=tail_bias}
 C {lab_pin.sym} 1320 -270 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1320 -300 0 1 {name=l74 lab=vss}
-T {first stage tail, 12 uA. With the
+T {first stage tail, 12 uA, six units
+of Mdiode1. With the
 3 uA second stage and the 4 uA replica
 the baseband draws 19 uA at tt} 1380 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -300 0 0 {name=Mdiode_level
+l=8u
+w=6u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 -330 0 1 {name=l135 lab=level_bias}
+C {lab_pin.sym} 2000 -300 0 0 {name=l136 lab=level_bias}
+C {lab_pin.sym} 2040 -270 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 2040 -300 0 1 {name=l138 lab=vss}
+T {ib1's 4 uA diode, two units of Mdiode1.
+It is kept apart from the tail's diode
+because the settle switches draw the
+first gates' charge through ib1, which
+moved the first stage's current until
+settle fell} 2100 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 0 {name=Minput
 l=2u
 w=40u
@@ -445,6 +524,10 @@ C {lab_pin.sym} 2040 190 0 1 {name=l105 lab=gate1}
 C {lab_pin.sym} 2000 220 0 0 {name=l106 lab=settle_bar}
 C {lab_pin.sym} 2040 250 0 1 {name=l107 lab=ib1}
 C {lab_pin.sym} 2040 220 0 1 {name=l108 lab=vdd}
+T {1 um, well on vdd: the first gates
+come within 0.1 mV of each other by
+the end of a 3.125 us settle at
+ss_cold with the tank running} 2100 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 220 0 0 {name=Msettle1_replica
 l=0.13u
 w=1u
@@ -525,7 +608,7 @@ C {lab_pin.sym} 1300 510 0 1 {name=l126 lab=drain1}
 T {2 pF; bottom plate on drain1} 1380 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 480 0 0 {name=Msettle2
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -534,8 +617,13 @@ spiceprefix=X
 C {lab_pin.sym} 1680 450 0 1 {name=l127 lab=load1}
 C {lab_pin.sym} 1640 480 0 0 {name=l128 lab=settle_bar}
 C {lab_pin.sym} 1680 510 0 1 {name=l129 lab=gate2}
-C {lab_pin.sym} 1680 480 0 1 {name=l130 lab=vdd}
-T {short Rbias2 while settle is high} 1740 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 480 0 1 {name=l130 lab=load1}
+T {short Rbias2 while settle is high.
+Well on load1 and 4 um: with its well
+on vdd, the body effect left the 2 um
+switch so weak at ss_cold that gate2
+stood 35 mV from load1 when a 3.125 us
+settle fell, against 1.2 mV now} 1740 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 480 0 0 {name=Msettle2_n
 l=0.13u
 w=2u
