@@ -151,9 +151,9 @@ settle-slow-%: netlist layout extracted
 settle-%: netlist layout extracted
 	$(PYTHON) runs/settle.py $*
 
-# Baseband start with the tank held still, 1.25 and 3.125 us settle at three corners
+# Baseband start with the tank held still, 1.25, 2.5 and 3.125 us settle at three corners
 # Each run takes about a minute.
-STILL_RUNS := $(foreach corner,$(SETTLE_CORNERS),$(foreach settle,1.25 3.125,still-$(corner)-$(settle)))
+STILL_RUNS := $(foreach corner,$(SETTLE_CORNERS),$(foreach settle,1.25 2.5 3.125,still-$(corner)-$(settle)))
 settle-still: $(STILL_RUNS)
 	$(PYTHON) datasheet/record.py build/runs/still-* --out doc/datasheet/settle_still.txt \
 		--about "make settle-still, the baseband's start with the tank held still outside CI"

@@ -295,7 +295,7 @@ yet.
 
 ``make -j6 settle-still`` runs the same start with the tank held still by
 20 ohm across it (the bench ``settle_still`` of ``runs/outside.toml``), with
-``settle`` of 1.25 and 3.125 us at tt, ss_cold and ff_hot. Each run takes
+``settle`` of 1.25, 2.5 and 3.125 us at tt, ss_cold and ff_hot. Each run takes
 about a minute, and it shows the baseband's own start apart from the
 detector's settling with the tank running and from the supply's path through
 the tank's amplitude:
