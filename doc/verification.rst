@@ -302,13 +302,11 @@ the tank's amplitude:
 
 .. include:: datasheet/settle_still.rst
 
-After 3.125 us ``bb_out`` moves by 0.37 and 0.49 mV at tt and ff_hot, but
-at ss_cold it ends at 0.24 V and moves by 2.2 mV, because the second gate
-is 35 mV from ``load1`` and the first gates are 12 mV under their bias.
-After 1.25 us ``bb_out`` moves by 2.5 to 7.0 mV, and at ss_cold it ends at
-0.09 V. A start fix that brought ss_cold to 0.50 V after 3.125 us cost
-supply rejection and was taken back (Design failures, Baseband far from its
-level after settle at ss_cold).
+After 2.5 and 3.125 us ``bb_out`` moves by at most 0.86 mV at every
+corner, and at ss_cold it ends at 0.48 and 0.51 V. After 1.25 us it moves by
+1.07 to 6.56 mV, and at ss_cold it ends at 0.26 V. The baseband of these
+runs has its start fixed (Design failures, Baseband far from its level after
+settle at ss_cold, and Supply rejection read on a railed first stage).
 
 Supply rejection and tail noise
 -------------------------------
