@@ -158,9 +158,9 @@ at -69 dBm.
 .. include:: datasheet/model_check.rst
 
 The recorded run took its carrier from its own free run, and it sat
-1.7 kHz from the transistors' frequency in space, well inside the lock
+1.9 kHz from the transistors' frequency in space, well inside the lock
 half-width. At the model's ``sensitivity_dbm`` the transistors' detector
-step came out 0.96 dB over the model's, and their swing was 4.12 times the
+step came out 0.94 dB over the model's, and their swing was 4.11 times the
 specification's noise, so the transistors confirm the model's sensitivity
 within 1 dB. The model's own swing there, through the transistors' gain, is
 3.69 times the same noise, under the 4 of its definition, because the model
