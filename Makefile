@@ -138,7 +138,7 @@ flow:
 
 # Settling from enable on the real supply, at three corners and with a 100 ns en edge at two
 # Each corner runs the shortest settle, and the longer ones only where it
-# does not hold. A run takes about 1.5 CPU-hours, so run the corners side by
+# does not hold. A run takes about 35 CPU-minutes, so run the corners side by
 # side with -j5.
 settle: $(SETTLE_CORNERS:%=settle-%) $(SLOW_SETTLE_CORNERS:%=settle-slow-%)
 	$(PYTHON) benches/settle_plot.py build/runs/settle-tt-1.25/spec/settle/tt_settle_us_1.25 doc/settle_tt.png

@@ -580,7 +580,9 @@ CI twice its CPU budget
    step of 0.8 mV against 12.6 mV. A second try set the rule before the
    first run only, and ngspice's ``reset`` put gear back for the second.
    The clean-clone CI of revision 04fc80c then took 149 CPU-minutes, with
-   other runs sharing the machine.
+   other runs sharing the machine, and that of revision fd808d6 took 154,
+   still over the budget. The three start-up runs, about 12 CPU-minutes
+   each, are the next to cut.
 
 Settle runs at ss_cold with the tank at rest
    Every run of the settle bench at ss_cold, those recorded before included,

@@ -270,8 +270,9 @@ A corner at which the 1.25 us ``settle`` does not hold runs again with 2.5
 us, and then with 3.125 us (four and five cycles). The runs with the slow
 edge run the 1.25 us ``settle`` alone. The shortest ``settle`` that holds at
 tt, ss_cold and ff_hot is the one that the sniff mode takes. A run takes
-about 8 CPU-minutes for each microsecond that it simulates, so
-``runs/outside.toml`` gives the bench five hours.
+about 3 CPU-minutes for each microsecond that it simulates, about 35
+minutes in all, and ``runs/outside.toml`` gives the bench five hours, so
+that nine runs can share the machine.
 
 .. include:: datasheet/settle.rst
 

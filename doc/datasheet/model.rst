@@ -14,7 +14,7 @@ product.
    * - figure
      - value at tt
    * - lowest and highest bb_out over the sweep
-     - 0.524 to 1.016 V
+     - 0.523 to 1.016 V
    * - input power at 1 dB compression of the bb_out step
      - -60.0 dBm
 
