@@ -97,8 +97,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 + v(x_core.x_osc_switch2_plus) v(x_core.x_osc_switch2_minus)
 + v(x_core.x_osc_switch3_plus) v(x_core.x_osc_switch3_minus)
 
-    * Step 5 ps, where gear reads the frequency about 0.2% low
-    tran 5p 15n
+    * Step 10 ps by the trapezoidal rule, as the tune bench does
+    option method=trap trtol=20
+    tran 10p 15n
     wrdata tune-{$code}-{$level}.txt v(outp) v(outn)
 + v(x_core.x_osc_switch0_plus) v(x_core.x_osc_switch0_minus)
 + v(x_core.x_osc_switch1_plus) v(x_core.x_osc_switch1_minus)

@@ -39,12 +39,13 @@ v_rf rf_source 0 0
 * 4kT/Rp of the budgeted 1.2 kohm tank, sized at -20 C so that no corner gets
 * a larger seed than its own. Each value is held for dt, which gives a
 * variance of 2kT/(Rp dt) and a density that falls as sinc^2(f dt). The hold
-* is 200 ps, because every new value is a breakpoint that costs the run four
-* short steps. The variance is raised by 1/sinc^2 at 2.4 GHz to keep the
-* density right at the tank.
-.param noise_rp=1.2k noise_dt=200p noise_kt={1.380649e-23*253.15}
+* is 600 ps, because every new value is a breakpoint that costs the run four
+* short steps. It puts 2.4 GHz near the peak of the first side lobe, where the
+* density varies by under 10% across the tank's band. The variance is raised
+* by 1/sinc^2 at 2.4 GHz to keep the density right at the tank.
+.param noise_rp=1.2k noise_dt=600p noise_kt={1.380649e-23*253.15}
 .param noise_x={3.14159265*2.4e9*noise_dt}
-.param noise_sigma={sqrt(2*noise_kt/(noise_rp*noise_dt))*noise_x/sin(noise_x)}
+.param noise_sigma={abs(sqrt(2*noise_kt/(noise_rp*noise_dt))*noise_x/sin(noise_x))}
 i_noise x_dut.outp x_dut.outn trrandom(2 {noise_dt} 0 {noise_sigma} 0)
 
 * Integrate by the trapezoidal rule, which does not damp the tank

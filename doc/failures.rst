@@ -581,8 +581,10 @@ CI twice its CPU budget
    first run only, and ngspice's ``reset`` put gear back for the second.
    The clean-clone CI of revision 04fc80c then took 149 CPU-minutes, with
    other runs sharing the machine, and that of revision fd808d6 took 154,
-   still over the budget. The three start-up runs, about 12 CPU-minutes
-   each, are the next to cut.
+   still over the budget. The start-up seed's hold was then raised from
+   200 to 600 ps, which cut its breakpoints to a third and the start-up
+   run's steps by 15%, and the core's tune bench went to the trapezoidal
+   rule at 10 ps.
 
 Settle runs at ss_cold with the tank at rest
    Every run of the settle bench at ss_cold, those recorded before included,

@@ -102,7 +102,7 @@ Every transient with the tank running is integrated by the trapezoidal
 rule, which does not damp an oscillator, with its truncation tolerance
 loosened to 20 so that the step limit sets the pace. The start-up, OOK,
 supply and settle benches and the model's core run step at 20 ps, and the
-tune bench at 10 ps. ngspice's ``reset`` restores the deck's options, so each deck sets
+tune benches of the receiver and of the core at 10 ps. ngspice's ``reset`` restores the deck's options, so each deck sets
 the rule again after it. The rule reads the tank's frequency 0.2% low at
 10 ps and 0.8% low at 20 ps, so the OOK deck measures the free-running
 frequency with the same rule as the mark that it places.
@@ -158,7 +158,16 @@ sharing the machine.
 The detector step reads 2.1% low at 20 ps, against 0.6% for gear at 5 ps.
 The tune bench's decks of the same CI, run again at 10 ps, gave the same
 band edges as gear at 5 ps to within 0.3 MHz at every corner, and the same
-device voltage to within 1 mV.
+device voltage to within 1 mV. The core's tune bench at 10 ps, run by
+``signoff sim`` at each corner on revision 4ee9996 with that change, gave
+band edges within 0.4 MHz of the clean-clone CI of revision fd808d6.
+
+The start-up seed holds each random value for 600 ps, which puts 2.4 GHz
+near the peak of the hold's first side lobe, instead of 200 ps, because each
+new value is a breakpoint. ``signoff sim`` runs of the start-up bench at each
+corner on revision 4ee9996 with that change took 190 thousand steps against
+224 thousand and moved t90 by at most 0.6 ns, and the peak Vds and device
+voltage by at most 1 mV, from the clean-clone CI of revision fd808d6.
 
 The settle bench stepped by gear with a 50 ps limit before. Two
 ``signoff sim`` runs of it at tt with ``settle_us=1.25`` and ``after_us=1``,
