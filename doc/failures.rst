@@ -584,7 +584,8 @@ CI twice its CPU budget
    still over the budget. The start-up seed's hold was then raised from
    200 to 600 ps, which cut its breakpoints to a third and the start-up
    run's steps by 15%, and the core's tune bench went to the trapezoidal
-   rule at 10 ps.
+   rule at 10 ps. The clean-clone CI of revision f99e8f4 took 130
+   CPU-minutes.
 
 Settle runs at ss_cold with the tank at rest
    Every run of the settle bench at ss_cold, those recorded before included,

@@ -285,17 +285,18 @@ that nine runs can share the machine.
 
 .. include:: datasheet/settle.rst
 
-The recorded runs are those of the replica-referenced baseband before its
-start was fixed, and at ss_cold its tank stayed at rest, because the bench
-had no start-up seed then (Design failures, Settle runs at ss_cold with the
-tank at rest). At tt and ff_hot the 1.25 us ``settle`` did not hold: the
-detector itself was still 9 to 12 mV under its level when ``settle`` fell
-and took about 5 us to settle on the real supply, and ``bb_out`` moved by
-12 and 14 mV. Runs with the seed and the baseband's start fixed, at all
-three corners and all three lengths, were started on revision f7e79d7 and
-were stopped by the bench's former limit of 120 minutes before any ended, so
-the record has none of them yet. The sniff mode therefore has no settle length
-yet.
+The recorded runs are of the baseband with its start fixed, with the tank
+seeded by its thermal noise and integrated by the trapezoidal rule, at 1.25,
+2.5 and 3.125 us at every corner. The runs with the slow ``en`` edge were
+not run on this baseband. No ``settle`` up to 3.125 us holds at any corner.
+The detector limits it. After ``en`` rises, ``det_out`` takes 4.3 to 5.6 us
+to come within 0.2 mV of its final level on the real supply, and it is
+still 0.4 to 1.6 mV from it when a 3.125 us ``settle`` falls. ``bb_out`` then
+moves by 1.68 mV at tt, 1.55 mV at ff_hot and 8.9 mV at ss_cold, where it
+ends at 0.34 V against 0.51 V with the tank held still. The tail's movement
+is at most 0.020% after 3.125 us, within its limit only just. The sniff mode
+therefore has no settle length yet, and the detector's settling after
+``en`` is what must be shortened first.
 
 .. figure:: settle_tt.png
 
