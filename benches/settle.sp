@@ -19,7 +19,9 @@ rustle settling from enable on a real supply
 .csparam t_stop={t_stop}
 v_rf rf_source 0 0
 
-* Tank thermal noise, the start-up seed, as in the start-up bench
+* Tank thermal noise, sized as the start-up bench's seed
+* Each value is held for 200 ps here, where the start-up bench holds it for
+* 600 ps. The recorded settle runs used this hold.
 * Without it the tank at ss_cold stayed at rest through the whole run,
 * because nothing in the deck breaks the tank's symmetry.
 .param noise_rp=1.2k noise_dt=200p noise_kt={1.380649e-23*253.15}

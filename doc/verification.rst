@@ -249,8 +249,9 @@ ff_hot with a 0.2 ns ``en`` edge, and at ss_cold and ff_hot with a 100 ns
 edge (the bench ``settle`` of ``runs/outside.toml``, outside CI, driven by
 ``runs/settle.py``). The supply comes through 2 ohm with 1 uF on ``vdd``, as
 from a real supply, so the receiver's own current step sags ``vdd`` while it
-settles. The tank starts from the same seeded thermal noise current as in
-the start-up bench, and a run whose tank is at rest at its end fails. Each
+settles. The tank starts from a seeded thermal noise current of the same
+density as in the start-up bench, each value held for 200 ps, and a run
+whose tank is at rest at its end fails. Each
 run takes its ``en`` and ``settle`` edges from the saved waveforms and
 prints the movement of ``bb_out`` and of the tail current from 0.5 us after
 ``settle`` falls to the end of the run:
