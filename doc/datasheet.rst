@@ -41,8 +41,10 @@ Receiver
      - carrier input through the lumped match
    * - ``bb_out``
      - out
-     - analog, about 0.6 V
-     - baseband output, for a slicer of about 1 pF
+     - analog, space 0.34 to 0.53 V over the corners, mark about 1.0 V
+       at tt on the model
+     - baseband output, for a slicer of about 1 pF that compares it with
+       its running mean, because the space level moves with the corner
    * - ``en``
      - in
      - CMOS 0/vdd, edges of 100 ns or less
@@ -191,6 +193,37 @@ overlap by the varactor range, so every frequency from 2.40 to 2.48 GHz is
 reached by some code at every corner. Below 0.2 V the varactors' gate oxide
 would hold more than 1.32 V at the fast corner, where the tank swings
 highest.
+
+The oscillator locks to the carrier only while its settled free-running
+frequency lies within a few megahertz of it. Tune against the settled
+frequency. The tuning plot and the OOK bench read the frequency within 50 ns
+of the start, and at tt the model check found it 1.4 MHz higher 0.6 to
+1.0 us after ``en``, once ``det_out`` had settled (``make model-check`` on
+d29ad44). Keep the settled frequency within 5 MHz of the carrier. At
+-30 dBm and tt the model bench's swing falls by about 1.5 dB at 5 MHz either
+side, the ends of its sweep (clean-clone CI of f99e8f4). Its lock range by
+Adler's relation on the fitted parameters is 20 MHz wide, but no transistor
+run of this project sets the carrier further from the settled frequency
+than the OOK bench's 1.4 MHz, so that range is the model's estimate and not
+one to tune by.
+
+The free-running frequency also moves with temperature and supply while the
+code and ``vtune`` are held. At code 7 with ``vtune`` at vdd/2 the OOK bench
+read 2.384 GHz at tt, 2.334 GHz at ss_cold and 2.438 GHz at ff_hot
+(clean-clone CI of f99e8f4), where the process and the passives move as
+well. No run of this project moves the temperature or the supply alone. Set
+the code and ``vtune`` again whenever the temperature or the supply moves.
+
+Slice ``bb_out`` against its running mean, as the logic bench's slicer does
+with an RC mean of 20 us and a threshold 10 mV above it, and not against a
+fixed level, because the space level moves with the corner. With the tank
+running and no carrier, 9 us after a ``settle`` of 3.125 us, ``bb_out``
+sat at 0.53 V at tt, 0.34 V at ss_cold and 0.52 V at ff_hot
+(``make settle`` on fd808d6). A mark at -30 dBm raises it by the swing until
+the output stage reaches the top of its range, which on the model bench's
+power sweep at tt is 1.016 V (clean-clone CI of f99e8f4). No run of this
+project holds a mark after the logic's ``settle`` at ss_cold or ff_hot, so
+the mark level is not given at those corners.
 
 The supply's ripple reaches ``bb_out`` in two ways. With the tank at rest,
 the replica cancels it, and the rejection referred to ``det_out`` is about

@@ -354,7 +354,8 @@ Review of the receiver after the power cut
 The receiver after the power cut was read against the plan's sections on
 the slicer, the sniff mode and the frequency calibration, with its
 waveforms, before any of those parts was built. Five findings were made,
-R30 to R34. A second reading of the plan's answers added R35 to R38.
+R30 to R34. A second reading of the plan's answers added R35 to R38, and
+a reading of the datasheet's advice on tuning and slicing added R39.
 
 .. list-table::
    :header-rows: 1
@@ -445,3 +446,10 @@ R30 to R34. A second reading of the plan's answers added R35 to R38.
        ``make settle-still`` finds that 3.125 us holds at tt and ff_hot but
        not at ss_cold, and 1.25 us at none (verification document,
        Settling from enable).
+   * - R39
+     - Tuned once, or sliced near 0.6 V, the receiver loses its lock or
+       misplaces its threshold as the corner moves.
+     - medium
+     - The datasheet asks for retuning when temperature or supply move, and
+       for slicing against the running mean.
+     - Datasheet, Operation.
